@@ -1,0 +1,38 @@
+PYTHON ?= .venv/bin/python
+BIRSA = $(PYTHON) -m birsa.cli
+DESIGN = design/sa_cross.toml
+CELLS = sa_cross_pair sa_cross_load
+
+NETLISTS = $(CELLS:%=cells/%.spice)
+LAYOUTS = $(CELLS:%=build/gds/%.gds)
+SOURCES = $(wildcard birsa/*.py birsa/layout/*.py)
+
+.PHONY: all views netlists layout test extract clean
+
+all: views
+
+views: netlists layout
+
+netlists: $(NETLISTS)
+
+layout: $(LAYOUTS)
+
+cells/%.spice: $(DESIGN) $(SOURCES)
+	$(BIRSA) netlist $* --design $(DESIGN)
+
+build/gds/%.gds: $(DESIGN) $(SOURCES)
+	$(BIRSA) layout $* --design $(DESIGN)
+
+# UNIT TESTS, SIGN-OFF AND EXTRACTED NETLISTS
+test: views
+	status=0; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	signoff run signoff/sa_cross.toml || status=1; \
+	$(MAKE) --no-print-directory extract || status=1; \
+	exit $$status
+
+extract: layout
+	signoff extract signoff/sa_cross.toml $(CELLS)
+
+clean:
+	rm -rf build

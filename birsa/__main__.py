@@ -1,0 +1,5 @@
+import sys
+
+from birsa.cli import main
+
+sys.exit(main())

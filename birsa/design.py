@@ -1,0 +1,63 @@
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from birsa import kit
+from birsa.design_error import DesignError
+
+
+@dataclass(frozen=True)
+class Device:
+    model: str
+    finger_width: float
+    length: float
+    fingers: int
+
+    @property
+    def width(self):
+        return self.finger_width * self.fingers
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"design file {path} not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"design file {path} is not valid TOML: {error}") from None
+
+    kit.require(data.get("kit"), path)
+
+    devices = {}
+    for role in ("pair", "load"):
+        if role not in data:
+            raise DesignError(f"design file {path} has no [{role}] table")
+        devices[role] = _device(data[role], f"{path} [{role}]")
+    return devices
+
+
+def _device(table, where):
+    try:
+        model = table["device"]
+        finger_width = float(table["finger_width_um"])
+        length = float(table["length_um"])
+        fingers = table["fingers"]
+    except KeyError as error:
+        raise DesignError(f"{where} lacks {error.args[0]}") from None
+    except (TypeError, ValueError):
+        raise DesignError(f"{where} has a size that is not a number") from None
+
+    if model not in kit.DEVICES:
+        raise DesignError(f"{where}: {model} is not a thick-oxide device of the kit")
+    rules = kit.DEVICES[model]
+    if length < rules.min_length:
+        raise DesignError(f"{where}: L = {length} um is below the kit's {rules.min_length} um")
+    if finger_width < rules.min_width:
+        raise DesignError(f"{where}: W = {finger_width} um a finger is below the kit's {rules.min_width} um")
+    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 4 or fingers % 4:
+        raise DesignError(f"{where}: fingers must be a multiple of 4 for ABBA over BAAB")
+    for value in (finger_width, length):
+        if abs(round(value / kit.GRID) * kit.GRID - value) > 1e-9:
+            raise DesignError(f"{where}: {value} um is off the {kit.GRID} um grid")
+    return Device(model, finger_width, length, fingers)

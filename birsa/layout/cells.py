@@ -1,0 +1,145 @@
+import gdstk
+
+from birsa import kit
+from birsa.design_error import DesignError
+from birsa.layout import device
+from birsa.layout.canvas import Canvas, nm
+from birsa.layout.device import M1_SPACE, M2_SPACE, WIRE, via
+
+# Nets of the two latch pairs: device A drives the first drain net and is
+# gated by the second, device B the other way round.
+LATCHES = {
+    "sa_cross_pair": {"role": "pair", "drains": ("Q", "QB"), "source": "F", "bulk": "VSS"},
+    "sa_cross_load": {"role": "load", "drains": ("Q", "QB"), "source": "H", "bulk": "VDD"},
+}
+CHANNEL_MARGIN = 120
+DUMMY_SPACE = nm(kit.DUMMY_DIFF_SPACE)
+
+
+def patterns(fingers):
+    """Gate order of the top and bottom rows, ABBA over BAAB."""
+    repeat = fingers // 4
+    return list("ABBA" * repeat), list("BAAB" * repeat)
+
+
+def region_nets(pattern, drains, source):
+    """Net of each source or drain region along a row."""
+    nets = []
+    for index in range(len(pattern) + 1):
+        if index % 2:
+            nets.append(source)
+        else:
+            owner = pattern[min(index, len(pattern) - 1)]
+            nets.append(drains[0] if owner == "A" else drains[1])
+    return nets
+
+
+def gate_nets(pattern, drains):
+    return [drains[1] if owner == "A" else drains[0] for owner in pattern]
+
+
+def latch_pair(name, design_device):
+    spec = LATCHES[name]
+    polarity = kit.DEVICES[design_device.model].polarity
+    canvas = Canvas(name)
+    width = nm(design_device.finger_width)
+    length = nm(design_device.length)
+    drains, source, bulk = spec["drains"], spec["source"], spec["bulk"]
+    top_pattern, bottom_pattern = patterns(design_device.fingers)
+
+    # ROWS
+    # Tracks in the channel, top to bottom: drain A and drain B of the top
+    # row, the common source, drain A and drain B of the bottom row.
+    tracks = 5
+    channel = tracks * WIRE + (tracks - 1) * M2_SPACE + 2 * CHANNEL_MARGIN
+    bottom_row_y = 0
+    top_row_y = width + channel
+    top = device.row(canvas, 0, top_row_y, width, length, len(top_pattern), "top")
+    bottom = device.row(canvas, 0, bottom_row_y, width, length, len(bottom_pattern), "bottom")
+    track_y = [top_row_y - CHANNEL_MARGIN - WIRE // 2 - k * (WIRE + M2_SPACE) for k in range(tracks)]
+    track_of = {
+        ("top", drains[0]): 0, ("top", drains[1]): 1, source: 2,
+        ("bottom", drains[0]): 3, ("bottom", drains[1]): 4,
+    }
+
+    # SOURCE AND DRAIN STUBS DOWN OR UP TO THEIR TRACKS
+    for side, info, pattern in (("top", top, top_pattern), ("bottom", bottom, bottom_pattern)):
+        for stub, net in zip(info.stubs, region_nets(pattern, drains, source)):
+            x0, y0, x1, y1 = stub
+            centre = (x0 + x1) // 2
+            if net == source:
+                if side == "top":
+                    canvas.rect("met1", x0, bottom.stubs[0][1], x1, y1)
+                    via(canvas, centre, track_y[track_of[source]])
+                continue
+            y = track_y[track_of[(side, net)]]
+            if side == "top":
+                canvas.rect("met1", x0, y - WIRE // 2, x1, y1)
+            else:
+                canvas.rect("met1", x0, y0, x1, y + WIRE // 2)
+            via(canvas, centre, y)
+
+        # GATE LINES OVER THE FINGERS
+        for pad, net in zip(info.pads, gate_nets(pattern, drains)):
+            x0, y0, x1, y1 = pad
+            y = track_y[track_of[(side, net)]]
+            if side == "top":
+                canvas.rect("met1", x0, y - WIRE // 2, x1, y1)
+            else:
+                canvas.rect("met1", x0, y0, x1, y + WIRE // 2)
+            via(canvas, (x0 + x1) // 2, y)
+
+    # JUMPERS JOINING THE DRAIN TRACKS OF BOTH ROWS
+    left_jumper = top.regions[0] - WIRE // 2 - M1_SPACE - WIRE // 2
+    right_jumper = top.regions[-1] + WIRE // 2 + M1_SPACE + WIRE // 2
+    for centre, net in ((left_jumper, drains[0]), (right_jumper, drains[1])):
+        upper = track_y[track_of[("top", net)]]
+        lower = track_y[track_of[("bottom", net)]]
+        canvas.rect("met1", centre - WIRE // 2, lower - WIRE // 2, centre + WIRE // 2, upper + WIRE // 2)
+        via(canvas, centre, upper)
+        via(canvas, centre, lower)
+    track_left = left_jumper - WIRE // 2
+    track_right = right_jumper + WIRE // 2
+    for y in track_y:
+        canvas.rect("met2", track_left, y - WIRE // 2, track_right, y + WIRE // 2)
+    labels = {drains[0]: 0, drains[1]: 1, source: 2}
+    for net, index in labels.items():
+        y = track_y[index]
+        canvas.pin("met2", net, track_left, y - WIRE // 2, track_left + WIRE, y + WIRE // 2)
+
+    # DUMMIES, A SEPARATE DIFFUSION AT EACH END OF EACH ROW
+    dummy_span = 2 * device.region_width(length) + length
+    dummies = []
+    for side, info in (("top", top), ("bottom", bottom)):
+        for left in (info.left - DUMMY_SPACE - dummy_span, info.right + DUMMY_SPACE):
+            dummies.append((side, device.row(canvas, left, info.bottom, width, length, 1, side, metal=False)))
+    devices_box = (dummies[0][1].left, bottom.bottom, dummies[1][1].right, top.top)
+
+    # RING, WELLS AND DUMMY TIES
+    inner = (
+        devices_box[0] - device.RING_DIFF,
+        bottom.head[0] - device.RING_POLY,
+        devices_box[2] + device.RING_DIFF,
+        top.head[1] + device.RING_POLY,
+    )
+    ring_polarity = "p" if polarity == "n" else "n"
+    outer = device.ring(canvas, inner, ring_polarity, bulk)
+    device.wells(canvas, polarity, devices_box, outer)
+    ring_li = (outer[0] + device.TAP // 2 - device.RING_LI // 2, outer[2] - device.TAP // 2 + device.RING_LI // 2)
+    for side, dummy in dummies:
+        shapes = dummy.li_strips + dummy.li_pads
+        y0 = min(shape[1] for shape in shapes)
+        y1 = max(shape[3] for shape in shapes)
+        if dummy.left < 0:
+            canvas.rect("li1", ring_li[0], y0, max(shape[2] for shape in shapes), y1)
+        else:
+            canvas.rect("li1", min(shape[0] for shape in shapes), y0, ring_li[1], y1)
+    return canvas.cell
+
+
+def build(cell, devices):
+    if cell not in LATCHES:
+        raise DesignError(f"no layout generator for {cell}")
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(latch_pair(cell, devices[LATCHES[cell]["role"]]))
+    return library

@@ -1,0 +1,5 @@
+kit = "sky130A"
+
+[pair
+device = "sky130_fd_pr__nfet_g5v0d10v5"
+finger_width_um = 2.0

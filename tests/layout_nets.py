@@ -1,0 +1,75 @@
+import gdstk
+
+from birsa import kit
+
+CONDUCTORS = ("poly", "li1", "met1", "met2")
+CUTS = {"licon": ("poly", "li1"), "mcon": ("li1", "met1"), "via": ("met1", "met2")}
+LABEL_LAYERS = {kit.LABELS["met1"]: "met1", kit.LABELS["met2"]: "met2"}
+
+
+def boxes(cell, layer):
+    number, datatype = kit.LAYERS[layer]
+    found = []
+    for polygon in cell.polygons:
+        if polygon.layer == number and polygon.datatype == datatype:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            found.append((round(x0, 4), round(y0, 4), round(x1, 4), round(y1, 4)))
+    return found
+
+
+def region(cell, layer):
+    number, datatype = kit.LAYERS[layer]
+    shapes = [p for p in cell.polygons if p.layer == number and p.datatype == datatype]
+    return gdstk.boolean(shapes, [], "or") if shapes else []
+
+
+def touches(a, b):
+    return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
+
+
+def overlaps(a, b):
+    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
+
+
+class Nets:
+    """Connectivity of the drawn rectangles, named by the cell's labels."""
+
+    def __init__(self, cell):
+        self.shapes = [(layer, box) for layer in CONDUCTORS for box in boxes(cell, layer)]
+        self.parent = list(range(len(self.shapes)))
+        for i, (layer_i, box_i) in enumerate(self.shapes):
+            for j in range(i + 1, len(self.shapes)):
+                layer_j, box_j = self.shapes[j]
+                if layer_i == layer_j and touches(box_i, box_j):
+                    self._join(i, j)
+        for cut, (lower, upper) in CUTS.items():
+            for box in boxes(cell, cut):
+                below = [i for i, (layer, shape) in enumerate(self.shapes) if layer == lower and overlaps(shape, box)]
+                above = [i for i, (layer, shape) in enumerate(self.shapes) if layer == upper and overlaps(shape, box)]
+                for i in below + above:
+                    self._join(i, (below + above)[0])
+        self.names = {}
+        for label in cell.labels:
+            layer = LABEL_LAYERS.get((label.layer, label.texttype))
+            if layer is None:
+                continue
+            x, y = label.origin
+            for i, (shape_layer, box) in enumerate(self.shapes):
+                if shape_layer == layer and box[0] <= x <= box[2] and box[1] <= y <= box[3]:
+                    self.names.setdefault(self._root(i), set()).add(label.text)
+
+    def _root(self, i):
+        while self.parent[i] != i:
+            self.parent[i] = self.parent[self.parent[i]]
+            i = self.parent[i]
+        return i
+
+    def _join(self, i, j):
+        self.parent[self._root(i)] = self._root(j)
+
+    def net_at(self, layer, box):
+        for i, (shape_layer, shape) in enumerate(self.shapes):
+            if shape_layer == layer and overlaps(shape, box):
+                names = self.names.get(self._root(i), set())
+                return "/".join(sorted(names)) or None
+        return None

@@ -1,0 +1,56 @@
+import pytest
+
+from birsa.cli import main
+from conftest import CASES, ROOT
+
+
+def run(capsys, tmp_path, *words, design=None):
+    out = tmp_path / "out.file"
+    argv = list(words) + ["--out", str(out)]
+    if design:
+        argv += ["--design", str(design)]
+    status = main(argv)
+    return status, capsys.readouterr().err, out
+
+
+@pytest.mark.parametrize("command", ["netlist", "layout"])
+def test_both_commands_write_their_file(capsys, tmp_path, command):
+    status, error, out = run(capsys, tmp_path, command, "sa_cross_pair", design=ROOT / "design" / "sa_cross.toml")
+    assert status == 0 and error == ""
+    assert out.stat().st_size > 0
+
+
+@pytest.mark.parametrize("command", ["netlist", "layout"])
+@pytest.mark.parametrize("case, message", [
+    ("missing.toml", "not found"),
+    ("garbled.toml", "is not valid TOML"),
+    ("nokit.toml", "names kit 'nokit'"),
+    ("no_kit.toml", "names no kit"),
+    ("no_load.toml", "has no [load] table"),
+    ("pair_gate_short.toml", "L = 0.495 um is below the kit's 0.5 um"),
+    ("pair_finger_narrow.toml", "W = 0.415 um a finger is below the kit's 0.42 um"),
+    ("pair_fingers_six.toml", "multiple of 4"),
+    ("pair_gate_off_grid.toml", "off the 0.005 um grid"),
+    ("pair_thin_oxide.toml", "not a thick-oxide device"),
+    ("pair_width_text.toml", "not a number"),
+])
+def test_bad_design_fails_cleanly(capsys, tmp_path, command, case, message):
+    status, error, out = run(capsys, tmp_path, command, "sa_cross_pair", design=CASES / case)
+    assert status != 0
+    assert message in error
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("case", ["pair_gate_minimum.toml", "pair_finger_minimum.toml"])
+def test_sizes_at_the_kit_minimum_are_taken(capsys, tmp_path, case):
+    status, error, out = run(capsys, tmp_path, "layout", "sa_cross_pair", design=CASES / case)
+    assert status == 0 and error == ""
+    assert out.exists()
+
+
+@pytest.mark.parametrize("command", ["netlist", "layout"])
+def test_unknown_cell_fails_cleanly(capsys, tmp_path, command):
+    status, error, out = run(capsys, tmp_path, command, "sa_cross_nothing")
+    assert status != 0
+    assert "unknown cell sa_cross_nothing" in error
+    assert not out.exists()
