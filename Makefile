@@ -3,11 +3,11 @@ BIRSA = $(PYTHON) -m birsa.cli
 DESIGN = design/sa_cross.toml
 CELLS = sa_cross_pair sa_cross_load
 
-NETLISTS = $(CELLS:%=cells/%.spice)
+NETLISTS = $(CELLS:%=cells/%.spice) cells/sa_cross.spice
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 SOURCES = $(wildcard birsa/*.py birsa/layout/*.py)
 
-.PHONY: all views netlists layout test extract clean
+.PHONY: all views netlists layout test extract study clean
 
 all: views
 
@@ -33,6 +33,13 @@ test: views
 
 extract: layout
 	signoff extract signoff/sa_cross.toml $(CELLS)
+
+# Rewrites the schematic study table from the last signoff run; the run must
+# be of the committed tree, whose commit the table names
+study:
+	$(BIRSA) study --config signoff/sa_cross.toml --values build/signoff/sa_cross/spec/values.csv \
+	  --source "signoff run signoff/sa_cross.toml at commit $$(git rev-parse --short HEAD)" \
+	  --out docs/sa_cross-schematic-table.md
 
 clean:
 	rm -rf build

@@ -18,7 +18,25 @@ class Device:
         return self.finger_width * self.fingers
 
 
-def load(path):
+# Role of each device table: the polarity it needs and the multiple its
+# finger count must be (the pairs are drawn ABBA over BAAB)
+ROLES = {
+    "pair": ("n", 4),
+    "load": ("p", 4),
+    "gate_n": ("n", 1),
+    "gate_p": ("p", 1),
+    "foot": ("n", 1),
+    "head": ("p", 1),
+    "enable_n": ("n", 1),
+    "enable_p": ("p", 1),
+    "nand_n": ("n", 1),
+    "nand_p": ("p", 1),
+    "output_n": ("n", 1),
+    "output_p": ("p", 1),
+}
+
+
+def load(path, roles=("pair", "load")):
     path = Path(path)
     if not path.is_file():
         raise DesignError(f"design file {path} not found")
@@ -30,14 +48,14 @@ def load(path):
     kit.require(data.get("kit"), path)
 
     devices = {}
-    for role in ("pair", "load"):
+    for role in roles:
         if role not in data:
             raise DesignError(f"design file {path} has no [{role}] table")
-        devices[role] = _device(data[role], f"{path} [{role}]")
+        devices[role] = _device(data[role], role, f"{path} [{role}]")
     return devices
 
 
-def _device(table, where):
+def _device(table, role, where):
     try:
         model = table["device"]
         finger_width = float(table["finger_width_um"])
@@ -55,8 +73,14 @@ def _device(table, where):
         raise DesignError(f"{where}: L = {length} um is below the kit's {rules.min_length} um")
     if finger_width < rules.min_width:
         raise DesignError(f"{where}: W = {finger_width} um a finger is below the kit's {rules.min_width} um")
-    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 4 or fingers % 4:
-        raise DesignError(f"{where}: fingers must be a multiple of 4 for ABBA over BAAB")
+    polarity, multiple = ROLES[role]
+    if rules.polarity != polarity:
+        kind = {"n": "an n-channel", "p": "a p-channel"}[polarity]
+        raise DesignError(f"{where}: {model} is not {kind} device")
+    if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < multiple or fingers % multiple:
+        if multiple > 1:
+            raise DesignError(f"{where}: fingers must be a multiple of {multiple} for ABBA over BAAB")
+        raise DesignError(f"{where}: fingers must be a whole number, at least 1")
     for value in (finger_width, length):
         if abs(round(value / kit.GRID) * kit.GRID - value) > 1e-9:
             raise DesignError(f"{where}: {value} um is off the {kit.GRID} um grid")

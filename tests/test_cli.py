@@ -13,14 +13,14 @@ def run(capsys, tmp_path, *words, design=None):
     return status, capsys.readouterr().err, out
 
 
-@pytest.mark.parametrize("command", ["netlist", "layout"])
-def test_both_commands_write_their_file(capsys, tmp_path, command):
-    status, error, out = run(capsys, tmp_path, command, "sa_cross_pair", design=ROOT / "design" / "sa_cross.toml")
+@pytest.mark.parametrize("command, cell", [("netlist", "sa_cross"), ("netlist", "sa_cross_pair"), ("layout", "sa_cross_pair")])
+def test_both_commands_write_their_file(capsys, tmp_path, command, cell):
+    status, error, out = run(capsys, tmp_path, command, cell, design=ROOT / "design" / "sa_cross.toml")
     assert status == 0 and error == ""
     assert out.stat().st_size > 0
 
 
-@pytest.mark.parametrize("command", ["netlist", "layout"])
+@pytest.mark.parametrize("command, cell", [("netlist", "sa_cross"), ("layout", "sa_cross_pair")])
 @pytest.mark.parametrize("case, message", [
     ("missing.toml", "not found"),
     ("garbled.toml", "is not valid TOML"),
@@ -33,9 +33,10 @@ def test_both_commands_write_their_file(capsys, tmp_path, command):
     ("pair_gate_off_grid.toml", "off the 0.005 um grid"),
     ("pair_thin_oxide.toml", "not a thick-oxide device"),
     ("pair_width_text.toml", "not a number"),
+    ("load_wrong_polarity.toml", "is not a p-channel device"),
 ])
-def test_bad_design_fails_cleanly(capsys, tmp_path, command, case, message):
-    status, error, out = run(capsys, tmp_path, command, "sa_cross_pair", design=CASES / case)
+def test_bad_design_fails_cleanly(capsys, tmp_path, command, cell, case, message):
+    status, error, out = run(capsys, tmp_path, command, cell, design=CASES / case)
     assert status != 0
     assert message in error
     assert not out.exists()
@@ -46,6 +47,20 @@ def test_sizes_at_the_kit_minimum_are_taken(capsys, tmp_path, case):
     status, error, out = run(capsys, tmp_path, "layout", "sa_cross_pair", design=CASES / case)
     assert status == 0 and error == ""
     assert out.exists()
+
+
+def test_a_finger_count_below_one_is_refused(capsys, tmp_path):
+    status, error, out = run(capsys, tmp_path, "netlist", "sa_cross", design=CASES / "foot_no_fingers.toml")
+    assert status != 0
+    assert "[foot]: fingers must be a whole number, at least 1" in error
+    assert not out.exists()
+
+
+def test_the_amplifier_has_no_layout_generator_yet(capsys, tmp_path):
+    status, error, out = run(capsys, tmp_path, "layout", "sa_cross", design=ROOT / "design" / "sa_cross.toml")
+    assert status != 0
+    assert "no layout generator for sa_cross" in error
+    assert not out.exists()
 
 
 @pytest.mark.parametrize("command", ["netlist", "layout"])

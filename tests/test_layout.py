@@ -98,16 +98,17 @@ def test_ports_are_labelled_on_metal(name, layouts):
 
 
 def test_pair_width_matches_hand_calculation(layouts, devices):
-    # 4 gates at 0.7 with 0.29 regions, a 1.28 dummy and 0.31 gap each side,
-    # then 0.38 to the ring, a 0.29 tap and 0.18 of hvi
+    # 4 gates of 0.5 with 0.42 regions (widened from 0.29 for met1 beside a
+    # 0.5 gate), a 1.34 dummy and a 0.31 gap each side, then 0.38 to the
+    # ring, a 0.29 tap and 0.18 of hvi
     size = devices["pair"]
-    assert size.length == 0.7 and size.fingers == 4
-    main = 4 * (0.29 + 0.7) + 0.29
-    dummy = 2 * 0.29 + 0.7
+    assert (size.length, size.fingers) == (0.5, 4)
+    main = 4 * (0.42 + 0.5) + 0.42
+    dummy = 2 * 0.42 + 0.5
     expected = main + 2 * (dummy + 0.31) + 2 * (0.38 + 0.29 + 0.18)
     (x0, _), (x1, _) = layouts["sa_cross_pair"].bounding_box()
     assert x1 - x0 == pytest.approx(expected, abs=1e-4)
-    assert expected == pytest.approx(9.13, abs=1e-4)
+    assert expected == pytest.approx(9.1, abs=1e-4)
 
 
 @pytest.mark.parametrize("name", sorted(cells.LATCHES))
