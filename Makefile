@@ -34,12 +34,11 @@ test: views
 extract: layout
 	signoff extract signoff/sa_cross.toml $(CELLS)
 
-# Rewrites the schematic study table from the last signoff run; the run must
-# be of the committed tree, whose commit the table names
+# The table names the commit, so the run must be of the committed tree
 study:
 	$(BIRSA) study --config signoff/sa_cross.toml --values build/signoff/sa_cross/spec/values.csv \
 	  --source "signoff run signoff/sa_cross.toml at commit $$(git rev-parse --short HEAD)" \
-	  --out docs/sa_cross-schematic-table.md
+	  --out build/study/sa_cross-schematic-table.md
 
 clean:
 	rm -rf build
