@@ -1,9 +1,8 @@
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from birsa import kit
-from birsa.design_error import DesignError
+from birsa.design_error import DesignError, read_toml
 
 
 @dataclass(frozen=True)
@@ -38,12 +37,7 @@ ROLES = {
 
 def load(path, roles=("pair", "load")):
     path = Path(path)
-    if not path.is_file():
-        raise DesignError(f"design file {path} not found")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"design file {path} is not valid TOML: {error}") from None
+    data = read_toml(path, "design file")
 
     kit.require(data.get("kit"), path)
 

@@ -1,22 +1,15 @@
 import csv
 import math
-import tomllib
 from pathlib import Path
 
-from birsa.design_error import DesignError
+from birsa.design_error import DesignError, read_toml
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
 
 def spec_rows(config):
     """Every [[spec]] row of a signoff configuration and its includes."""
-    config = Path(config)
-    if not config.is_file():
-        raise DesignError(f"configuration {config} not found")
-    try:
-        data = tomllib.loads(config.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"configuration {config} is not valid TOML: {error}") from None
+    data = read_toml(config, "configuration")
     rows = []
     included = data.get("include", [])
     for path in [included] if isinstance(included, str) else included:
@@ -26,8 +19,7 @@ def spec_rows(config):
 
 
 def corners(config):
-    config = Path(config)
-    data = tomllib.loads(config.read_text())
+    data = read_toml(config, "configuration")
     names = [corner["name"] for corner in data.get("corner", [])]
     included = data.get("include", [])
     for path in [included] if isinstance(included, str) else included:
