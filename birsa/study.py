@@ -7,24 +7,22 @@ from birsa.design_error import DesignError, read_toml
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
 
-def spec_rows(config):
-    """Every [[spec]] row of a signoff configuration and its includes."""
+def configurations(config):
+    """A signoff configuration and its includes, the included ones first."""
     data = read_toml(config, "configuration")
-    rows = []
     included = data.get("include", [])
+    tables = []
     for path in [included] if isinstance(included, str) else included:
-        rows += spec_rows(path)
-    rows += data.get("spec", [])
-    return rows
+        tables += configurations(path)
+    return tables + [data]
+
+
+def spec_rows(config):
+    return [row for data in configurations(config) for row in data.get("spec", [])]
 
 
 def corners(config):
-    data = read_toml(config, "configuration")
-    names = [corner["name"] for corner in data.get("corner", [])]
-    included = data.get("include", [])
-    for path in [included] if isinstance(included, str) else included:
-        names = corners(path) + names
-    return names
+    return [corner["name"] for data in configurations(config) for corner in data.get("corner", [])]
 
 
 def read_values(path):
