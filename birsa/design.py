@@ -2,7 +2,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from birsa import kit
-from birsa.design_error import DesignError, read_toml
+from birsa.design_error import DesignError
+from birsa.toml_file import read_toml
 
 
 @dataclass(frozen=True)

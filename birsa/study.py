@@ -2,7 +2,8 @@ import csv
 import math
 from pathlib import Path
 
-from birsa.design_error import DesignError, read_toml
+from birsa.design_error import DesignError
+from birsa.toml_file import read_toml
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 

@@ -1,17 +1,58 @@
+import json
 from pathlib import Path
 
 import pytest
 
 from birsa import design
 from birsa.layout import cells
+from birsa.toml_file import read_toml
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
+DESIGN = ROOT / "design" / "sa_cross.toml"
+
+
+def layered(case, out_dir):
+    """The current design file with a case's tables and keys laid over it.
+
+    A case holds only what it changes. Its list drop names the tables or
+    top-level keys that it takes away. A case that names a table or key the
+    design file lacks is refused, because it would no longer test its name.
+    """
+    data = read_toml(DESIGN, "design file")
+    changes = read_toml(case, "design case")
+    for name, value in changes.items():
+        names = value if name == "drop" else [f"{name}.{key}" for key in value] if isinstance(value, dict) else [name]
+        for dotted in names:
+            table, _, key = dotted.partition(".")
+            if table not in data or (key and key not in data[table]):
+                raise KeyError(f"design case {case} names {dotted}, which {DESIGN.name} lacks")
+    for name in changes.pop("drop", []):
+        del data[name]
+    for name, value in changes.items():
+        if isinstance(value, dict):
+            data[name].update(value)
+        else:
+            data[name] = value
+
+    lines = [f"{name} = {_value(value)}" for name, value in data.items() if not isinstance(value, dict)]
+    for name, table in data.items():
+        if isinstance(table, dict):
+            lines += ["", f"[{name}]"] + [f"{key} = {_value(value)}" for key, value in table.items()]
+    out = Path(out_dir) / Path(case).name
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+def _value(value):
+    if isinstance(value, str):
+        return json.dumps(value)
+    return repr(value)
 
 
 @pytest.fixture(scope="session")
 def devices():
-    return design.load(ROOT / "design" / "sa_cross.toml")
+    return design.load(DESIGN)
 
 
 @pytest.fixture(scope="session")

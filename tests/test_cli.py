@@ -1,7 +1,7 @@
 import pytest
 
 from birsa.cli import main
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, layered
 
 
 def run(capsys, tmp_path, *words, design=None):
@@ -21,9 +21,17 @@ def test_both_commands_write_their_file(capsys, tmp_path, command, cell):
 
 
 @pytest.mark.parametrize("command, cell", [("netlist", "sa_cross"), ("layout", "sa_cross_pair")])
+@pytest.mark.parametrize("case, message", [("missing.toml", "not found"), ("garbled.toml", "is not valid TOML")])
+def test_unreadable_design_fails_cleanly(capsys, tmp_path, command, cell, case, message):
+    status, error, out = run(capsys, tmp_path, command, cell, design=CASES / case)
+    assert status != 0
+    assert message in error
+    assert not out.exists()
+
+
+# Each case below holds only what it changes, laid over the current design file
+@pytest.mark.parametrize("command, cell", [("netlist", "sa_cross"), ("layout", "sa_cross_pair")])
 @pytest.mark.parametrize("case, message", [
-    ("missing.toml", "not found"),
-    ("garbled.toml", "is not valid TOML"),
     ("nokit.toml", "names kit 'nokit'"),
     ("no_kit.toml", "names no kit"),
     ("no_load.toml", "has no [load] table"),
@@ -36,7 +44,7 @@ def test_both_commands_write_their_file(capsys, tmp_path, command, cell):
     ("load_wrong_polarity.toml", "is not a p-channel device"),
 ])
 def test_bad_design_fails_cleanly(capsys, tmp_path, command, cell, case, message):
-    status, error, out = run(capsys, tmp_path, command, cell, design=CASES / case)
+    status, error, out = run(capsys, tmp_path, command, cell, design=layered(CASES / case, tmp_path))
     assert status != 0
     assert message in error
     assert not out.exists()
@@ -44,13 +52,13 @@ def test_bad_design_fails_cleanly(capsys, tmp_path, command, cell, case, message
 
 @pytest.mark.parametrize("case", ["pair_gate_minimum.toml", "pair_finger_minimum.toml"])
 def test_sizes_at_the_kit_minimum_are_taken(capsys, tmp_path, case):
-    status, error, out = run(capsys, tmp_path, "layout", "sa_cross_pair", design=CASES / case)
+    status, error, out = run(capsys, tmp_path, "layout", "sa_cross_pair", design=layered(CASES / case, tmp_path))
     assert status == 0 and error == ""
     assert out.exists()
 
 
 def test_a_finger_count_below_one_is_refused(capsys, tmp_path):
-    status, error, out = run(capsys, tmp_path, "netlist", "sa_cross", design=CASES / "foot_no_fingers.toml")
+    status, error, out = run(capsys, tmp_path, "netlist", "sa_cross", design=layered(CASES / "foot_no_fingers.toml", tmp_path))
     assert status != 0
     assert "[foot]: fingers must be a whole number, at least 1" in error
     assert not out.exists()
@@ -69,3 +77,9 @@ def test_unknown_cell_fails_cleanly(capsys, tmp_path, command):
     assert status != 0
     assert "unknown cell sa_cross_nothing" in error
     assert not out.exists()
+
+
+@pytest.mark.parametrize("case", ["layer_unknown_key.toml", "layer_unknown_table.toml"])
+def test_a_case_that_names_what_the_design_lacks_is_refused(tmp_path, case):
+    with pytest.raises(KeyError, match="which sa_cross.toml lacks"):
+        layered(CASES / case, tmp_path)

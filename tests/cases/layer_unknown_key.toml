@@ -1,0 +1,2 @@
+[pair]
+finger_width = 1.0

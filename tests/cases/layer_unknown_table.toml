@@ -1,0 +1,1 @@
+drop = ["foot_table"]
