@@ -31,10 +31,20 @@ Vsae SAE 0 PWL(0 0 {t1} 0 {t1+tedge} {vdd} {t1+thigh} {vdd} {t1+thigh+tedge} 0
 
 .tran 5p {t2+thigh+tedge+3n}
 
-* DELAY, READ OF A ONE
+* DELAY, THE LARGER OF BOTH READS
 .meas tran sae_rise when v(SAE)='vdd/2' rise=1
 .meas tran dout_rise when v(DOUT)='0.9*vdd' rise=1
-.meas tran delay_ns param='(dout_rise-sae_rise)*1e9'
+.meas tran delay_one_ns param='(dout_rise-sae_rise)*1e9'
+
+* A good read of a zero never crosses 10 %, so a last crossing found by
+* .meas when would fail and void the run. The last time sample with DOUT
+* above 10 % is taken instead, and none gives zero.
+.meas tran sae_rise2 when v(SAE)='vdd/2' rise=2
+.meas tran dout_last_high max par('v(DOUT) > 0.1*vdd ? time : 0') from='t2' to='t2+thigh+tedge+1n'
+.meas tran delay_zero_ns param='dout_last_high > sae_rise2 ? (dout_last_high-sae_rise2)*1e9 : 0'
+* ngspice prints max() of a failed measure as 1 instead of failing, so
+* the larger read is picked with a conditional
+.meas tran delay_ns param='delay_one_ns > delay_zero_ns ? delay_one_ns : delay_zero_ns'
 
 * KICKBACK, FROM SAE RISE UNTIL SAE FALLS, BOTH READS
 .meas tran bl_start1 find v(NBL) at='t1'

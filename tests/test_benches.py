@@ -5,11 +5,13 @@ import subprocess
 import pytest
 
 from birsa import design, netlist
-from conftest import ROOT
+from conftest import CASES, ROOT, layered
 
 CORNER = "tt_025C_3v30"
 VDD = 3.3
 BITLINE = 0.3e-12
+EDGE = 100e-12
+HIGH = 2.5e-9
 
 @pytest.fixture(scope="module", autouse=True)
 def core_copy():
@@ -19,13 +21,19 @@ def core_copy():
     netlist.write("sa_cross", devices, "design/sa_cross.toml", ROOT / "build" / "cases" / "sa_cross_core.spice",
                   name="sa_cross_core")
 
+    # the real cell with its foot at 0.42 / 4 um, for the read bench
+    weak = layered(CASES / "foot_weak.toml", ROOT / "build" / "cases")
+    devices = design.load(weak, netlist.roles("sa_cross"))
+    netlist.write("sa_cross", devices, "tests/cases/foot_weak.toml",
+                  ROOT / "build" / "cases" / "sa_cross_foot_weak.spice")
 
-def simulate(config, bench):
+
+def simulate(config, bench, corner=CORNER):
     result = subprocess.run(
-        ["signoff", "sim", f"tests/cases/{config}.toml", bench, "--schematic", "--corner", CORNER, "--samples", "0"],
+        ["signoff", "sim", f"tests/cases/{config}.toml", bench, "--schematic", "--corner", corner, "--samples", "0"],
         cwd=ROOT, capture_output=True, text=True, timeout=600,
     )
-    log = ROOT / "build" / "signoff" / f"{config}.sim.{bench}" / "spec" / bench / CORNER / "run.log"
+    log = ROOT / "build" / "signoff" / f"{config}.sim.{bench}" / "spec" / bench / corner / "run.log"
     text = log.read_text() if log.exists() else ""
     figures = {name: float(value) for name, value in re.findall(r"^(\w+)\s+=\s+([-+\d.eE]+)\s*$", text, re.M)}
     return result, figures
@@ -62,16 +70,89 @@ def test_read_with_no_output_edge_fails():
     assert "delay_ns" not in figures
 
 
+def rc_output(start, end, tau, initial, time):
+    """An RC driven by a ramp from start to end over one SAE edge."""
+    slope = (end - start) / EDGE
+    if time <= EDGE:
+        return start + slope * time - slope * tau + (initial - start + slope * tau) * math.exp(-time / tau)
+    settled = rc_output(start, end, tau, initial, EDGE)
+    return end + (settled - end) * math.exp(-(time - EDGE) / tau)
+
+
+def rc_crossing(start, end, tau, initial, level):
+    """Time from the start of the ramp until the RC output passes level."""
+    low, high = 0.0, EDGE + 50 * tau
+    rising = end > start
+    for _ in range(80):
+        middle = (low + high) / 2
+        below = rc_output(start, end, tau, initial, middle) < level
+        low, high = (middle, high) if below == rising else (low, middle)
+    return low
+
+
+def read_delays(tau_one, tau_zero, zero_level):
+    """delay_one_ns and delay_zero_ns of a stand-in that follows SAE through an RC.
+
+    In the read of a one DOUT follows SAE with tau_one. In the read of a zero
+    it follows zero_level times SAE with tau_zero and falls with SAE, so the
+    time runs from SAE rise at 50 % to DOUT falling through 10 %.
+    """
+    one = rc_crossing(0, VDD, tau_one, 0, 0.9 * VDD) - EDGE / 2
+    held = rc_output(0, zero_level * VDD, tau_zero, 0, HIGH)
+    zero = HIGH - EDGE / 2 + rc_crossing(zero_level * VDD, 0, tau_zero, held, 0.1 * VDD)
+    return one * 1e9, zero * 1e9
+
+
 def test_delay_through_a_known_rc():
     # 20 kohm into 10 fF inside and 10 fF of bench load, driven by a 100 ps
     # ramp; from SAE at 50 % to DOUT at 90 %
-    tau, ramp = 20e3 * 20e-15, 100e-12
+    tau, ramp = 20e3 * 20e-15, EDGE
     expected = tau * math.log(10 * (tau / ramp) * (math.exp(ramp / tau) - 1)) - ramp / 2
     result, figures = simulate("bench_delay", "read")
     assert result.returncode == 0, result.stdout + result.stderr
-    assert near(figures["delay_ns"], expected * 1e9)
-    # the read of a zero sees the same edge, so DOUT reaches the rail
-    assert near(figures["glitch_pct"], 100 * (1 - math.exp(-(2.5e-9 - ramp / 2) / tau)), 0.02)
+    assert near(figures["delay_one_ns"], expected * 1e9)
+    # the read of a zero sees the same edge, so DOUT reaches the rail and
+    # the delay is its fall through 10 % after SAE falls
+    assert near(figures["glitch_pct"], 100 * (1 - math.exp(-(HIGH - ramp / 2) / tau)), 0.02)
+    _, zero = read_delays(tau, tau, 1.0)
+    assert near(figures["delay_zero_ns"], zero, 0.02)
+    assert figures["delay_ns"] == figures["delay_zero_ns"]
+
+
+def test_delay_of_a_good_read_of_a_zero_is_zero():
+    one, _ = read_delays(20e3 * 20e-15, 20e3 * 20e-15, 0.0)
+    result, figures = simulate("bench_delay_rc_one", "read")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["delay_zero_ns"] == 0
+    assert figures["glitch_pct"] < 1.0
+    assert near(figures["delay_ns"], one)
+
+
+def test_delay_of_a_zero_held_at_half_supply_until_sae_falls():
+    # 5 kohm into 20 fF in the read of a one; in the read of a zero a
+    # second 5 kohm halves SAE, so 2.5 kohm into 20 fF
+    one, zero = read_delays(5e3 * 20e-15, 2.5e3 * 20e-15, 0.5)
+    result, figures = simulate("bench_delay_half_zero", "read")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert near(figures["delay_one_ns"], one)
+    assert near(figures["glitch_pct"], 50.0, 0.02)
+    assert near(figures["delay_ns"], zero, 0.02)
+    assert 2.5 < figures["delay_ns"] < 2.7
+
+
+@pytest.mark.xfail(strict=True, reason="birsa:miss:read_weak_foot_tt in signoff/pending: the latch resolves "
+                   "the read of a zero before SAE falls, so DOUT falls back at about 1.7 ns")
+def test_real_cell_with_a_weak_foot_is_slow_at_the_typical_corner():
+    result, figures = simulate("bench_foot_weak", "read")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["delay_ns"] > 2.0
+
+
+def test_real_cell_with_a_weak_foot_is_slow_at_the_slow_hot_corner():
+    result, figures = simulate("bench_foot_weak", "read", corner="ss_125C_2v97")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures["glitch_pct"] > 90.0
+    assert figures["delay_ns"] > 2.0
 
 
 @pytest.mark.parametrize("config, larger, smaller", [

@@ -1,0 +1,3 @@
+[foot]
+finger_width_um = 0.42
+length_um = 4.0
