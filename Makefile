@@ -1,4 +1,6 @@
-PYTHON ?= .venv/bin/python
+VENV = .venv
+PYTHON = $(VENV)/bin/python
+INSTALLED = $(VENV)/installed
 BIRSA = $(PYTHON) -m birsa.cli
 DESIGN = design/sa_cross.toml
 CELLS = sa_cross_pair sa_cross_load
@@ -11,20 +13,26 @@ SOURCES = $(wildcard birsa/*.py birsa/layout/*.py)
 
 all: views
 
+# VIRTUAL ENVIRONMENT, NEW WHEN MISSING OR OLDER THAN pyproject.toml
+$(INSTALLED): pyproject.toml
+	test -x $(PYTHON) || python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e .
+	touch $@
+
 views: netlists layout
 
 netlists: $(NETLISTS)
 
 layout: $(LAYOUTS)
 
-cells/%.spice: $(DESIGN) $(SOURCES)
+cells/%.spice: $(DESIGN) $(SOURCES) | $(INSTALLED)
 	$(BIRSA) netlist $* --design $(DESIGN)
 
-build/gds/%.gds: $(DESIGN) $(SOURCES)
+build/gds/%.gds: $(DESIGN) $(SOURCES) | $(INSTALLED)
 	$(BIRSA) layout $* --design $(DESIGN)
 
 # UNIT TESTS, SIGN-OFF AND EXTRACTED NETLISTS
-test: views
+test: views | $(INSTALLED)
 	status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	signoff run signoff/sa_cross.toml || status=1; \
@@ -35,7 +43,7 @@ extract: layout
 	signoff extract signoff/sa_cross.toml $(CELLS)
 
 # The table names the commit, so the run must be of the committed tree
-study:
+study: | $(INSTALLED)
 	$(BIRSA) study --config signoff/sa_cross.toml --values build/signoff/sa_cross/spec/values.csv \
 	  --source "signoff run signoff/sa_cross.toml at commit $$(git rev-parse --short HEAD)" \
 	  --out build/study/sa_cross-schematic-table.md

@@ -1,0 +1,87 @@
+Design review table
+===================
+
+Each failing case found in a review of the Birsa plan is listed here with its severity, its fix or the reason for none, and the test or run that covers it. Where the part that covers a case is not built yet, the row of ``signoff/pending`` that keeps it open is named instead. The cases come from the design review of the Birsa plan (its findings, the finding found while checking the fixes, and the review of the sizing plan), from the second review of the plan, and from a probe of the read bench's delay.
+
+Severity is *high* where a binding row is missed or a check would pass a broken design or fail a good one, *medium* where a measurement or a check is weaker than it should be, and *low* where only the order of work or the budget is affected. "The CI run" is ``make test`` in ``.ci/run``, which runs the unit and bench tests and ``signoff run signoff/sa_cross.toml`` with 40 samples at the five locked corners, on the schematic while ``sa_cross`` has no layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 8 33 33
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - Read energy over the limit at the fast corners: the gate-input pair conducts its tail current for the whole enable pulse (about 2 pJ at ``ff_125C_3v63``)
+     - high
+     - ``sa_cross`` is a latch with isolating transmission gates, which draws no current once resolved
+     - ``energy`` and ``energy_slow_sae`` rows in the CI run; ``test_energy_of_a_switched_resistor``. Open on the extracted netlist as ``sa_cross:spec:energy``
+   * - Kickback over the limit: the drains and tail couple onto floating bitlines through the pair's gates (43 mV at ``ff_n40C_3v63``)
+     - high
+     - Transmission gates cut the latch from the bitlines from SAE rise on
+     - ``kickback`` and ``kickback_slow_sae`` rows in the CI run; ``test_kickback_through_a_known_capacitor``, ``test_reset_is_charge_sharing_with_the_bitline``. Open on the extracted netlist as ``sa_cross:spec:kickback``
+   * - No output edge in the read of a zero, so a delay there times nothing
+     - medium
+     - The project's ``glitch`` row holds DOUT under 10 % of VDD in the read of a zero. The delay case below replaces the first fix, a delay timed in the read of a one alone
+     - ``glitch`` and ``glitch_slow_sae`` rows in the CI run; ``test_delay_through_a_known_rc`` (glitch of an RC stand-in), ``test_read_with_no_output_edge_fails``
+   * - Offset search clips at its range, so a halved input device gives equal samples and no catch
+     - high
+     - The search doubles its range from ±50 mV up to ±VDD/2 and prints nothing when it can't bracket
+     - ``test_offset_with_150_mv_in_series_with_bl``, ``test_offset_with_150_mv_in_series_with_blb``, ``test_offset_search_that_never_flips_gives_no_figure``. The fault itself is open as ``birsa:fault:input_width_halved``
+   * - CI ran sign-off twice, and own checks before their input existed
+     - low
+     - ``make test`` runs the tests, ``signoff run`` and the checks that read its report once each and in that order, and ``.ci/run`` calls ``make`` and ``make test`` once
+     - The Makefile's ``test`` target in the CI run. The checks that read the report are open as ``birsa:check:offset``
+   * - Icarus Verilog ignores specify timing checks, so the model's timing check would never fire
+     - medium
+     - A behavioural check of ``$realtime`` against SAE rise, with one test just inside and one just outside the sense-enable delay
+     - Open as ``birsa:view:verilog``
+   * - Pending list could hide a row once met, under the lock's broad rows
+     - medium
+     - The lock's broad rows are narrowed at each review, and the project's list names each open item
+     - The lock check of ``signoff run`` in the CI run, against ``signoff/pending``, whose ``sa_cross`` rows name single spec items
+   * - Read bench without the column pass device, which is weakest at ``ss_n40C_2v97``
+     - medium
+     - One nMOS column-select device (W = 2 µm, L = 0.5 µm, gate at VDD) on each bitline of the read and ramp benches
+     - Every read row in the CI run; ``test_ramp_of_a_known_latch_rc``. The slice at ``ss_n40C_2v97`` is open as ``birsa:slice:read_16x4``
+   * - First issue too large for one session with its flow runs
+     - low
+     - None needed in the design. The work was split along the order of work in the plan
+     - None, as it concerns planning only
+   * - Output NAND gate on Q alone couples SAE into Q (a systematic offset of about 65 mV)
+     - high
+     - A matched NAND gate and inverter on QB
+     - ``test_output_gates_are_matched_on_both_latch_nodes``; the ``offset`` row in the CI run, whose mean stays within 1 mV of zero on the schematic
+   * - Load weight from a DC point sizes the input pair past the energy row, and makes the hand sigma 1.5 times the Monte Carlo one
+     - high
+     - Each pair's offset sensitivity is measured by an offset search with a known shift in series with one device, and the pair step holds energy at ``ff_125C_3v63`` with 500 ps edges as a constraint
+     - Open as ``birsa:sizing:sa_cross`` and ``birsa:check:offset``
+   * - Offset margin rests on one 40-sample draw, which a fresh draw misses in about 5 % of cases
+     - medium
+     - The 75 % target is held by the hand sigma, and a 200-sample Monte Carlo at the worst corner and both edge rates confirms it outside CI
+     - Open as ``birsa:sizing:sa_cross``
+   * - Nothing after sizing catches a wrong sense-enable delay, since the slice reads correctly with it halved
+     - high
+     - The slice prints Q minus QB at the 50 % point of SAE at both slow corners, with a case at half the delay
+     - Open as ``birsa:slice:read_16x4``, whose reason names that check
+   * - The two-read delay gives no figure for a good read of a zero, which voids the run
+     - high
+     - The read of a zero gives zero while DOUT stays below 10 % of VDD, and a read of a one that never reaches 90 % is the only case with no figure
+     - ``test_delay_of_a_good_read_of_a_zero_is_zero``, ``test_read_with_no_output_edge_fails``; the ``delay`` rows in the CI run
+   * - Both spec faults break when the sizer changes its output, and a halved finger can fall below the kit's minimum width
+     - medium
+     - The patches are written against the code that reads the design file, with dummies for half the input fingers and the foot at the kit's minimum W
+     - Open as ``birsa:fault:input_width_halved`` and ``birsa:fault:tail_shrunk``
+   * - Second review: the sense-enable delay is timed to the bitline swing, but the latch nodes lag behind it (56 mV of latch split at a 100 mV bitline split, 0.29 ns behind, at ``ss_125C_2v97``)
+     - high
+     - The sense-enable delay is the time until Q minus QB reaches the required swing, from the ramp bench at the slowest corner
+     - ``test_ramp_of_a_known_latch_rc``; ``signoff sim signoff/sa_cross.toml ramp --schematic --samples 0`` in the schematic study. Open as ``birsa:sizing:sa_cross`` and ``birsa:slice:read_16x4``
+   * - Second review: kickback is signed off only with ideal 100 ps SAE edges, and the foot on SAE pulls on the bitlines while the transmission gates are still on (13.6 mV at 500 ps edges)
+     - medium
+     - The foot and then the head switch two and three inverter delays after SAE. Every row of the read and offset benches is held at 500 ps edges too, and the port table limits SAE edges to 500 ps
+     - The ``_slow_sae`` rows in the CI run; ``test_amplifier_ports_subcells_and_devices`` checks the foot on SAED and the head on SAEDB
+   * - Delay timed on the read of a one alone gets shorter as the latch gets worse: with the foot at 0.42 / 2 µm the read of a one was faster than with the design's foot, while the read of a zero put DOUT at 16 to 81 % of VDD
+     - high
+     - ``delay_ns`` is the larger of the read of a one (DOUT at 90 % of VDD) and the read of a zero (zero, or the last fall of DOUT through 10 % until 1 ns after SAE falls)
+     - ``test_delay_through_a_known_rc``, ``test_delay_of_a_good_read_of_a_zero_is_zero``, ``test_delay_of_a_zero_held_at_half_supply_until_sae_falls``, ``test_real_cell_with_a_weak_foot_is_slow_at_the_slow_hot_corner``; the ``delay`` rows in the CI run. The real cell with its foot at 0.42 / 4 µm gives 1.70 ns at ``tt_025C_3v30``, under the 2 ns that its test expects, listed as ``birsa:miss:read_weak_foot_tt``. The ``tail_shrunk`` fault is open as ``birsa:fault:tail_shrunk``

@@ -56,6 +56,8 @@ The table was written by `make study` (`birsa study`) from the values of `signof
 
 Every binding row, the `glitch` row and the rows at 500 ps edges are met at every corner. The area and width rows need the layout and stay open.
 
+The read bench now takes the delay as the larger of both reads, where the study's run timed the read of a one alone (see the delay section below). For this design the read of a zero gives zero, so the delay figures above stand. `signoff sim signoff/sa_cross.toml read --schematic --samples 40 --at tedge=100p,500p` gave the same 3,200 values with the bench of commit 0163f51 and with the bench of commit f8a51cb, and `delay_zero_ns` was zero in all 400 runs of the latter.
+
 ## Tight rows
 
 - **Energy.** The worst case is ff_125C_3v63 with 0.714 pJ, a margin of 29 %. The charge goes into the latch nodes, which carry the gate capacitance of both pairs, into the enable inverters and NAND gates, and into the 10 fF on DOUT, which alone takes C·V² = 0.13 pJ at 3.63 V. A larger input pair lowers the offset but raises this figure. In an earlier run of the study, of a tree that was not committed, the first hand size of 5.6 µm² a device gave 1.45 pJ at ff_125C_3v63, so the pair was cut to 2.0 µm² a device.
@@ -64,6 +66,22 @@ Every binding row, the `glitch` row and the rows at 500 ps edges are met at ever
 - **Delay.** 1.29 ns at ss_125C_2v97 (36 %), and 1.34 ns at 500 ps edges. Two inverter delays between SAE and the foot add about 0.1 ns against a foot driven by SAE itself (0.61 ns against 0.49 ns at ff_n40C_3v63 without mismatch, in the runs of the second case below).
 
 The stretch row `swing_6sigma` is met, with a sigma of 7.5 mV against 10 mV.
+
+## Delay in both reads
+
+The head pulls both latch nodes up before a weak foot has resolved them, so DOUT rises early whatever the data. A delay timed on the read of a one alone then gets shorter as the latch gets worse. The read bench therefore times both reads from SAE at 50 %. The read of a one ends at DOUT at 90 % of VDD. The read of a zero gives zero while DOUT stays below 10 % of VDD until 1 ns after SAE falls, and otherwise the last fall of DOUT through 10 % in that window.
+
+We ran the cell with its foot at W = 0.42 µm and L = 4 µm, without mismatch, by `signoff sim tests/cases/bench_foot_weak.toml read --schematic --samples 0` for tt_025C_3v30, ss_125C_2v97 and ff_n40C_3v63, and by a scratch copy of that configuration that includes the locked limits for the other two corners. The netlist is the one that the bench tests write into `build/cases/`.
+
+| Corner | Read of a one (ns) | Read of a zero (ns) | `delay_ns` | `glitch_pct` |
+|---|---|---|---|---|
+| tt_025C_3v30 | 0.663 | 1.703 | 1.703 | 100.5 |
+| ss_125C_2v97 | 0.984 | 2.793 | 2.793 | 100.5 |
+| ss_n40C_2v97 | 0.750 | 1.613 | 1.613 | 99.3 |
+| ff_n40C_3v63 | 0.481 | 1.123 | 1.123 | 100.3 |
+| ff_125C_3v63 | 0.637 | 1.938 | 1.938 | 100.2 |
+
+DOUT rises to the rail in the read of a zero at every corner, so the `glitch` row fails everywhere. Only at ss_125C_2v97 does DOUT stay up until SAE falls, which gives the figure near 2.6 ns that the plan expects. At the other corners the latch reaches the right decision before SAE falls, and DOUT falls back 1.1 to 1.9 ns after SAE. The delay row alone therefore fails this foot at ss_125C_2v97 and nowhere else. The bench test that expects more than 2 ns at tt_025C_3v30 fails and is listed as `birsa:miss:read_weak_foot_tt`.
 
 ## Latch nodes against the bitline ramp
 
