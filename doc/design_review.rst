@@ -68,7 +68,7 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
    * - The two-read delay gives no figure for a good read of a zero, which voids the run
      - high
      - The read of a zero gives zero while DOUT stays below 10 % of VDD, and a read of a one that never reaches 90 % is the only case with no figure
-     - ``test_delay_of_a_good_read_of_a_zero_is_zero``, ``test_read_with_no_output_edge_fails``; the ``delay`` rows in the CI run
+     - ``test_delay_of_a_good_read_of_a_zero_is_zero``, ``test_read_of_a_zero_just_either_side_of_10_percent``, ``test_read_of_a_one_just_short_of_90_percent_gives_no_delay``, ``test_read_of_a_one_just_past_90_percent_gives_its_delay``, ``test_read_with_no_output_edge_fails``; the ``delay`` rows in the CI run
    * - Both spec faults break when the sizer changes its output, and a halved finger can fall below the kit's minimum width
      - medium
      - The patches are written against the code that reads the design file, with dummies for half the input fingers and the foot at the kit's minimum W

@@ -140,6 +140,36 @@ def test_delay_of_a_zero_held_at_half_supply_until_sae_falls():
     assert 2.5 < figures["delay_ns"] < 2.7
 
 
+@pytest.mark.parametrize("config, zero", [("bench_zero_at_9pct", False), ("bench_zero_at_11pct", True)])
+def test_read_of_a_zero_just_either_side_of_10_percent(config, zero):
+    # 9.1 kohm over 900 ohm, and 8.9 kohm over 1.1 kohm, into 20 fF
+    tau = 9.1e3 * 900 / 10e3 * 20e-15 if not zero else 8.9e3 * 1.1e3 / 10e3 * 20e-15
+    result, figures = simulate(config, "read")
+    assert result.returncode == 0, result.stdout + result.stderr
+    if zero:
+        _, expected = read_delays(tau, tau, 0.11)
+        assert near(figures["delay_zero_ns"], expected, 0.01)
+        assert figures["delay_ns"] == figures["delay_zero_ns"]
+    else:
+        assert figures["delay_zero_ns"] == 0
+        assert figures["delay_ns"] == figures["delay_one_ns"]
+
+
+def test_read_of_a_one_just_short_of_90_percent_gives_no_delay():
+    result, figures = simulate("bench_one_at_89pct", "read")
+    assert result.returncode != 0
+    assert "delay_ns" not in figures and figures["delay_zero_ns"] == 0
+
+
+def test_read_of_a_one_just_past_90_percent_gives_its_delay():
+    # 900 ohm over 9.1 kohm into 20 fF settles at 91 % of VDD
+    tau = 900 * 9.1e3 / 10e3 * 20e-15
+    expected = rc_crossing(0, 0.91 * VDD, tau, 0, 0.9 * VDD) - EDGE / 2
+    result, figures = simulate("bench_one_at_91pct", "read")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert near(figures["delay_ns"], expected * 1e9, 0.05)
+
+
 @pytest.mark.xfail(strict=True, reason="birsa:miss:read_weak_foot_tt in signoff/pending: the latch resolves "
                    "the read of a zero before SAE falls, so DOUT falls back at about 1.7 ns")
 def test_real_cell_with_a_weak_foot_is_slow_at_the_typical_corner():
