@@ -40,6 +40,10 @@ DEVICES = {
     "sky130_fd_pr__pfet_g5v0d10v5": DeviceRules("p", 0.50, 0.42),
 }
 
+# Threshold mismatch of one device on the kit's card, mV um (the sw_mm_vth0
+# parameters of the combined models); a pair's is sqrt(2) times this
+MISMATCH_CARD_MV_UM = {"sky130_fd_pr__nfet_g5v0d10v5": 8.2, "sky130_fd_pr__pfet_g5v0d10v5": 12.0}
+
 # DESIGN RULES (um), named as in the kit's KLayout decks, or as in Magic's
 # tech file where only Magic's full rules hold them
 HV_DIFF_WIDTH = 0.29          # hvdifftap.14

@@ -1,0 +1,26 @@
+# A mismatch file whose pMOS coefficient at one corner is text
+pairs = 100
+
+[n.all]
+a_mv_um = 11.38
+
+[n.tt_025C_3v30]
+a_mv_um = 10.72
+
+[n.ss_125C_2v97]
+a_mv_um = 12.36
+
+[n.ss_n40C_2v97]
+a_mv_um = 11.07
+
+[p.all]
+a_mv_um = 17.41
+
+[p.tt_025C_3v30]
+a_mv_um = 16.69
+
+[p.ss_125C_2v97]
+a_mv_um = "seventeen"
+
+[p.ss_n40C_2v97]
+a_mv_um = 18.36
