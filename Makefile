@@ -3,21 +3,38 @@ PYTHON = $(VENV)/bin/python
 INSTALLED = $(VENV)/installed
 BIRSA = $(PYTHON) -m birsa.cli
 DESIGN = design/sa_cross.toml
+SIZING = --bitline-cap 0.3p --precharge 0.5 --yield-sigma 3
+SIZED = build/design/mismatch.toml build/design/sa_cross.toml
 CELLS = sa_cross_pair sa_cross_load
 
 NETLISTS = $(CELLS:%=cells/%.spice) cells/sa_cross.spice
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 SOURCES = $(wildcard birsa/*.py birsa/layout/*.py)
 
-.PHONY: all views netlists layout test extract study clean
+.PHONY: all views netlists layout sizing design test extract study clean
 
-all: views
+all: sizing views
 
 # VIRTUAL ENVIRONMENT, NEW WHEN MISSING OR OLDER THAN pyproject.toml
 $(INSTALLED): pyproject.toml
 	test -x $(PYTHON) || python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q --disable-pip-version-check -e .
 	touch $@
+
+# SIZING, INTO build/design/ FOR SIGNOFF TO COMPARE WITH design/
+sizing: $(SIZED)
+
+build/design/mismatch.toml: birsa/mismatch.py birsa/spice.py signoff/sa_cross.limits.toml | $(INSTALLED)
+	$(BIRSA) mismatch --out $@
+
+build/design/sa_cross.toml: build/design/mismatch.toml design/sa_cross.start.toml benches/offset.sp benches/read.sp \
+  signoff/sa_cross.toml $(SOURCES) | $(INSTALLED)
+	$(BIRSA) size sa_cross $(SIZING) --mismatch build/design/mismatch.toml --out $@
+
+# Takes a new sizing into the committed design files
+design: $(SIZED)
+	cp build/design/mismatch.toml design/mismatch.toml
+	cp build/design/sa_cross.toml design/sa_cross.toml
 
 views: netlists layout
 
@@ -31,11 +48,13 @@ cells/%.spice: $(DESIGN) $(SOURCES) | $(INSTALLED)
 build/gds/%.gds: $(DESIGN) $(SOURCES) | $(INSTALLED)
 	$(BIRSA) layout $* --design $(DESIGN)
 
-# UNIT TESTS, SIGN-OFF AND EXTRACTED NETLISTS
-test: views | $(INSTALLED)
+# UNIT TESTS, SIGN-OFF, THE CHECKS OF ITS REPORT AND EXTRACTED NETLISTS
+test: all | $(INSTALLED)
 	status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
+	$(BIRSA) check mismatch || status=1; \
 	signoff run signoff/sa_cross.toml || status=1; \
+	$(BIRSA) check offset sa_cross || status=1; \
 	$(MAKE) --no-print-directory extract || status=1; \
 	exit $$status
 

@@ -46,6 +46,52 @@ def _study(args):
     print(out)
 
 
+def _size(args):
+    from birsa import sizing
+
+    _cell(args.cell)
+    if args.cell != "sa_cross":
+        raise DesignError(f"birsa size has no sizing step for {args.cell}")
+    settings = sizing.Settings(*(sizing.parse_value(value) for value in (args.bitline_cap, args.precharge, args.yield_sigma)))
+    result = sizing.size(settings, Path(args.mismatch), Path(args.start), Path(args.config))
+    command = (f"birsa size {args.cell} --bitline-cap {args.bitline_cap} --precharge {args.precharge} "
+               f"--yield-sigma {args.yield_sigma}")
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(sizing.design_text(result, command, args.start))
+    print(sizing.summary(result))
+    print(out)
+
+
+def _montecarlo(args):
+    from birsa import montecarlo, sizing
+
+    _cell(args.cell)
+    if args.cell != "sa_cross":
+        raise DesignError(f"birsa montecarlo has no offset bench for {args.cell}")
+    settings = sizing.Settings(*(sizing.parse_value(value) for value in (args.bitline_cap, args.precharge, "3")))
+    print(montecarlo.offset_report(Path(args.design), args.corner, args.samples, args.first_seed, settings))
+
+
+def _mismatch(args):
+    from birsa import mismatch
+
+    print(mismatch.command(Path(args.out)))
+
+
+def _check_mismatch(args):
+    from birsa import mismatch
+
+    print(mismatch.check(Path(args.mismatch)))
+
+
+def _check_offset(args):
+    from birsa.checks import offset
+
+    _cell(args.cell)
+    print(offset.check(args.cell, Path(args.design), Path(args.config), Path(args.values)))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="birsa", description="SKY130 thick-oxide sense amplifiers")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -68,6 +114,42 @@ def main(argv=None):
     command.add_argument("--source", required=True, help="the run that made the values, for the header")
     command.add_argument("--out", required=True, help="output file")
     command.set_defaults(handler=_study)
+
+    command = commands.add_parser("mismatch", help="fit the Pelgrom coefficients from bare-pair Monte Carlo runs")
+    command.add_argument("--out", default="design/mismatch.toml", help="output file")
+    command.set_defaults(handler=_mismatch)
+
+    command = commands.add_parser("size", help="size the input and load pairs for the offset target")
+    command.add_argument("cell")
+    command.add_argument("--bitline-cap", required=True, help="bitline capacitance, such as 0.3p")
+    command.add_argument("--precharge", required=True, help="bitline precharge as a fraction of VDD")
+    command.add_argument("--yield-sigma", required=True, help="sigmas of offset that the row must hold")
+    command.add_argument("--start", default="design/sa_cross.start.toml", help="sizes that the step starts from")
+    command.add_argument("--mismatch", default="design/mismatch.toml", help="file written by birsa mismatch")
+    command.add_argument("--config", default="signoff/sa_cross.toml", help="signoff configuration with the rows")
+    command.add_argument("--out", default="design/sa_cross.toml", help="output design file")
+    command.set_defaults(handler=_size)
+
+    command = commands.add_parser("montecarlo", help="offset Monte Carlo of a design file at one corner, outside CI")
+    command.add_argument("cell")
+    command.add_argument("--corner", required=True)
+    command.add_argument("--samples", type=int, required=True)
+    command.add_argument("--first-seed", type=int, required=True, help="seeds run from here, one a sample")
+    command.add_argument("--design", default="design/sa_cross.toml", help="design file")
+    command.add_argument("--bitline-cap", default="0.3p")
+    command.add_argument("--precharge", default="0.5")
+    command.set_defaults(handler=_montecarlo)
+
+    checks = commands.add_parser("check", help="own checks").add_subparsers(dest="check", required=True)
+    command = checks.add_parser("mismatch", help="fitted coefficients against the kit's card")
+    command.add_argument("--mismatch", default="design/mismatch.toml", help="file written by birsa mismatch")
+    command.set_defaults(handler=_check_mismatch)
+    command = checks.add_parser("offset", help="hand offset sigma against signoff's Monte Carlo sigma")
+    command.add_argument("cell")
+    command.add_argument("--design", default="design/sa_cross.toml", help="sized design file")
+    command.add_argument("--config", default="signoff/sa_cross.toml", help="signoff configuration")
+    command.add_argument("--values", default="build/signoff/sa_cross/spec/values.csv", help="spec/values.csv of a signoff run")
+    command.set_defaults(handler=_check_offset)
 
     args = parser.parse_args(argv)
     try:

@@ -35,13 +35,18 @@ def layered(case, out_dir):
         else:
             data[name] = value
 
-    lines = [f"{name} = {_value(value)}" for name, value in data.items() if not isinstance(value, dict)]
-    for name, table in data.items():
-        if isinstance(table, dict):
-            lines += ["", f"[{name}]"] + [f"{key} = {_value(value)}" for key, value in table.items()]
     out = Path(out_dir) / Path(case).name
-    out.write_text("\n".join(lines) + "\n")
+    out.write_text("\n".join(_table_lines(data, [])) + "\n")
     return out
+
+
+def _table_lines(table, path):
+    lines = [f"[{'.'.join(path)}]"] if path else []
+    lines += [f"{key} = {_value(value)}" for key, value in table.items() if not isinstance(value, dict)]
+    for key, value in table.items():
+        if isinstance(value, dict):
+            lines += [""] + _table_lines(value, path + [key])
+    return lines
 
 
 def _value(value):

@@ -1,8 +1,9 @@
 import gdstk
 import pytest
 
-from birsa import kit
+from birsa import design, kit
 from birsa.layout import cells, device
+from conftest import CASES, layered
 from layout_nets import Nets, boxes, region
 
 NMOS = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -60,7 +61,7 @@ def test_load_ring_and_devices_sit_in_one_well(layouts):
 
 
 @pytest.mark.parametrize("name", sorted(cells.LATCHES))
-def test_fingers_follow_abba_over_baab(name, layouts):
+def test_fingers_follow_abba_over_baab(name, layouts, devices):
     cell = layouts[name]
     nets = Nets(cell)
     bulk = cells.LATCHES[name]["bulk"]
@@ -73,7 +74,8 @@ def test_fingers_follow_abba_over_baab(name, layouts):
     # device A (N1, P1) is gated by QB, device B (N2, P2) by Q
     owner = {"QB": "A", "Q": "B"}
     order = ["".join(owner[net] for _, net in sorted(row)) for _, row in sorted(rows.items(), reverse=True)]
-    assert order == ["ABBA", "BAAB"]
+    repeat = devices[cells.LATCHES[name]["role"]].fingers // 4
+    assert order == ["ABBA" * repeat, "BAAB" * repeat]
 
 
 @pytest.mark.parametrize("name", sorted(cells.LATCHES))
@@ -97,16 +99,15 @@ def test_ports_are_labelled_on_metal(name, layouts):
     assert sorted("/".join(sorted(names)) for names in nets.names.values()) == sorted(labels)
 
 
-def test_pair_width_matches_hand_calculation(layouts, devices):
+def test_pair_width_matches_hand_calculation(tmp_path):
     # 4 gates of 0.5 with 0.42 regions (widened from 0.29 for met1 beside a
     # 0.5 gate), a 1.34 dummy and a 0.31 gap each side, then 0.38 to the
     # ring, a 0.29 tap and 0.18 of hvi
-    size = devices["pair"]
-    assert (size.length, size.fingers) == (0.5, 4)
+    sizes = design.load(layered(CASES / "pair_hand_size.toml", tmp_path))
     main = 4 * (0.42 + 0.5) + 0.42
     dummy = 2 * 0.42 + 0.5
     expected = main + 2 * (dummy + 0.31) + 2 * (0.38 + 0.29 + 0.18)
-    (x0, _), (x1, _) = layouts["sa_cross_pair"].bounding_box()
+    (x0, _), (x1, _) = cells.build("sa_cross_pair", sizes).top_level()[0].bounding_box()
     assert x1 - x0 == pytest.approx(expected, abs=1e-4)
     assert expected == pytest.approx(9.1, abs=1e-4)
 

@@ -3,6 +3,7 @@ import re
 import pytest
 
 from birsa import design, netlist
+from birsa.toml_file import read_toml
 from conftest import ROOT
 
 DESIGN = ROOT / "design" / "sa_cross.toml"
@@ -40,10 +41,12 @@ def test_load_ports_and_connections(devices):
 
 
 def test_sizes_equal_the_design_file(devices):
-    # design/sa_cross.toml: pair 4 fingers of 1.0 / 0.5, load 4 fingers of 0.7 / 0.5
-    for cell, sizes in (("sa_cross_pair", ("1", "0.5")), ("sa_cross_load", ("0.7", "0.5"))):
+    data = read_toml(DESIGN, "design file")
+    for cell, role in (("sa_cross_pair", "pair"), ("sa_cross_load", "load")):
+        table = data[role]
+        sizes = (f"{table['finger_width_um']:g}", f"{table['length_um']:g}")
         _, rows, _ = subckt(netlist.spice(cell, devices, "design/sa_cross.toml"))
-        assert len(rows) == 8
+        assert len(rows) == 2 * table["fingers"]
         for row in rows:
             values = dict(item.split("=") for item in row[6:])
             assert (values["W"], values["L"]) == sizes

@@ -1,0 +1,216 @@
+import math
+
+import pytest
+
+from birsa import design, sizing
+from birsa.cli import main
+from birsa.design import Device
+from birsa.design_error import DesignError
+from birsa.toml_file import read_toml
+from conftest import CASES, ROOT
+
+START = ROOT / "design" / "sa_cross.start.toml"
+COEFFICIENTS = {"n": {"all": 11.6}, "p": {"all": 17.0}}
+BOUNDS = {"offset_mv": 35.0, "energy_pj": 1.0, "area_um2": 500.0, "width_um": 14.0}
+SETTINGS = sizing.Settings(0.3e-12, 0.5, 3.0)
+NMOS = "sky130_fd_pr__nfet_g5v0d10v5"
+
+
+@pytest.fixture
+def devices():
+    return design.load(START, list(design.ROLES))
+
+
+def measured(pair=0.8, load=0.25, mean=0.5):
+    return {(corner, edge): {"mean_mv": mean, "pair": pair, "load": load}
+            for corner in ("tt_025C_3v30", "ss_125C_2v97") for edge in sizing.EDGES}
+
+
+@pytest.fixture
+def energy_of(monkeypatch):
+    """Read energy by the input pair's area, so no ngspice run is needed."""
+    table = {}
+
+    def energy(devices, settings, tag):
+        return table.get(devices["pair"], 0.6)
+
+    monkeypatch.setattr(sizing, "energy", energy)
+    return table
+
+
+def best_offset(devices, pair, sensitivity):
+    loads = [item[0] for item in sizing.candidates("load", devices, 14.0) if sizing.area(item[0]) >= 1.4 - 1e-9]
+    return min(sizing.worst_offset(dict(devices, pair=pair, load=load), COEFFICIENTS, sensitivity, 3.0)
+               for load in loads)
+
+
+# HAND SIGMA
+def test_hand_sigma_is_the_root_sum_of_both_pairs(devices):
+    # input pair 4 x 1.0 x 0.5 = 2 um2, load 4 x 0.7 x 0.5 = 1.4 um2
+    expected = math.hypot(0.8 * 11.6 / math.sqrt(2.0), 0.25 * 17.0 / math.sqrt(1.4))
+    values = measured()["tt_025C_3v30", "100p"]
+    assert sizing.hand_sigma(devices, COEFFICIENTS, "tt_025C_3v30", values) == pytest.approx(expected)
+
+
+def test_a_corner_with_its_own_fit_uses_it(devices):
+    coefficients = {"n": {"all": 11.6, "tt_025C_3v30": 23.2}, "p": {"all": 17.0}}
+    values = {"mean_mv": 0.0, "pair": 1.0, "load": 0.0}
+    assert sizing.hand_sigma(devices, coefficients, "tt_025C_3v30", values) == pytest.approx(23.2 / math.sqrt(2.0))
+    assert sizing.hand_sigma(devices, coefficients, "ss_125C_2v97", values) == pytest.approx(11.6 / math.sqrt(2.0))
+
+
+def test_worst_offset_takes_the_largest_corner_in_either_order(devices):
+    low = {"mean_mv": 0.0, "pair": 0.5, "load": 0.2}
+    high = {"mean_mv": -1.0, "pair": 1.0, "load": 0.2}
+    expected = 1.0 + 3 * sizing.hand_sigma(devices, COEFFICIENTS, "b", high)
+    for first, second in ((low, high), (high, low)):
+        values = {("a", "100p"): first, ("b", "100p"): second}
+        flipped = {("a", "100p"): second, ("b", "100p"): first}
+        assert sizing.worst_offset(devices, COEFFICIENTS, values, 3.0) == pytest.approx(expected)
+        assert sizing.worst_offset(devices, COEFFICIENTS, flipped, 3.0) == pytest.approx(expected)
+
+
+# CHOICE
+def test_the_smallest_pair_that_meets_the_target_is_chosen(devices, energy_of):
+    log = []
+    pair, load, offset, pj, gave_way = sizing.choose(devices, COEFFICIENTS, measured(), SETTINGS, BOUNDS, "test", log)
+    assert offset <= 0.75 * 35.0 and gave_way is None
+    smaller = [item[0] for item in sizing.candidates("pair", devices, 14.0) if sizing.area(item[0]) < sizing.area(pair) - 1e-9]
+    assert smaller
+    assert all(best_offset(devices, candidate, measured()) > 0.75 * 35.0 for candidate in smaller)
+
+
+def test_the_choice_does_not_depend_on_the_candidates_order(devices, energy_of, monkeypatch):
+    chosen = sizing.choose(devices, COEFFICIENTS, measured(), SETTINGS, BOUNDS, "test", [])
+    found = sizing.candidates
+    monkeypatch.setattr(sizing, "candidates", lambda *args: list(reversed(found(*args))))
+    assert sizing.choose(devices, COEFFICIENTS, measured(), SETTINGS, BOUNDS, "test", []) == chosen
+
+
+def test_energy_just_past_the_row_loses_to_a_pair_with_a_smaller_load(devices, energy_of):
+    first = sizing.choose(devices, COEFFICIENTS, measured(), SETTINGS, BOUNDS, "test", [])
+    energy_of[first[0]] = 1.001
+    log = []
+    second = sizing.choose(devices, COEFFICIENTS, measured(), SETTINGS, BOUNDS, "test", log)
+    # a trial with both pairs at least as large as the one over the row is not run
+    assert sizing.area(second[0]) > sizing.area(first[0]) and sizing.area(second[1]) < sizing.area(first[1])
+    assert second[2] <= 0.75 * 35.0 and second[-1] is None
+    assert [entry[1:3] for entry in log if entry[-1] == "read energy over the row"] == [first[:2]]
+    energy_of[first[0]] = 0.999
+    assert sizing.choose(devices, COEFFICIENTS, measured(), SETTINGS, BOUNDS, "test", [])[0] == first[0]
+
+
+def test_the_target_gives_way_when_only_the_row_can_hold(devices, monkeypatch):
+    # 26.25 mV needs about 4 um2 a device at this sensitivity, and every pair
+    # over 3 um2 draws too much energy, so only the 35 mV row can hold
+    monkeypatch.setattr(sizing, "energy", lambda trial, *args: 1.2 if sizing.area(trial["pair"]) > 3.0 else 0.9)
+    log = []
+    pair, load, offset, pj, gave_way = sizing.choose(devices, COEFFICIENTS, measured(pair=1.5), SETTINGS, BOUNDS,
+                                                     "test", log)
+    assert gave_way == "offset target"
+    assert 0.75 * 35.0 < offset <= 35.0 and sizing.area(pair) <= 3.0 and pj == 0.9
+    assert any(reason == "read energy over the row" for *_, reason in log)
+
+
+def test_no_pair_that_meets_the_row_fails(devices, energy_of):
+    with pytest.raises(DesignError, match="no candidate pair meets the offset row"):
+        sizing.choose(devices, COEFFICIENTS, measured(pair=5.0), SETTINGS, BOUNDS, "test", [])
+
+
+def test_pairs_too_high_for_the_area_row_lose(devices, energy_of):
+    # 14 um wide and 280 um2 leave 20 um, 6 um after the periphery's 14 um
+    bounds = dict(BOUNDS, area_um2=280.0)
+    log = []
+    with pytest.raises(DesignError):
+        sizing.choose(devices, COEFFICIENTS, measured(), SETTINGS, bounds, "test", log)
+    assert "left under the area row" in log[-1][-1]
+
+
+def test_candidates_fit_the_width_row(devices):
+    found = sizing.candidates("pair", devices, 10.0)
+    assert found and all(width <= 10.0 for _, width, _ in found)
+    assert len(found) < len(sizing.candidates("pair", devices, 14.0))
+
+
+# NETLISTS AND DECKS
+def test_the_shift_sources_sit_on_every_finger_of_n1_and_p1(devices):
+    text = sizing.cells_text(devices, shifts=True)
+    assert sum(line.startswith("XN1_") and " QB_SHIFT " in line for line in text.splitlines()) == 4
+    assert sum(line.startswith("XP1_") and " QB_SHIFT " in line for line in text.splitlines()) == 4
+    assert not any(line.startswith(("XN2", "XP2")) and "QB_SHIFT" in line for line in text.splitlines())
+    assert "Vshift QB_SHIFT QB {shift_n}" in text and "Vshift QB_SHIFT QB {shift_p}" in text
+    assert "QB_SHIFT" not in sizing.cells_text(devices)
+
+
+def test_a_shift_that_can_not_be_placed_fails(devices, monkeypatch):
+    monkeypatch.setattr(sizing.netlist, "spice", lambda cell, *args: f".subckt {cell} A B\n.ends\n")
+    with pytest.raises(DesignError, match="could not be placed"):
+        sizing.cells_text(devices, shifts=True)
+
+
+def test_the_searches_share_one_deck_and_print_their_own_names():
+    body = sizing.offset_searches(SETTINGS, [("100p", 0, 0), ("500p", 0.02, 0)])
+    assert body.count(".control") == 1 and body.count(".endc") == 1
+    assert 'echo "offset_mv_1 = $&offset_mv"' in body and 'echo "offset_mv_2 = $&offset_mv"' in body
+    assert "alterparam tedge = 5e-10" in body and "alterparam shift_n = 0.02" in body
+    assert "{vdd*0.5+split/2}" in body
+
+
+def test_the_read_deck_takes_the_bitline_capacitance():
+    body = sizing.bench_body("read", sizing.Settings(0.25e-12, 0.5, 3.0), "500p")
+    assert "Cbl NBL 0 250f" in body and "Cblb NBLB 0 250f" in body and ".param tedge=500p" in body
+
+
+@pytest.mark.parametrize("text, value", [("0.3p", 0.3e-12), ("50u", 50e-6), ("3", 3.0), ("1.5meg", 1.5e6)])
+def test_spice_numbers(text, value):
+    assert sizing.parse_value(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "0.3 pF", "abc", "1e"])
+def test_a_garbled_number_fails(text):
+    with pytest.raises(DesignError, match="is not a SPICE number"):
+        sizing.parse_value(text)
+
+
+# LIMITS AND THE COMMAND
+def test_limits_come_from_the_configuration():
+    assert sizing.limits(ROOT / "signoff" / "sa_cross.toml") == BOUNDS
+
+
+def test_a_configuration_without_the_energy_row_fails(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(DesignError, match="lacks the row or bound"):
+        sizing.limits(CASES / "study.toml")
+
+
+@pytest.mark.parametrize("words, message", [
+    (["--precharge", "1.5"], "is not a fraction of VDD"),
+    (["--yield-sigma", "-3"], "must be positive"),
+    (["--bitline-cap", "big"], "is not a SPICE number"),
+])
+def test_bad_settings_fail_cleanly(capsys, tmp_path, words, message):
+    settings = {"--bitline-cap": "0.3p", "--precharge": "0.5", "--yield-sigma": "3"}
+    settings.update(dict(zip(words[::2], words[1::2])))
+    out = tmp_path / "sa_cross.toml"
+    argv = ["size", "sa_cross", "--out", str(out), "--mismatch", str(ROOT / "design" / "mismatch.toml")]
+    status = main(argv + [word for pair in settings.items() for word in pair])
+    assert status != 0
+    assert message in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_the_design_file_loads_and_holds_the_hand_tables(devices, tmp_path):
+    values = {(corner, edge): {"mean_mv": -0.5, "pair": 0.85, "load": 0.2}
+              for corner in ("tt_025C_3v30", "ff_125C_3v63") for edge in sizing.EDGES}
+    result = {"devices": devices, "measured": values, "coefficients": COEFFICIENTS, "settings": SETTINGS,
+              "bounds": BOUNDS, "offset_mv": 25.0, "energy_pj": 0.78, "gave_way": None}
+    path = tmp_path / "sa_cross.toml"
+    path.write_text(sizing.design_text(result, "birsa size sa_cross", "design/sa_cross.start.toml"))
+    loaded = design.load(path, list(design.ROLES))
+    assert loaded == devices
+    data = read_toml(path, "design file")
+    sigma = sizing.hand_sigma(devices, COEFFICIENTS, "tt_025C_3v30", values["tt_025C_3v30", "100p"])
+    assert data["hand_sigma_mv"]["offset"]["tt_025C_3v30"] == round(sigma, 2)
+    assert set(data["hand_sigma_mv"]) == {"offset", "offset_slow_sae"}
+    assert data["hand_swing_6sigma_mv"]["ff_125C_3v63"] == round(0.5 + 6 * sigma, 2)
+    assert path.read_text().startswith("# Generated by 'birsa size sa_cross'")
