@@ -27,6 +27,17 @@ FINGER_COUNTS = (4, 8)
 
 
 @dataclass(frozen=True)
+class Loss:
+    tag: str
+    kind: str                   # target, energy or height
+    pair: Device
+    load: Device
+    offset_mv: float
+    energy_pj: float | None
+    reason: str
+
+
+@dataclass(frozen=True)
 class Settings:
     bitline_cap: float          # F
     precharge: float            # fraction of VDD
@@ -165,9 +176,9 @@ def candidates(role, devices, width_limit):
     return found
 
 
-def energy(devices, settings, tag):
+def energy(devices, settings, name):
     body = cells_text(devices) + bench_body("read", settings, "500p")
-    return spice.simulate(spice.Run(f"{tag}/energy", body, ENERGY_CORNER, 1, ("energy_pj",)))["energy_pj"]
+    return spice.simulate(spice.Run(name, body, ENERGY_CORNER, 1, ("energy_pj",)))["energy_pj"]
 
 
 def area(device):
@@ -207,8 +218,8 @@ def choose(devices, coefficients, measured, settings, bounds, tag, log):
                 if offset > limit:
                     continue
                 if pair_height + load_height > height_left:
-                    log.append((tag, pair, load, offset, None, f"the pairs are {pair_height + load_height:.2f} um high, "
-                                f"over the {height_left:.2f} um left under the area row"))
+                    log.append(Loss(tag, "height", pair, load, offset, None, f"the pairs are {pair_height + load_height:.2f} "
+                                    f"um high, over the {height_left:.2f} um left under the area row"))
                     continue
                 if any(area(pair) >= big_pair - 1e-9 and area(load) >= big_load - 1e-9 for big_pair, big_load in over_energy):
                     break
@@ -219,12 +230,13 @@ def choose(devices, coefficients, measured, settings, bounds, tag, log):
                 pj = energy(trial, settings, f"{tag}/energy{energy_runs}")
                 if pj <= bounds["energy_pj"]:
                     return pair, load, offset, pj, gave_way
-                log.append((tag, pair, load, offset, pj, "read energy over the row"))
+                log.append(Loss(tag, "energy", pair, load, offset, pj, "read energy over the row"))
                 over_energy.append((area(pair), area(load)))
                 break
             else:
                 if best[0] > limit and gave_way is None:
-                    log.append((tag, pair, best[1], best[0], None, f"over the {limit:.2f} mV target with its best load"))
+                    log.append(Loss(tag, "target", pair, best[1], best[0], None,
+                                    f"over the {limit:.2f} mV target with its best load"))
     raise DesignError("no candidate pair meets the offset row within the width, height and energy rows")
 
 
@@ -355,8 +367,12 @@ def summary(result):
                      f"{chosen['pair'].length:g}, load {chosen['load'].fingers} x {chosen['load'].finger_width:g} / "
                      f"{chosen['load'].length:g}, {chosen['offset_mv']:.2f} mV, then {chosen['settled_mv']:.2f} mV "
                      f"with the sensitivities measured on it")
-    for tag, pair, load, offset, pj, reason in result["log"][-LOST_SHOWN:]:
-        energy_text = f"{pj:.3f} pJ" if pj is not None else "no energy run"
-        lines.append(f"lost in {tag}: pair {pair.fingers} x {pair.finger_width:g} / {pair.length:g}, load {load.fingers} x "
-                     f"{load.finger_width:g} / {load.length:g}: {offset:.2f} mV, {energy_text}, {reason}")
+    # every loss on energy or height, and the nearest misses of the target in the last pass
+    last = result["log"][-1].tag if result["log"] else None
+    misses = [loss for loss in result["log"] if loss.kind == "target" and loss.tag == last]
+    for loss in [loss for loss in result["log"] if loss.kind != "target"] + misses[-LOST_SHOWN:]:
+        energy_text = f"{loss.energy_pj:.3f} pJ" if loss.energy_pj is not None else "no energy run"
+        lines.append(f"lost in {loss.tag}: pair {loss.pair.fingers} x {loss.pair.finger_width:g} / {loss.pair.length:g}, "
+                     f"load {loss.load.fingers} x {loss.load.finger_width:g} / {loss.load.length:g}: "
+                     f"{loss.offset_mv:.2f} mV, {energy_text}, {loss.reason}")
     return "\n".join(lines)

@@ -2,7 +2,7 @@
 
 Birsa sizes, draws and characterises the sense amplifiers of a small 3.3 V register SRAM for an always-on domain, on SKY130 thick-oxide devices (`sky130_fd_pr__nfet_g5v0d10v5`, `sky130_fd_pr__pfet_g5v0d10v5`) at 3.3 V ± 10 % from -40 to 125 °C. The read path is the one of CMOS Design, chapter Memories, A 64 Bit Static RAM (sections Precharge Circuit, Column Selection Circuit and Analog Amplifier): bitlines precharged to VDD/2 with 0.3 pF each, nMOS column pass devices, and a sense amplifier. The central amplifier is `sa_cross`, a latch-type amplifier with cross-coupled positive feedback. Birsa is a Python package with a command line that writes the SPICE netlists and draws the layouts with gdstk.
 
-So far the thick-oxide device generators, the two matched pairs of `sa_cross` and the schematic of the whole amplifier are built. `sa_cross` has no layout yet.
+So far the thick-oxide device generators, the two matched pairs of `sa_cross`, the schematic of the whole amplifier and the first half of its sizing are built. `sa_cross` has no layout yet.
 
 | Cell | Devices | Ports |
 |---|---|---|
@@ -12,7 +12,7 @@ So far the thick-oxide device generators, the two matched pairs of `sa_cross` an
 
 SAE must have rail-to-rail edges of 500 ps or faster. The rows of the read and offset benches are signed off at 100 ps and at 500 ps edges.
 
-The device sizes are in `design/sa_cross.toml`, with the hand calculation beside them. Every design rule that the generators use is in `birsa/kit.py`, with the rule's name from the kit's KLayout deck or Magic's tech file.
+The device sizes are in `design/sa_cross.toml`, which `birsa size` writes with the hand estimates beside them. Every design rule that the generators use is in `birsa/kit.py`, with the rule's name from the kit's KLayout deck or Magic's tech file.
 
 ## Set-up
 
@@ -21,11 +21,25 @@ Birsa needs the `chip` machine's tools on PATH (`signoff`, Magic, Netgen, KLayou
 With those in place, two commands build and test everything:
 
 ```
-make        # creates .venv when needed, then builds every netlist and layout into cells/ and build/
-make test   # unit and bench tests, then signoff run signoff/sa_cross.toml, then the extracted netlists
+make        # creates .venv when needed, sizes into build/design/, builds every netlist and layout
+make test   # tests, birsa check mismatch, signoff run, birsa check offset, then the extracted netlists
 ```
 
-`make` creates `.venv` and installs the package into it with pip when the environment is missing or older than `pyproject.toml`. pip fetches gdstk, NumPy and pytest from PyPI, and setuptools as the build backend. `make test` fails when the unit tests fail or when signoff ends in SIGNOFF FAIL. The single commands are `birsa netlist CELL` (writes `cells/CELL.spice`) and `birsa layout CELL` (writes `build/gds/CELL.gds`), run as `.venv/bin/birsa`. `.ci/run` installs its apt packages, removes `.venv`, runs `make` and `make test`, and prints the pending list.
+`make` creates `.venv` and installs the package into it with pip when the environment is missing or older than `pyproject.toml`. pip fetches gdstk, NumPy and pytest from PyPI, and setuptools as the build backend. `make test` fails when a test or an own check fails, or when signoff ends in SIGNOFF FAIL. The single commands are `birsa netlist CELL` (writes `cells/CELL.spice`) and `birsa layout CELL` (writes `build/gds/CELL.gds`), run as `.venv/bin/birsa`. `.ci/run` installs its apt packages, removes `.venv`, runs `make` and `make test`, and prints the pending list.
+
+## Sizing
+
+Birsa runs its own ngspice decks for the sizing, with the sections of the kit's combined model library that signoff's decks hold, one thread a run and one folder a run under `build/birsa/`. `make` runs both steps into `build/design/`, and signoff's `rebuilt` check compares those files with the committed ones in `design/`. `make design` copies a new sizing into `design/` for a commit.
+
+| Command | Writes | What it does |
+|---|---|---|
+| `birsa mismatch` | `design/mismatch.toml` | 100 diode-connected pairs a deck, 8 geometries of each device type at `tt_025C_3v30` and both slow corners, each deck with its own seed, and the Pelgrom coefficient of the pair fitted through the origin |
+| `birsa size sa_cross --bitline-cap 0.3p --precharge 0.5 --yield-sigma 3` | `design/sa_cross.toml` | Measures the offset sensitivity of each pair with a 20 mV source on one device's gates, and keeps the smallest input pair, and the smallest load from that of `design/sa_cross.start.toml` up, whose mean plus 3 hand sigma stays within 75 % of the offset row, with the read energy and the height under the area row as constraints. Every other role keeps its size from `design/sa_cross.start.toml` |
+| `birsa check mismatch` | | Fails when a fitted coefficient is more than 15 % from sqrt(2) times the kit's card value |
+| `birsa check offset sa_cross` | | Fails when the hand sigma and signoff's Monte Carlo sigma differ by more than a factor of 1.5 at any corner. It runs after `signoff run` in `make test` |
+| `birsa montecarlo sa_cross --corner C --samples N --first-seed S` | | The offset bench with mismatch at one corner, outside CI, one seed a sample |
+
+The bare-pair decks of `birsa mismatch` are written by Birsa, so the plan's `pair` bench is not a file in `benches/`.
 
 ## Benches
 

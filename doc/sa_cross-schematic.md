@@ -4,6 +4,8 @@
 
 We studied the schematic against every binding row and the project's rows at the five locked corners, with 40 mismatch samples each. The cell has no layout yet, so every figure here is from the schematic.
 
+This study is of the hand sizes below. The sizing step has since chosen a larger input pair and load pair, and the sa_cross sizing report gives the rows of the sized schematic.
+
 ## Ports
 
 | Port | Direction | Description |
