@@ -1,6 +1,6 @@
 import math
 import re
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 from birsa import design, kit, mismatch, netlist, spice, study

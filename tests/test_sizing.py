@@ -4,7 +4,6 @@ import pytest
 
 from birsa import design, sizing
 from birsa.cli import main
-from birsa.design import Device
 from birsa.design_error import DesignError
 from birsa.toml_file import read_toml
 from conftest import CASES, ROOT
@@ -13,7 +12,6 @@ START = ROOT / "design" / "sa_cross.start.toml"
 COEFFICIENTS = {"n": {"all": 11.6}, "p": {"all": 17.0}}
 BOUNDS = {"offset_mv": 35.0, "energy_pj": 1.0, "area_um2": 500.0, "width_um": 14.0}
 SETTINGS = sizing.Settings(0.3e-12, 0.5, 3.0)
-NMOS = "sky130_fd_pr__nfet_g5v0d10v5"
 
 
 @pytest.fixture
