@@ -3,7 +3,7 @@ PYTHON = $(VENV)/bin/python
 INSTALLED = $(VENV)/installed
 BIRSA = $(PYTHON) -m birsa.cli
 DESIGN = design/sa_cross.toml
-SIZING = --bitline-cap 0.3p --precharge 0.5 --yield-sigma 3
+SIZING = --bitline-cap 0.3p --precharge 0.5 --yield-sigma 3 --read-current 50u
 SIZED = build/design/mismatch.toml build/design/sa_cross.toml
 CELLS = sa_cross_pair sa_cross_load
 
@@ -27,7 +27,7 @@ sizing: $(SIZED)
 build/design/mismatch.toml: birsa/mismatch.py birsa/spice.py signoff/sa_cross.limits.toml | $(INSTALLED)
 	$(BIRSA) mismatch --out $@
 
-build/design/sa_cross.toml: build/design/mismatch.toml design/sa_cross.start.toml benches/offset.sp benches/read.sp \
+build/design/sa_cross.toml: build/design/mismatch.toml design/sa_cross.start.toml $(wildcard benches/*.sp) \
   signoff/sa_cross.toml $(SOURCES) | $(INSTALLED)
 	$(BIRSA) size sa_cross $(SIZING) --mismatch build/design/mismatch.toml --out $@
 

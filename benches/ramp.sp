@@ -1,6 +1,7 @@
 * sa_cross latch split against the bitline split while the cell reads
 .param iread=50u
 .param tstart=1n
+.param swing=0.1
 
 Vdd VDD 0 {vdd}
 Vss VSS 0 0
@@ -19,9 +20,12 @@ Xcolb BLB VDD NBLB VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
 Iread NBLB 0 PWL(0 0 {tstart} 0 {tstart+10p} {iread})
 
 .tran 5p 4n
-.meas tran t_bitline when par('v(NBL)-v(NBLB)')=0.1 rise=1
-.meas tran t_latch when par('v(xdut.Q)-v(xdut.QB)')=0.1 rise=1
+.meas tran t_bitline when par('v(NBL)-v(NBLB)')='swing' rise=1
+.meas tran t_latch when par('v(xdut.Q)-v(xdut.QB)')='swing' rise=1
 .meas tran bitline_ns param='(t_bitline-tstart)*1e9'
 .meas tran lag_ns param='(t_latch-t_bitline)*1e9'
-.meas tran latch_split_mv find par('1e3*(v(xdut.Q)-v(xdut.QB))') when par('v(NBL)-v(NBLB)')=0.1 rise=1
+.meas tran latch_split_mv find par('1e3*(v(xdut.Q)-v(xdut.QB))') when par('v(NBL)-v(NBLB)')='swing' rise=1
+
+* SENSE-ENABLE DELAY, FROM THE START OF THE READ CURRENT UNTIL Q - QB HOLDS THE SWING
+.meas tran latch_ns param='(t_latch-tstart)*1e9'
 .end

@@ -52,10 +52,11 @@ def _size(args):
     _cell(args.cell)
     if args.cell != "sa_cross":
         raise DesignError(f"birsa size has no sizing step for {args.cell}")
-    settings = sizing.Settings(*(sizing.parse_value(value) for value in (args.bitline_cap, args.precharge, args.yield_sigma)))
+    settings = sizing.Settings(*(sizing.parse_value(value) for value in
+                                 (args.bitline_cap, args.precharge, args.yield_sigma, args.read_current)))
     result = sizing.size(settings, Path(args.mismatch), Path(args.start), Path(args.config))
     command = (f"birsa size {args.cell} --bitline-cap {args.bitline_cap} --precharge {args.precharge} "
-               f"--yield-sigma {args.yield_sigma}")
+               f"--yield-sigma {args.yield_sigma} --read-current {args.read_current}")
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(sizing.design_text(result, command, args.start))
@@ -71,6 +72,12 @@ def _montecarlo(args):
         raise DesignError(f"birsa montecarlo has no offset bench for {args.cell}")
     settings = sizing.Settings(*(sizing.parse_value(value) for value in (args.bitline_cap, args.precharge, "3")))
     print(montecarlo.offset_report(Path(args.design), args.corner, args.samples, args.first_seed, settings))
+
+
+def _plot(args):
+    from birsa import plot
+
+    print(plot.foot_sweep(Path(args.design), Path(args.out)))
 
 
 def _mismatch(args):
@@ -124,6 +131,7 @@ def main(argv=None):
     command.add_argument("--bitline-cap", required=True, help="bitline capacitance, such as 0.3p")
     command.add_argument("--precharge", required=True, help="bitline precharge as a fraction of VDD")
     command.add_argument("--yield-sigma", required=True, help="sigmas of offset that the row must hold")
+    command.add_argument("--read-current", required=True, help="bitcell read current, such as 50u")
     command.add_argument("--start", default="design/sa_cross.start.toml", help="sizes that the step starts from")
     command.add_argument("--mismatch", default="design/mismatch.toml", help="file written by birsa mismatch")
     command.add_argument("--config", default="signoff/sa_cross.toml", help="signoff configuration with the rows")
@@ -139,6 +147,11 @@ def main(argv=None):
     command.add_argument("--bitline-cap", default="0.3p")
     command.add_argument("--precharge", default="0.5")
     command.set_defaults(handler=_montecarlo)
+
+    command = commands.add_parser("plot-foot", help="plot the foot sweep of a design file")
+    command.add_argument("--design", default="design/sa_cross.toml", help="design file")
+    command.add_argument("--out", default="doc/sa_cross-foot-sweep.png", help="output PNG")
+    command.set_defaults(handler=_plot)
 
     checks = commands.add_parser("check", help="own checks").add_subparsers(dest="check", required=True)
     command = checks.add_parser("mismatch", help="fitted coefficients against the kit's card")

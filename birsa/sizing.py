@@ -10,13 +10,16 @@ from birsa.layout import cells
 
 CONFIG = Path("signoff/sa_cross.toml")
 START = Path("design/sa_cross.start.toml")
-CHOSEN = ("pair", "load")
+CHOSEN = ("pair", "load", "foot")
 SHIFT_MV = 20.0
 TARGET = 0.75                   # of the offset row, for mean + yield-sigma x hand sigma
 PERIPHERY_HEIGHT_UM = 14.0      # two device rows for the gates, foot, head and logic
 ENERGY_CORNER = "ff_125C_3v63"
 EDGES = {"100p": "offset", "500p": "offset_slow_sae"}
 PASSES = 3
+FOOT_WINDOW = 0.05              # of the fastest foot's delay
+FOOT_GLITCH = 0.25              # of the glitch row, for a foot to count
+MIN_SWING_MV = 100.0
 MAX_ENERGY_RUNS = 12
 LOST_SHOWN = 8
 
@@ -24,6 +27,8 @@ LOST_SHOWN = 8
 FINGER_WIDTHS = (0.42, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.2, 1.4, 1.6, 1.8, 2.0)
 LENGTHS = (0.5, 0.6, 0.7, 0.8, 1.0, 1.2)
 FINGER_COUNTS = (4, 8)
+FOOT_WIDTHS = (0.42, 0.7, 1.0, 1.5, 2.0, 3.0)
+FOOT_LENGTHS = (0.5, 0.7, 1.0)
 
 
 @dataclass(frozen=True)
@@ -42,6 +47,7 @@ class Settings:
     bitline_cap: float          # F
     precharge: float            # fraction of VDD
     yield_sigma: float
+    read_current: float = 50e-6  # A, the bitcell's, until it is drawn
 
 
 def parse_value(text):
@@ -61,6 +67,9 @@ def limits(config=CONFIG):
             "energy_pj": rows["energy"]["max"],
             "area_um2": rows["area"]["max"],
             "width_um": rows["width"]["max"],
+            "delay_ns": rows["delay"]["max"],
+            "current_na": rows["disabled_current"]["max"],
+            "glitch_pct": rows["glitch"]["max"],
         }
     except KeyError as error:
         raise DesignError(f"configuration {config} lacks the row or bound {error.args[0]}") from None
@@ -83,16 +92,24 @@ def cells_text(devices, shifts=False):
     return "".join(texts.values())
 
 
-def bench_body(bench, settings, tedge="100p"):
+def bench_body(bench, settings, tedge=None, **params):
+    """A bench of benches/ for an own run, at the settings' precharge and bitline capacitance.
+
+    tedge and params (such as iread or swing) replace the bench's own .param lines.
+    """
     lines = Path("benches", f"{bench}.sp").read_text().splitlines()
     body = "\n".join(lines[1:-1] if lines[-1].strip() == ".end" else lines[1:])
-    replacements = [(".param tedge=100p", f".param tedge={tedge}")]
-    if bench == "offset":
-        replacements += [("{vdd/2+split/2}", f"{{vdd*{settings.precharge:g}+split/2}}"),
-                         ("{vdd/2-split/2}", f"{{vdd*{settings.precharge:g}-split/2}}")]
-    else:
+    replacements = [("{vdd/2", f"{{vdd*{settings.precharge:g}")]
+    if bench in ("read", "ramp"):
         capacitance = f"{settings.bitline_cap * 1e15:g}f"
         replacements += [("Cbl NBL 0 0.3p", f"Cbl NBL 0 {capacitance}"), ("Cblb NBLB 0 0.3p", f"Cblb NBLB 0 {capacitance}")]
+    if tedge:
+        replacements.append((".param tedge=100p", f".param tedge={tedge}"))
+    for name, value in params.items():
+        found = re.search(rf"^\.param {name}=\S+$", body, re.M)
+        if not found:
+            raise DesignError(f"benches/{bench}.sp has no .param {name}")
+        replacements.append((found.group(0), f".param {name}={value}"))
     for old, new in replacements:
         if old not in body:
             raise DesignError(f"benches/{bench}.sp no longer holds {old!r}")
@@ -191,6 +208,108 @@ def order(item):
     return round(area(device), 6), height, device.length, device.fingers, device.finger_width
 
 
+# FOOT
+def corner_groups(corner_names, limits=spice.LIMITS):
+    """Slow corners for delay, fast ones for energy, hot ones for the disabled current."""
+    known = spice.corners(limits)
+    missing = [name for name in corner_names if name not in known]
+    if missing:
+        raise DesignError(f"corners {', '.join(missing)} are not in {limits}")
+    chosen = [known[name] for name in corner_names]
+    hottest = max(corner.temp for corner in chosen)
+    groups = {
+        "slow": [c.name for c in chosen if c.process == "ss"],
+        "fast": [c.name for c in chosen if c.process == "ff"],
+        "hot": [c.name for c in chosen if c.temp == hottest],
+    }
+    for group, names in groups.items():
+        if not names:
+            raise DesignError(f"the configuration has no {group} corner for the foot sweep")
+    return groups
+
+
+def foot_sweep(devices, settings, groups, tag):
+    """Nominal read transients and operating points of every foot candidate."""
+    model = devices["foot"].model
+    feet = [Device(model, width, length, 1) for width in FOOT_WIDTHS for length in FOOT_LENGTHS]
+    runs, keys = [], []
+    for foot in feet:
+        trial = dict(devices, foot=foot)
+        cells = cells_text(trial)
+        name = f"{tag}/w{foot.finger_width:g}_l{foot.length:g}"
+        for corner in groups["slow"] + groups["fast"]:
+            runs.append(spice.Run(f"{name}/read_{corner}", cells + bench_body("read", settings),
+                                  corner, 1, ("delay_ns", "energy_pj", "glitch_pct")))
+            keys.append((foot, "read", corner))
+        for corner in groups["hot"]:
+            runs.append(spice.Run(f"{name}/idle_{corner}", cells + bench_body("idle", settings),
+                                  corner, 1, ("current_na",)))
+            keys.append((foot, "idle", corner))
+    return sweep_table(feet, keys, spice.simulate_all(runs), groups)
+
+
+def sweep_table(feet, keys, results, groups):
+    figures = {}
+    for (foot, bench, corner), result in zip(keys, results, strict=True):
+        for name, value in result.items():
+            if name in ("delay_ns", "current_na") and value < 0:
+                raise DesignError(f"the foot sweep's {bench} run at {corner} gave {name} = {value}")
+            figures[foot, name, corner] = value
+    table = []
+    for foot in feet:
+        try:
+            table.append({
+                "foot": foot,
+                "delay_ns": max(figures[foot, "delay_ns", corner] for corner in groups["slow"]),
+                "glitch_pct": max(figures[foot, "glitch_pct", corner] for corner in groups["slow"] + groups["fast"]),
+                "energy_pj": max(figures[foot, "energy_pj", corner] for corner in groups["fast"]),
+                "current_na": max(figures[foot, "current_na", corner] for corner in groups["hot"]),
+            })
+        except KeyError as error:
+            raise DesignError(f"the foot sweep has no {error.args[0][1]} of foot {foot} at {error.args[0][2]}") from None
+    return table
+
+
+def choose_foot(table, bounds):
+    """The smallest foot whose delay is within FOOT_WINDOW of the fastest that meets every row.
+
+    A weak foot lets the head pull both latch nodes up before it has resolved
+    them, so DOUT rises early in the read of a one and partly in the read of a
+    zero. Such a foot is fast for the wrong reason, so a foot counts only while
+    its nominal glitch stays within FOOT_GLITCH of the glitch row.
+    """
+    legal = [entry for entry in table
+             if entry["energy_pj"] <= bounds["energy_pj"] and entry["current_na"] <= bounds["current_na"]
+             and entry["glitch_pct"] <= FOOT_GLITCH * bounds["glitch_pct"] and entry["delay_ns"] <= bounds["delay_ns"]]
+    if not legal:
+        raise DesignError("no foot of the sweep meets the delay, energy and disabled current rows "
+                          f"with its glitch within {100 * FOOT_GLITCH:g} % of the row")
+    fastest = min(entry["delay_ns"] for entry in legal)
+    near = [entry for entry in legal if entry["delay_ns"] <= fastest * (1 + FOOT_WINDOW)]
+    return min(near, key=lambda entry: (round(area(entry["foot"]), 6), entry["delay_ns"], entry["foot"].finger_width))
+
+
+# SENSE-ENABLE DELAY
+def sense_delays(devices, settings, swing_mv, corner_names, tag):
+    """Time from the start of the read current until Q - QB holds the swing, at each corner."""
+    body = cells_text(devices) + bench_body("ramp", settings, iread=f"{settings.read_current:g}",
+                                            swing=f"{swing_mv * 1e-3:g}")
+    figures = ("bitline_ns", "lag_ns", "latch_ns")
+    runs = [spice.Run(f"{tag}/ramp_{corner}", body, corner, 1, figures) for corner in corner_names]
+    found = {}
+    for corner, result in zip(corner_names, spice.simulate_all(runs), strict=True):
+        if not 0 < result["bitline_ns"] <= result["latch_ns"]:
+            raise DesignError(f"the ramp run at {corner} gave a latch time of {result['latch_ns']} ns "
+                              f"before the bitline time of {result['bitline_ns']} ns")
+        found[corner] = result
+    return found
+
+
+def hand_bitline_ns(settings, swing_mv):
+    """C dV / I on the bitline."""
+    return settings.bitline_cap * swing_mv * 1e-3 / settings.read_current * 1e9
+
+
 # SIZING
 def choose(devices, coefficients, measured, settings, bounds, tag, log):
     """The smallest input pair, with the smallest load from the present one up, that meets the target.
@@ -240,41 +359,65 @@ def choose(devices, coefficients, measured, settings, bounds, tag, log):
     raise DesignError("no candidate pair meets the offset row within the width, height and energy rows")
 
 
-def size(settings, mismatch_path, start=START, config=CONFIG, tag="size"):
-    if not 0 < settings.precharge < 1:
-        raise DesignError(f"precharge {settings.precharge} is not a fraction of VDD")
-    if settings.bitline_cap <= 0 or settings.yield_sigma <= 0:
-        raise DesignError("the bitline capacitance and the yield sigma must be positive")
-    coefficients = mismatch.coefficients(mismatch_path)
-    bounds = limits(config)
-    corner_names = study.corners(config)
-    devices = design.load(start, list(design.ROLES))
-
-    log, passes = [], []
-    measured = sensitivities(devices, settings, f"{tag}/start", corner_names)
-    for number in range(1, PASSES + 1):
+def size_pairs(devices, coefficients, measured, settings, bounds, corner_names, tag, log, passes):
+    """Pairs chosen and their sensitivities measured again, until the choice holds the target."""
+    for number in range(len(passes) + 1, len(passes) + PASSES + 1):
         pair, load, offset, pj, gave_way = choose(devices, coefficients, measured, settings, bounds,
                                                   f"{tag}/pass{number}", log)
         devices = dict(devices, pair=pair, load=load)
         measured = sensitivities(devices, settings, f"{tag}/pass{number}", corner_names)
         settled = worst_offset(devices, coefficients, measured, settings.yield_sigma)
-        passes.append({"pair": pair, "load": load, "offset_mv": offset, "settled_mv": settled, "energy_pj": pj})
+        passes.append({"pair": pair, "load": load, "foot": devices["foot"], "offset_mv": offset,
+                       "settled_mv": settled, "energy_pj": pj})
         if gave_way or settled <= TARGET * bounds["offset_mv"]:
-            break
-    else:
-        raise DesignError(f"the choice did not settle in {PASSES} passes of the sensitivity measurement")
+            return devices, measured, settled, gave_way
+    raise DesignError(f"the choice did not settle in {PASSES} passes of the sensitivity measurement")
 
+
+def size(settings, mismatch_path, start=START, config=CONFIG, tag="size"):
+    if not 0 < settings.precharge < 1:
+        raise DesignError(f"precharge {settings.precharge} is not a fraction of VDD")
+    if min(settings.bitline_cap, settings.yield_sigma, settings.read_current) <= 0:
+        raise DesignError("the bitline capacitance, the yield sigma and the read current must be positive")
+    coefficients = mismatch.coefficients(mismatch_path)
+    bounds = limits(config)
+    corner_names = study.corners(config)
+    groups = corner_groups(corner_names)
+    devices = design.load(start, list(design.ROLES))
+
+    # Pairs on the start foot, then the foot on the chosen pairs. The
+    # sensitivities move with the foot, so they are measured again on it,
+    # and the pairs are chosen again where the target no longer holds.
+    log, passes = [], []
+    measured = sensitivities(devices, settings, f"{tag}/start", corner_names)
+    devices, measured, settled, gave_way = size_pairs(devices, coefficients, measured, settings, bounds,
+                                                      corner_names, tag, log, passes)
+    sweep = foot_sweep(devices, settings, groups, f"{tag}/foot")
+    foot = choose_foot(sweep, bounds)["foot"]
+    if foot != devices["foot"]:
+        devices = dict(devices, foot=foot)
+        measured = sensitivities(devices, settings, f"{tag}/foot_chosen", corner_names)
+        settled = worst_offset(devices, coefficients, measured, settings.yield_sigma)
+        if settled > TARGET * bounds["offset_mv"] and not gave_way:
+            devices, measured, settled, gave_way = size_pairs(devices, coefficients, measured, settings, bounds,
+                                                              corner_names, tag, log, passes)
+
+    swing_mv = max(settled, MIN_SWING_MV)
     return {
         "devices": devices,
         "measured": measured,
         "coefficients": coefficients,
         "offset_mv": settled,
-        "energy_pj": passes[-1]["energy_pj"],
+        "energy_pj": energy(devices, settings, f"{tag}/final_energy"),
         "gave_way": gave_way,
         "log": log,
         "passes": passes,
         "bounds": bounds,
         "settings": settings,
+        "sweep": sweep,
+        "groups": groups,
+        "swing_mv": swing_mv,
+        "sense": sense_delays(devices, settings, swing_mv, corner_names, f"{tag}/sense"),
     }
 
 
@@ -307,6 +450,7 @@ def design_text(result, command, start):
         f"bitline_cap_pf = {_number(settings.bitline_cap * 1e12, 4)}",
         f"precharge = {_number(settings.precharge, 4)}",
         f"yield_sigma = {_number(settings.yield_sigma, 3)}",
+        f"read_current_ua = {_number(settings.read_current * 1e6, 3)}",
         f"offset_target_mv = {_number(TARGET * bounds['offset_mv'], 3)}  # of the {bounds['offset_mv']:g} mV row",
         f"offset_mv = {_number(result['offset_mv'], 2)}  # mean + yield sigma x hand sigma, worst corner and edge",
         f"read_energy_pj = {_number(result['energy_pj'], 3)}  # {ENERGY_CORNER}, 500 ps SAE edges, nominal",
@@ -320,6 +464,12 @@ def design_text(result, command, start):
         lines += ["", f"# {device.fingers} x {device.finger_width:g} x {device.length:g} = {area(device):.3g} um2 a device, "
                   f"pair sigma {sigma:.2f} mV with {coefficients[polarity]['all']:g} mV um"]
         lines += _device_lines(role, device)
+
+    # Foot, the smallest within the window of the fastest in the sweep
+    foot = devices["foot"]
+    lines += ["", f"# {foot.finger_width:g} / {foot.length:g} um, the smallest foot within {100 * FOOT_WINDOW:g} % of the "
+              f"fastest delay of the sweep below, among feet whose glitch stays within {100 * FOOT_GLITCH:g} % of the row"]
+    lines += _device_lines("foot", foot)
 
     lines += ["", "# Kept as given in the start file"]
     for role in design.ROLES:
@@ -347,6 +497,38 @@ def design_text(result, command, start):
             lines.append(f"{corner} = {{mean_mv = {_number(values['mean_mv'], 2)}, "
                          f"pair = {_number(values['pair'], 3)}, load = {_number(values['load'], 3)}}}")
         lines.append("")
+
+    # Sense-enable delay, the largest over the corners
+    sense = result["sense"]
+    slowest = max(sense, key=lambda corner: sense[corner]["latch_ns"])
+    lines += [
+        "[sense_enable]",
+        f"delay_ns = {_number(sense[slowest]['latch_ns'], 3)}  # at {slowest}",
+        f"swing_mv = {_number(result['swing_mv'], 2)}  # mean + yield sigma x hand sigma, at least {MIN_SWING_MV:g} mV",
+        f"hand_bitline_ns = {_number(hand_bitline_ns(settings, result['swing_mv']), 3)}  # C dV / I",
+        "",
+        "[sense_enable.corners]  # from the start of the read current until Q - QB holds the swing",
+    ]
+    for corner in corner_names:
+        values = sense[corner]
+        lines.append(f"{corner} = {{delay_ns = {_number(values['latch_ns'], 3)}, "
+                     f"bitline_ns = {_number(values['bitline_ns'], 3)}, lag_ns = {_number(values['lag_ns'], 3)}}}")
+    lines.append("")
+
+    groups = result["groups"]
+    lines.append(f"# Foot sweep, nominal: delay the larger read at {' and '.join(groups['slow'])}, glitch at every "
+                 f"one of these, energy at {' and '.join(groups['fast'])}, disabled current at {' and '.join(groups['hot'])}")
+    for entry in result["sweep"]:
+        lines += [
+            "[[foot_sweep]]",
+            f"finger_width_um = {_number(entry['foot'].finger_width, 3)}",
+            f"length_um = {_number(entry['foot'].length, 3)}",
+            f"delay_ns = {_number(entry['delay_ns'], 3)}",
+            f"glitch_pct = {_number(entry['glitch_pct'], 2)}",
+            f"energy_pj = {_number(entry['energy_pj'], 3)}",
+            f"current_na = {_number(entry['current_na'], 3)}",
+            "",
+        ]
     return "\n".join(lines)
 
 
@@ -362,11 +544,19 @@ def summary(result):
     lines.append(f"read energy: {result['energy_pj']:.3f} pJ at {ENERGY_CORNER} with 500 ps edges")
     if result["gave_way"]:
         lines.append(f"gave way: {result['gave_way']}")
+    sense = result["sense"]
+    slowest = max(sense, key=lambda corner: sense[corner]["latch_ns"])
+    lines.append(f"sense-enable delay: {sense[slowest]['latch_ns']:.3f} ns at {slowest}, to a split of "
+                 f"{result['swing_mv']:.1f} mV on Q - QB; C dV / I gives {hand_bitline_ns(result['settings'], result['swing_mv']):.3f} ns")
+    for entry in result["sweep"]:
+        mark = " (chosen)" if entry["foot"] == devices["foot"] else ""
+        lines.append(f"foot {entry['foot'].finger_width:g} / {entry['foot'].length:g}: {entry['delay_ns']:.3f} ns, "
+                     f"{entry['glitch_pct']:.2f} %, {entry['energy_pj']:.3f} pJ, {entry['current_na']:.3f} nA{mark}")
     for pass_number, chosen in enumerate(result["passes"], start=1):
         lines.append(f"pass {pass_number}: pair {chosen['pair'].fingers} x {chosen['pair'].finger_width:g} / "
                      f"{chosen['pair'].length:g}, load {chosen['load'].fingers} x {chosen['load'].finger_width:g} / "
-                     f"{chosen['load'].length:g}, {chosen['offset_mv']:.2f} mV, then {chosen['settled_mv']:.2f} mV "
-                     f"with the sensitivities measured on it")
+                     f"{chosen['load'].length:g}, foot {chosen['foot'].finger_width:g} / {chosen['foot'].length:g}, "
+                     f"{chosen['offset_mv']:.2f} mV, then {chosen['settled_mv']:.2f} mV with the sensitivities measured on it")
     # every loss on energy or height, and the nearest misses of the target in the last pass
     last = result["log"][-1].tag if result["log"] else None
     misses = [loss for loss in result["log"] if loss.kind == "target" and loss.tag == last]

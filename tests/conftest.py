@@ -40,13 +40,20 @@ def layered(case, out_dir):
     return out
 
 
-def _table_lines(table, path):
-    lines = [f"[{'.'.join(path)}]"] if path else []
-    lines += [f"{key} = {_value(value)}" for key, value in table.items() if not isinstance(value, dict)]
+def _table_lines(table, path, array=False):
+    lines = [f"[[{'.'.join(path)}]]" if array else f"[{'.'.join(path)}]"] if path else []
+    lines += [f"{key} = {_value(value)}" for key, value in table.items() if not _nested(value)]
     for key, value in table.items():
         if isinstance(value, dict):
             lines += [""] + _table_lines(value, path + [key])
+        elif _nested(value):
+            for entry in value:
+                lines += [""] + _table_lines(entry, path + [key], array=True)
     return lines
+
+
+def _nested(value):
+    return isinstance(value, dict) or (isinstance(value, list) and value and isinstance(value[0], dict))
 
 
 def _value(value):

@@ -240,3 +240,13 @@ def test_ramp_of_a_known_latch_rc():
     assert near(figures["bitline_ns"], bitline * 1e9)
     assert near(figures["lag_ns"], (low - bitline) * 1e9)
     assert near(figures["latch_split_mv"], 1e3 * split(bitline))
+    assert near(figures["latch_ns"], low * 1e9)
+
+
+def test_sense_enable_delay_against_the_hand_figure():
+    # C dV / I on the bitline plus the RC lag into the latch node: 0.6 ns
+    # and 20 kohm into 10 fF; the column device adds a little to the R
+    hand = BITLINE * 0.1 / 50e-6 + 20e3 * 10e-15
+    result, figures = simulate("bench_ramp_fast", "ramp")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert near(figures["latch_ns"], hand * 1e9, 0.10)
