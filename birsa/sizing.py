@@ -15,7 +15,8 @@ SHIFT_MV = 20.0
 TARGET = 0.75                   # of the offset row, for mean + yield-sigma x hand sigma
 PERIPHERY_HEIGHT_UM = 14.0      # two device rows for the gates, foot, head and logic
 ENERGY_CORNER = "ff_125C_3v63"
-EDGES = {"100p": "offset", "500p": "offset_slow_sae"}
+EDGES = ("100p", "500p")          # of the Monte Carlo outside CI
+DEFAULT_EDGE = "100p"           # the benches' own tedge
 PASSES = 3
 FOOT_WINDOW = 0.05              # of the fastest foot's delay
 FOOT_GLITCH = 0.25              # of the glitch row, for a foot to count
@@ -137,18 +138,50 @@ def offset_searches(settings, cases):
 
 
 # OFFSET SENSITIVITIES
-def sensitivities(devices, settings, tag, corner_names):
-    """Nominal offset and the input-referred shift of a known step on N1 and on P1."""
+def offset_rows(config=CONFIG):
+    """Name, SAE edge and corners of every 3-sigma row of the offset bench."""
+    all_corners = study.corners(config)
+    rows = []
+    for row in study.spec_rows(config):
+        if row.get("figure") != "offset.offset_mv" or row.get("statistic") != "3sigma":
+            continue
+        tedge = row.get("at", {}).get("tedge", DEFAULT_EDGE)
+        if not isinstance(tedge, str):
+            raise DesignError(f"row {row['name']} of {config} runs at more than one SAE edge, {tedge}")
+        rows.append((row["name"], tedge, row.get("corners", all_corners)))
+    if not rows:
+        raise DesignError(f"configuration {config} has no 3-sigma row of offset.offset_mv")
+    return rows
+
+
+def conditions(rows):
+    """Each (corner, SAE edge) that an offset row needs, once."""
+    return list(dict.fromkeys((corner, tedge) for _, tedge, corners in rows for corner in corners))
+
+
+def sensitivities(devices, settings, tag, needed):
+    """Nominal offset and the input-referred shift of a known step on N1 and on P1.
+
+    The searches of one corner share a deck, one nominal search and one with
+    each step for every SAE edge needed there.
+    """
     shift = SHIFT_MV * 1e-3
-    cases = [(tedge, shift_n, shift_p) for tedge in EDGES for shift_n, shift_p in ((0, 0), (shift, 0), (0, shift))]
-    body = cells_text(devices, shifts=True) + offset_searches(settings, cases)
-    figures = tuple(f"offset_mv_{number}" for number in range(1, len(cases) + 1))
-    runs = [spice.Run(f"{tag}/offset_{corner}", body, corner, 1, figures) for corner in corner_names]
+    edges = {}
+    for corner, tedge in needed:
+        edges.setdefault(corner, []).append(tedge)
+    runs, cases_of = [], {}
+    for corner, corner_edges in edges.items():
+        cases = [(tedge, shift_n, shift_p) for tedge in corner_edges
+                 for shift_n, shift_p in ((0, 0), (shift, 0), (0, shift))]
+        body = cells_text(devices, shifts=True) + offset_searches(settings, cases)
+        figures = tuple(f"offset_mv_{number}" for number in range(1, len(cases) + 1))
+        runs.append(spice.Run(f"{tag}/offset_{corner}", body, corner, 1, figures))
+        cases_of[corner] = figures
 
     found = {}
-    for corner, result in zip(corner_names, spice.simulate_all(runs)):
-        values = iter(result[name] for name in figures)
-        for tedge in EDGES:
+    for (corner, corner_edges), result in zip(edges.items(), spice.simulate_all(runs), strict=True):
+        values = iter(result[name] for name in cases_of[corner])
+        for tedge in corner_edges:
             nominal, pair, load = (next(values) for _ in range(3))
             found[corner, tedge] = {
                 "mean_mv": nominal,
@@ -209,12 +242,12 @@ def order(item):
 
 
 # FOOT
-def corner_groups(corner_names, limits=spice.LIMITS):
+def corner_groups(corner_names, config=CONFIG):
     """Slow corners for delay, fast ones for energy, hot ones for the disabled current."""
-    known = spice.corners(limits)
+    known = spice.corners(config)
     missing = [name for name in corner_names if name not in known]
     if missing:
-        raise DesignError(f"corners {', '.join(missing)} are not in {limits}")
+        raise DesignError(f"corners {', '.join(missing)} are not in {config}")
     chosen = [known[name] for name in corner_names]
     hottest = max(corner.temp for corner in chosen)
     groups = {
@@ -359,13 +392,13 @@ def choose(devices, coefficients, measured, settings, bounds, tag, log):
     raise DesignError("no candidate pair meets the offset row within the width, height and energy rows")
 
 
-def size_pairs(devices, coefficients, measured, settings, bounds, corner_names, tag, log, passes):
+def size_pairs(devices, coefficients, measured, settings, bounds, needed, tag, log, passes):
     """Pairs chosen and their sensitivities measured again, until the choice holds the target."""
     for number in range(len(passes) + 1, len(passes) + PASSES + 1):
         pair, load, offset, pj, gave_way = choose(devices, coefficients, measured, settings, bounds,
                                                   f"{tag}/pass{number}", log)
         devices = dict(devices, pair=pair, load=load)
-        measured = sensitivities(devices, settings, f"{tag}/pass{number}", corner_names)
+        measured = sensitivities(devices, settings, f"{tag}/pass{number}", needed)
         settled = worst_offset(devices, coefficients, measured, settings.yield_sigma)
         passes.append({"pair": pair, "load": load, "foot": devices["foot"], "offset_mv": offset,
                        "settled_mv": settled, "energy_pj": pj})
@@ -382,25 +415,27 @@ def size(settings, mismatch_path, start=START, config=CONFIG, tag="size"):
     coefficients = mismatch.coefficients(mismatch_path)
     bounds = limits(config)
     corner_names = study.corners(config)
-    groups = corner_groups(corner_names)
+    groups = corner_groups(corner_names, config)
+    rows = offset_rows(config)
+    needed = conditions(rows)
     devices = design.load(start, list(design.ROLES))
 
     # Pairs on the start foot, then the foot on the chosen pairs. The
     # sensitivities move with the foot, so they are measured again on it,
     # and the pairs are chosen again where the target no longer holds.
     log, passes = [], []
-    measured = sensitivities(devices, settings, f"{tag}/start", corner_names)
+    measured = sensitivities(devices, settings, f"{tag}/start", needed)
     devices, measured, settled, gave_way = size_pairs(devices, coefficients, measured, settings, bounds,
-                                                      corner_names, tag, log, passes)
+                                                      needed, tag, log, passes)
     sweep = foot_sweep(devices, settings, groups, f"{tag}/foot")
     foot = choose_foot(sweep, bounds)["foot"]
     if foot != devices["foot"]:
         devices = dict(devices, foot=foot)
-        measured = sensitivities(devices, settings, f"{tag}/foot_chosen", corner_names)
+        measured = sensitivities(devices, settings, f"{tag}/foot_chosen", needed)
         settled = worst_offset(devices, coefficients, measured, settings.yield_sigma)
         if settled > TARGET * bounds["offset_mv"] and not gave_way:
             devices, measured, settled, gave_way = size_pairs(devices, coefficients, measured, settings, bounds,
-                                                              corner_names, tag, log, passes)
+                                                              needed, tag, log, passes)
 
     swing_mv = max(settled, MIN_SWING_MV)
     return {
@@ -416,6 +451,7 @@ def size(settings, mismatch_path, start=START, config=CONFIG, tag="size"):
         "settings": settings,
         "sweep": sweep,
         "groups": groups,
+        "rows": rows,
         "swing_mv": swing_mv,
         "sense": sense_delays(devices, settings, swing_mv, corner_names, f"{tag}/sense"),
     }
@@ -440,7 +476,7 @@ def _device_lines(role, device):
 def design_text(result, command, start):
     devices, measured, coefficients = result["devices"], result["measured"], result["coefficients"]
     settings, bounds = result["settings"], result["bounds"]
-    corner_names = list(dict.fromkeys(corner for corner, _ in measured))
+    corner_names = [corner for corner, tedge in measured if tedge == DEFAULT_EDGE]
     lines = [
         f"# Generated by '{command}'",
         f"# from {start} and the fit of 'birsa mismatch'. Do not edit.",
@@ -476,23 +512,23 @@ def design_text(result, command, start):
         if role not in CHOSEN:
             lines += _device_lines(role, devices[role]) + [""]
 
-    for tedge, row in EDGES.items():
+    for row, tedge, corners in result["rows"]:
         lines.append(f"[hand_sigma_mv.{row}]  # {tedge[:-1]} ps SAE edges")
-        for corner in corner_names:
+        for corner in corners:
             sigma = hand_sigma(devices, coefficients, corner, measured[corner, tedge])
             lines.append(f"{corner} = {_number(sigma, 2)}")
         lines.append("")
 
-    lines.append(f"[hand_swing_6sigma_mv]  # mean + 6 hand sigma, 100 ps SAE edges")
+    lines.append(f"[hand_swing_6sigma_mv]  # mean + 6 hand sigma, {DEFAULT_EDGE[:-1]} ps SAE edges")
     for corner in corner_names:
-        values = measured[corner, "100p"]
+        values = measured[corner, DEFAULT_EDGE]
         swing = abs(values["mean_mv"]) + 6 * hand_sigma(devices, coefficients, corner, values)
         lines.append(f"{corner} = {_number(swing, 2)}")
     lines.append("")
 
-    for tedge, row in EDGES.items():
+    for row, tedge, corners in result["rows"]:
         lines.append(f"[sensitivity.{row}]  # nominal offset and the shift of {SHIFT_MV:g} mV on N1 and on P1, input-referred")
-        for corner in corner_names:
+        for corner in corners:
             values = measured[corner, tedge]
             lines.append(f"{corner} = {{mean_mv = {_number(values['mean_mv'], 2)}, "
                          f"pair = {_number(values['pair'], 3)}, load = {_number(values['load'], 3)}}}")
@@ -509,8 +545,7 @@ def design_text(result, command, start):
         "",
         "[sense_enable.corners]  # from the start of the read current until Q - QB holds the swing",
     ]
-    for corner in corner_names:
-        values = sense[corner]
+    for corner, values in sense.items():
         lines.append(f"{corner} = {{delay_ns = {_number(values['latch_ns'], 3)}, "
                      f"bitline_ns = {_number(values['bitline_ns'], 3)}, lag_ns = {_number(values['lag_ns'], 3)}}}")
     lines.append("")

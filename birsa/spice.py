@@ -6,10 +6,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from birsa import study
 from birsa.design_error import DesignError
-from birsa.toml_file import read_toml
 
-LIMITS = Path("signoff/sa_cross.limits.toml")
+CONFIG = Path("signoff/sa_cross.toml")
 RUNS = Path("build/birsa")
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
@@ -33,18 +33,22 @@ def kit_library():
     return library
 
 
-def corners(limits=LIMITS):
+def corners(config=CONFIG):
+    """The corners of a signoff configuration and of the files it includes."""
     found = {}
-    for table in read_toml(limits, "limits file").get("corner", []):
-        try:
-            corner = Corner(table["name"], table["process"], float(table["vdd"]), float(table["temp"]))
-        except (KeyError, TypeError, ValueError):
-            raise DesignError(f"limits file {limits} has a corner that can't be read: {table}") from None
-        if corner.process not in PROCESSES:
-            raise DesignError(f"limits file {limits}: corner {corner.name} has process {corner.process!r}")
-        found[corner.name] = corner
+    for data in study.configurations(config):
+        for table in data.get("corner", []):
+            try:
+                corner = Corner(table["name"], table["process"], float(table["vdd"]), float(table["temp"]))
+            except (KeyError, TypeError, ValueError):
+                raise DesignError(f"configuration {config} has a corner that can't be read: {table}") from None
+            if corner.process not in PROCESSES:
+                raise DesignError(f"configuration {config}: corner {corner.name} has process {corner.process!r}")
+            if corner.name in found:
+                raise DesignError(f"configuration {config} names corner {corner.name} twice")
+            found[corner.name] = corner
     if not found:
-        raise DesignError(f"limits file {limits} holds no corner")
+        raise DesignError(f"configuration {config} holds no corner")
     return found
 
 
@@ -119,12 +123,12 @@ def read_figures(text, wanted, where):
     return figures
 
 
-def simulate(run, limits=LIMITS, root=RUNS):
-    known = corners(limits)
+def simulate(run, config=CONFIG, root=RUNS):
+    known = corners(config)
     folder = Path(root) / run.name
     path = folder / "run.sp"
     if run.corner not in known:
-        raise DesignError(f"{path}: unknown corner {run.corner}; {limits} holds {', '.join(known)}")
+        raise DesignError(f"{path}: unknown corner {run.corner}; {config} holds {', '.join(known)}")
     folder.mkdir(parents=True, exist_ok=True)
     path.write_text(deck(run, known[run.corner], kit_library()))
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
@@ -142,11 +146,11 @@ def simulate(run, limits=LIMITS, root=RUNS):
     return read_figures(log, run.figures, path)
 
 
-def simulate_all(runs, limits=LIMITS, root=RUNS, workers=None):
+def simulate_all(runs, config=CONFIG, root=RUNS, workers=None):
     """Each run in its own folder, one ngspice thread each, as many at once as there are cores."""
     names = [run.name for run in runs]
     if len(set(names)) != len(names):
         raise DesignError("two runs share a folder")
     workers = workers or os.cpu_count() or 1
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda run: simulate(run, limits, root), runs))
+        return list(pool.map(lambda run: simulate(run, config, root), runs))

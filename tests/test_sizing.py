@@ -209,7 +209,9 @@ def a_result(devices, log=()):
     return {"devices": devices, "measured": values, "coefficients": COEFFICIENTS, "settings": SETTINGS,
             "bounds": BOUNDS, "offset_mv": 25.0, "energy_pj": 0.78, "gave_way": None, "log": list(log),
             "passes": [], "sweep": sweep, "sense": sense, "swing_mv": 100.0,
-            "groups": {"slow": ["ss_125C_2v97"], "fast": ["ff_125C_3v63"], "hot": ["ff_125C_3v63"]}}
+            "groups": {"slow": ["ss_125C_2v97"], "fast": ["ff_125C_3v63"], "hot": ["ff_125C_3v63"]},
+            "rows": [("offset", "100p", ["tt_025C_3v30", "ff_125C_3v63"]),
+                     ("offset_slow_sae", "500p", ["tt_025C_3v30", "ff_125C_3v63"])]}
 
 
 def test_the_design_file_loads_and_holds_the_hand_tables(devices, tmp_path):
@@ -342,3 +344,21 @@ def test_the_sense_enable_delay_is_the_bitline_time_and_the_lag(devices):
     # C dV / I is 0.6 ns; the bitline also charges the latch node and device capacitance
     assert 0.6 < found["bitline_ns"] < 0.7
     assert sizing.hand_bitline_ns(SETTINGS, 100.0) == pytest.approx(0.6)
+
+
+# OFFSET ROWS
+def test_offset_rows_give_their_edge_and_corners(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    rows = sizing.offset_rows(CASES / "sizing_rows.toml")
+    assert rows == [("offset", "100p", ["tt_025C_3v30", "ss_125C_2v97", "ff_n40C_3v63"]),
+                    ("offset_slow", "500p", ["tt_025C_3v30"])]
+    assert sizing.conditions(rows) == [("tt_025C_3v30", "100p"), ("ss_125C_2v97", "100p"), ("ff_n40C_3v63", "100p"),
+                                       ("tt_025C_3v30", "500p")]
+
+
+@pytest.mark.parametrize("case, message", [("sizing_rows_two_edges.toml", "more than one SAE edge"),
+                                           ("bench_corners.toml", "no 3-sigma row of offset.offset_mv")])
+def test_offset_rows_that_can_not_be_sized_fail(monkeypatch, case, message):
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(DesignError, match=message):
+        sizing.offset_rows(CASES / case)
