@@ -76,7 +76,7 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
    * - Second review: the sense-enable delay is timed to the bitline swing, but the latch nodes lag behind it (56 mV of latch split at a 100 mV bitline split, 0.29 ns behind, at ``ss_125C_2v97``)
      - high
      - The sense-enable delay is the time until Q minus QB reaches the required swing, from the ramp bench at the slowest corner
-     - ``test_ramp_of_a_known_latch_rc``; ``signoff sim signoff/sa_cross.toml ramp --schematic --samples 0`` in the schematic study. Open as ``birsa:sizing:sa_cross`` and ``birsa:slice:read_16x4``
+     - ``birsa size sa_cross`` in ``make`` times the sense-enable delay on the ramp bench until Q minus QB holds the required swing (100 mV), at every corner of the configuration, and keeps the largest (0.949 ns at ``ss_125C_2v97``); ``test_sense_enable_delay_against_the_hand_figure``, ``test_ramp_of_a_known_latch_rc``, ``test_a_swing_that_is_never_reached_gives_no_delay``. The slice's check is open as ``birsa:slice:read_16x4``
    * - Second review: kickback is signed off only with ideal 100 ps SAE edges, and the foot on SAE pulls on the bitlines while the transmission gates are still on (13.6 mV at 500 ps edges)
      - medium
      - The foot and then the head switch two and three inverter delays after SAE. Every row of the read and offset benches is held at 500 ps edges too, and the port table limits SAE edges to 500 ps

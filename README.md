@@ -2,7 +2,7 @@
 
 Birsa sizes, draws and characterises the sense amplifiers of a small 3.3 V register SRAM for an always-on domain, on SKY130 thick-oxide devices (`sky130_fd_pr__nfet_g5v0d10v5`, `sky130_fd_pr__pfet_g5v0d10v5`) at 3.3 V ± 10 % from -40 to 125 °C. The read path is the one of CMOS Design, chapter Memories, A 64 Bit Static RAM (sections Precharge Circuit, Column Selection Circuit and Analog Amplifier): bitlines precharged to VDD/2 with 0.3 pF each, nMOS column pass devices, and a sense amplifier. The central amplifier is `sa_cross`, a latch-type amplifier with cross-coupled positive feedback. Birsa is a Python package with a command line that writes the SPICE netlists and draws the layouts with gdstk.
 
-So far the thick-oxide device generators, the two matched pairs of `sa_cross`, the schematic of the whole amplifier and the first half of its sizing are built. `sa_cross` has no layout yet.
+So far the thick-oxide device generators, the two matched pairs of `sa_cross`, the schematic of the whole amplifier and its sizing are built. `sa_cross` has no layout yet.
 
 | Cell | Devices | Ports |
 |---|---|---|
@@ -25,7 +25,7 @@ make        # creates .venv when needed, sizes into build/design/, builds every 
 make test   # tests, birsa check mismatch, signoff run, birsa check offset, then the extracted netlists
 ```
 
-`make` creates `.venv` and installs the package into it with pip when the environment is missing or older than `pyproject.toml`. pip fetches gdstk, NumPy and pytest from PyPI, and setuptools as the build backend. `make test` fails when a test or an own check fails, or when signoff ends in SIGNOFF FAIL. The single commands are `birsa netlist CELL` (writes `cells/CELL.spice`) and `birsa layout CELL` (writes `build/gds/CELL.gds`), run as `.venv/bin/birsa`. `.ci/run` installs its apt packages, removes `.venv`, runs `make` and `make test`, and prints the pending list.
+`make` creates `.venv` and installs the package into it with pip when the environment is missing or older than `pyproject.toml`. pip fetches gdstk, matplotlib, NumPy and pytest from PyPI, and setuptools as the build backend. `make test` fails when a test or an own check fails, or when signoff ends in SIGNOFF FAIL. The single commands are `birsa netlist CELL` (writes `cells/CELL.spice`) and `birsa layout CELL` (writes `build/gds/CELL.gds`), run as `.venv/bin/birsa`. `.ci/run` installs its apt packages, removes `.venv`, runs `make` and `make test`, and prints the pending list.
 
 ## Sizing
 
@@ -34,12 +34,15 @@ Birsa runs its own ngspice decks for the sizing, with the sections of the kit's 
 | Command | Writes | What it does |
 |---|---|---|
 | `birsa mismatch` | `design/mismatch.toml` | 100 diode-connected pairs a deck, 8 geometries of each device type at `tt_025C_3v30` and both slow corners, each deck with its own seed, and the Pelgrom coefficient of the pair fitted through the origin |
-| `birsa size sa_cross --bitline-cap 0.3p --precharge 0.5 --yield-sigma 3` | `design/sa_cross.toml` | Measures the offset sensitivity of each pair with a 20 mV source on one device's gates, and keeps the smallest input pair, and the smallest load from that of `design/sa_cross.start.toml` up, whose mean plus 3 hand sigma stays within 75 % of the offset row, with the read energy and the height under the area row as constraints. Every other role keeps its size from `design/sa_cross.start.toml` |
+| `birsa size sa_cross --bitline-cap 0.3p --precharge 0.5 --yield-sigma 3 --read-current 50u` | `design/sa_cross.toml` | Measures the offset sensitivity of each pair with a 20 mV source on one device's gates, and keeps the smallest input pair, and the smallest load from that of `design/sa_cross.start.toml` up, whose mean plus 3 hand sigma stays within 75 % of the offset row, with the read energy and the height under the area row as constraints. Then it sweeps the foot with nominal read transients and keeps the smallest foot within 5 % of the fastest, among feet that meet the rows with their glitch within a quarter of its row, and times the sense enable on the ramp bench until Q minus QB holds the required swing. Every other role keeps its size from `design/sa_cross.start.toml` |
+| `birsa plot-foot` | `doc/sa_cross-foot-sweep.png` | The foot sweep of `design/sa_cross.toml` as a plot |
 | `birsa check mismatch` | | Fails when a fitted coefficient is more than 15 % from sqrt(2) times the kit's card value |
 | `birsa check offset sa_cross` | | Fails when the hand sigma and signoff's Monte Carlo sigma differ by more than a factor of 1.5 at any corner. It runs after `signoff run` in `make test` |
 | `birsa montecarlo sa_cross --corner C --samples N --first-seed S` | | The offset bench with mismatch at one corner, outside CI, one seed a sample |
 
-The bare-pair decks of `birsa mismatch` are written by Birsa, so the plan's `pair` bench is not a file in `benches/`.
+The bare-pair decks of `birsa mismatch` are written by Birsa, so the plan's `pair` bench is not a file in `benches/`. The plot uses matplotlib, which `make` installs with the other packages.
+
+`signoff/sa_cross_crossings.toml` adds the crossings of the specification's ranges that the locked corners leave out (sf and fs at both temperatures and supplies, `ff_125C_2v97` and `ss_n40C_3v63`) with the binding rows at each. It is run outside CI by `signoff sim signoff/sa_cross_crossings.toml BENCH --schematic --samples 40`. The crossings that set a row's worst value are kept in `signoff/sa_cross.toml` with that row.
 
 ## Benches
 
@@ -50,7 +53,7 @@ The ngspice decks in `benches/` are run by signoff at the corners, samples and c
 | `read.sp` | `delay_ns` (the larger of `delay_one_ns` and `delay_zero_ns`), `kickback_mv`, `energy_pj`, `glitch_pct`, `reset_mv` | yes |
 | `offset.sp` | `offset_mv`, or no figure when the search can't bracket | yes |
 | `idle.sp` | `current_na` | yes |
-| `ramp.sp` | `bitline_ns`, `lag_ns`, `latch_split_mv`, the latch split against the bitline split during a read | no, Birsa's own, as no row uses it |
+| `ramp.sp` | `bitline_ns`, `lag_ns`, `latch_ns`, `latch_split_mv`: the times for the bitlines and for Q minus QB to reach the `swing` parameter (100 mV) under the read current `iread` | no, Birsa's own; the sizing step takes the sense-enable delay from it |
 
 The read bench times the delay to the correct output in both reads, from SAE at 50 %. In the read of a one it is DOUT at 90 % of VDD, and a read that never gets there prints no delay. In the read of a zero it is zero while DOUT stays below 10 % of VDD from SAE rise until 1 ns after SAE falls, and otherwise the last fall of DOUT through 10 % in that window. A latch that lets DOUT rise in the read of a zero therefore gives a long delay and not a short one.
 
