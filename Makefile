@@ -24,7 +24,7 @@ $(INSTALLED): pyproject.toml
 # SIZING, INTO build/design/ FOR SIGNOFF TO COMPARE WITH design/
 sizing: $(SIZED)
 
-build/design/mismatch.toml: birsa/mismatch.py birsa/spice.py signoff/sa_cross.limits.toml | $(INSTALLED)
+build/design/mismatch.toml: birsa/mismatch.py birsa/spice.py signoff/sa_cross.toml signoff/sa_cross.limits.toml | $(INSTALLED)
 	$(BIRSA) mismatch --out $@
 
 build/design/sa_cross.toml: build/design/mismatch.toml design/sa_cross.start.toml $(wildcard benches/*.sp) \

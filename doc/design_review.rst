@@ -56,11 +56,11 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
    * - Load weight from a DC point sizes the input pair past the energy row, and makes the hand sigma 1.5 times the Monte Carlo one
      - high
      - Each pair's offset sensitivity is measured by an offset search with a known shift in series with one device, and the pair step holds energy at ``ff_125C_3v63`` with 500 ps edges as a constraint
-     - ``birsa size sa_cross`` in ``make`` measures both sensitivities at the five corners and both edge rates (input pair 0.81 to 1.02, load pair 0.15 to 0.23), and ``birsa check offset sa_cross`` in the CI run holds the hand sigma within 1.5 of signoff's (0.89 to 1.03 on the schematic, in the sa_cross sizing report), ``test_hand_sigma_is_the_root_sum_of_both_pairs``, ``test_the_smallest_pair_that_meets_the_target_is_chosen``. The new measurement after the foot is chosen is open as ``birsa:sizing:sa_cross``
+     - ``birsa size sa_cross`` in ``make`` measures both sensitivities at every corner and edge rate of the offset rows, again on the chosen foot (input pair 0.65 to 0.91, load pair 0.22 to 0.41), and ``birsa check offset sa_cross`` in the CI run holds the hand sigma within 1.5 of signoff's (0.94 to 1.08 on the schematic, in the sa_cross sizing report), ``test_hand_sigma_is_the_root_sum_of_both_pairs``, ``test_the_smallest_pair_that_meets_the_target_is_chosen``. The read energy at ``ff_125C_3v63`` with 500 ps edges keeps 19 % of margin on the schematic
    * - Offset margin rests on one 40-sample draw, which a fresh draw misses in about 5 % of cases
      - medium
      - The 75 % target is held by the hand sigma, and a 200-sample Monte Carlo at the worst corner and both edge rates confirms it outside CI
-     - The 200-sample Monte Carlo of the sa_cross sizing report, ``birsa montecarlo sa_cross --corner ff_n40C_3v63 --samples 200 --first-seed 1001``, outside CI: mean + 3 sigma 23.67 mV at 100 ps and 25.45 mV at 500 ps edges against the 26.25 mV target
+     - The 200-sample Monte Carlo of the sa_cross sizing report, ``birsa montecarlo sa_cross --corner ff_n40C_3v63 --samples 200 --first-seed 1001``, outside CI: mean + 3 sigma 22.72 mV at 100 ps and 24.49 mV at 500 ps edges against the 26.25 mV target
    * - Nothing after sizing catches a wrong sense-enable delay, since the slice reads correctly with it halved
      - high
      - The slice prints Q minus QB at the 50 % point of SAE at both slow corners, with a case at half the delay
