@@ -121,12 +121,17 @@ class Point:
         return 1 / math.sqrt(self.area)
 
 
+def statistics(values):
+    """Mean and sample standard deviation."""
+    if len(values) < 2:
+        raise DesignError("a sigma needs at least two samples")
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    return mean, sigma
+
+
 def point(deck, figures):
-    differences = [1e3 * figures[f"d{k}"] for k in range(deck.pairs)]
-    if len(differences) < 2:
-        raise DesignError(f"{deck.name}: a sigma needs at least two pairs")
-    mean = sum(differences) / len(differences)
-    sigma = math.sqrt(sum((d - mean) ** 2 for d in differences) / (len(differences) - 1))
+    mean, sigma = statistics([1e3 * figures[f"d{k}"] for k in range(deck.pairs)])
     # rounded as written, so that a fit from the file gives the file's coefficients
     return Point(deck.device, deck.corner, deck.w, deck.l, deck.seed, deck.pairs,
                  round(sigma, 3), round(mean, 3), round(figures["vgs"], 3), round(figures["gdsgm"], 3))

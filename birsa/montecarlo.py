@@ -1,16 +1,6 @@
-import math
-
 from birsa import design, sizing, spice
 from birsa.design_error import DesignError
-
-
-def statistics(values):
-    """Mean and sample standard deviation."""
-    if len(values) < 2:
-        raise DesignError("a sigma needs at least two samples")
-    mean = sum(values) / len(values)
-    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
-    return mean, sigma
+from birsa.mismatch import statistics
 
 
 def offset_samples(devices, settings, corner, tedge, seeds):
