@@ -5,13 +5,13 @@ BIRSA = $(PYTHON) -m birsa.cli
 DESIGN = design/sa_cross.toml
 SIZING = --bitline-cap 0.3p --precharge 0.5 --yield-sigma 3 --read-current 50u
 SIZED = build/design/mismatch.toml build/design/sa_cross.toml
-CELLS = sa_cross_pair sa_cross_load
+CELLS = sa_cross sa_cross_pair sa_cross_load
 
-NETLISTS = $(CELLS:%=cells/%.spice) cells/sa_cross.spice
+NETLISTS = $(CELLS:%=cells/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 SOURCES = $(wildcard birsa/*.py birsa/layout/*.py)
 
-.PHONY: all views netlists layout sizing design test extract study clean
+.PHONY: all views netlists layout sizing design test extract study layout-study clean
 
 all: sizing views
 
@@ -66,6 +66,16 @@ study: | $(INSTALLED)
 	$(BIRSA) study --config signoff/sa_cross.toml --values build/signoff/sa_cross/spec/values.csv \
 	  --source "signoff run signoff/sa_cross.toml at commit $$(git rev-parse --short HEAD)" \
 	  --out build/study/sa_cross-schematic-table.md
+
+# Layout study, outside CI: SCHEMATIC and EXTRACTED are the spec/ folders of
+# a signoff run on the schematic and one on the extracted netlist, and
+# SCHEMATIC_RUN and EXTRACTED_RUN name those runs in the table's header
+layout-study: build/gds/sa_cross.gds | $(INSTALLED)
+	test -n "$(SCHEMATIC)" && test -n "$(EXTRACTED)" && test -n "$(SCHEMATIC_RUN)" && test -n "$(EXTRACTED_RUN)"
+	$(BIRSA) plot-layout sa_cross --out doc/sa_cross-layout.png
+	$(BIRSA) study --config signoff/sa_cross.toml --values $(SCHEMATIC)/values.csv --source "$(SCHEMATIC_RUN)" \
+	  --compare $(EXTRACTED)/values.csv --compare-source "$(EXTRACTED_RUN)" --compare-runs $(EXTRACTED) \
+	  --out doc/sa_cross-layout-table.md
 
 clean:
 	rm -rf build

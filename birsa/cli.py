@@ -28,7 +28,7 @@ def _layout(args):
 
     cell = _cell(args.cell)
     design_path = args.design or DESIGN[cell]
-    devices = design.load(design_path)
+    devices = design.load(design_path, netlist.roles(cell))
     out = Path(args.out or Path("build") / "gds" / f"{cell}.gds")
     library = cells.build(cell, devices)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -39,7 +39,12 @@ def _layout(args):
 def _study(args):
     from birsa import study
 
-    text = study.study(args.config, args.values, args.source)
+    if args.compare:
+        if not args.compare_source:
+            raise DesignError("--compare needs --compare-source, the run that made the extracted values")
+        text = study.compare(args.config, args.values, args.source, args.compare, args.compare_source, args.compare_runs)
+    else:
+        text = study.study(args.config, args.values, args.source)
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
@@ -72,6 +77,12 @@ def _montecarlo(args):
         raise DesignError(f"birsa montecarlo has no offset bench for {args.cell}")
     settings = sizing.Settings(*(sizing.parse_value(value) for value in (args.bitline_cap, args.precharge, "3")))
     print(montecarlo.offset_report(Path(args.design), args.corner, args.samples, args.first_seed, settings))
+
+
+def _plot_layout(args):
+    from birsa import plot
+
+    print(plot.layout(Path(args.gds or Path("build") / "gds" / f"{args.cell}.gds"), args.cell, Path(args.out)))
 
 
 def _plot(args):
@@ -119,6 +130,9 @@ def main(argv=None):
     command.add_argument("--config", required=True, help="signoff configuration")
     command.add_argument("--values", required=True, help="spec/values.csv of a signoff run")
     command.add_argument("--source", required=True, help="the run that made the values, for the header")
+    command.add_argument("--compare", help="spec/values.csv of a run on the extracted netlist, set beside --values")
+    command.add_argument("--compare-source", help="the run that made the extracted values")
+    command.add_argument("--compare-runs", help="spec/ folder of that run, whose run logs give a row that signoff left without values")
     command.add_argument("--out", required=True, help="output file")
     command.set_defaults(handler=_study)
 
@@ -152,6 +166,12 @@ def main(argv=None):
     command.add_argument("--design", default="design/sa_cross.toml", help="design file")
     command.add_argument("--out", default="doc/sa_cross-foot-sweep.png", help="output PNG")
     command.set_defaults(handler=_plot)
+
+    command = commands.add_parser("plot-layout", help="draw a small picture of a cell's layout")
+    command.add_argument("cell")
+    command.add_argument("--gds", help="GDS file, by default build/gds/CELL.gds")
+    command.add_argument("--out", required=True, help="output PNG")
+    command.set_defaults(handler=_plot_layout)
 
     checks = commands.add_parser("check", help="own checks").add_subparsers(dest="check", required=True)
     command = checks.add_parser("mismatch", help="fitted coefficients against the kit's card")

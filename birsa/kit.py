@@ -18,14 +18,16 @@ LAYERS = {
     "met1": (68, 20),
     "via": (68, 44),
     "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
     "hvi": (75, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
     "hvntm": (125, 20),
 }
-PINS = {"li1": (67, 16), "met1": (68, 16), "met2": (69, 16)}
-LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5)}
+PINS = {"li1": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
+LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 
 
 @dataclass(frozen=True)
@@ -90,12 +92,22 @@ M2_WIDTH = 0.14               # m2.1
 M2_SPACE = 0.14               # m2.2
 M2_VIA_ENCLOSURE = 0.055      # m2.4
 M2_VIA_ENCLOSURE_END = 0.085  # m2.5, two adjacent sides
+VIA2 = 0.20                   # via2.1a, exact square
+VIA2_SPACE = 0.20             # via2.2
+M2_VIA2_ENCLOSURE = 0.04      # via2.4
+M2_VIA2_ENCLOSURE_END = 0.085  # via2.4a, two adjacent sides
+M3_WIDTH = 0.30               # m3.1
+M3_SPACE = 0.30               # m3.2
+M3_VIA2_ENCLOSURE = 0.065     # m3.4
+M3_VIA2_ENCLOSURE_END = 0.085  # via2.5, two adjacent sides
+M3_AREA = 0.24                # m3.6
 SDM_WIDTH = 0.38              # nsdm.2, psdm.2 (mr)
 SDM_SPACE = 0.38              # nsdm.1, psdm.1 (mr)
 SDM_ENCLOSURE = 0.125         # n/psdm.5a, n/psdm.5b
 HVNTM_ENCLOSURE = 0.185       # hvntm.3
 HVNTM_PTAP_SPACE = 0.185      # hvntm.6a, and Magic's hvntm cut at mvpsd
 HVNTM_WIDTH = 0.70            # hvntm.1
+HV_NDIODE_SPACE = 1.07        # hvntm.2 + 2 x hvntm.3 (Magic), between n-diffusions whose implants do not merge
 HVI_ENCLOSURE = 0.18          # hvdifftap.22
 HVI_WIDTH = 0.60              # hvi.1
 NWELL_PDIFF_ENCLOSURE = 0.33  # hvdifftap.17
@@ -104,6 +116,7 @@ NWELL_NDIFF_SPACE = 0.43      # hvdifftap.18, hvdifftap.24
 NWELL_PTAP_SPACE = 0.43       # hvdifftap.20
 NWELL_WIDTH = 0.84            # nwell.1
 HV_NWELL_SPACE = 2.0          # hvnwell.8
+HV_TAP_DIFF_IN_WELL_SPACE = 0.76  # diff/tap.20 + diff/tap.17,19 (Magic), p-tap to n-tap or p-diff in a well
 
 # Spacings that the generators hold, above the minimum where the kit's own
 # device generator does the same (diff_tap_space, diff_gate_space)

@@ -28,7 +28,7 @@ def test_real_excerpt_passes_and_says_it_read_the_schematic():
     assert table_line(text, "offset", "tt_025C_3v30") == "| offset | tt_025C_3v30 | 8.12 | 7.110 | 1.142 |"
     assert table_line(text, "offset_slow_sae", "ss_125C_2v97") == "| offset_slow_sae | ss_125C_2v97 | 8.61 | 7.235 | 1.190 |"
     assert sum(line.startswith("| offset") for line in text.splitlines()) == 5
-    assert "Read on the schematic, as no extracted values are present yet: offset, offset_slow_sae." in text
+    assert "Read on the schematic, as the configuration gives sa_cross no layout yet: offset, offset_slow_sae." in text
     assert "extracted netlist" not in text
     assert "Worst ratio: 1.192 at offset ss_125C_2v97" in text
 
@@ -45,7 +45,28 @@ def test_extracted_values_are_read_where_present():
     assert table_line(text, "offset", "ff_n40C_3v63") == "| offset | ff_n40C_3v63 | 10 | 12.000 | 0.833 |"
     assert table_line(text, "offset_slow_sae", "tt_025C_3v30") == "| offset_slow_sae | tt_025C_3v30 | 10 | 10.000 | 1.000 |"
     assert "Read on the extracted netlist: offset." in text
-    assert "Read on the schematic, as no extracted values are present yet: offset_slow_sae." in text
+    assert "Read on the schematic, as the configuration gives sa_cross no layout yet: offset_slow_sae." in text
+
+
+# A DRAWN CELL IS READ ON ITS EXTRACTED NETLIST
+def test_a_drawn_cell_reads_every_row_on_the_extracted_netlist():
+    text = offset.check("sa_cross", CASES / "offset_check_ten.toml", CASES / "offset_check_drawn.toml",
+                        CASES / "offset_check_extracted_all.csv")
+    assert "Read on the extracted netlist: offset, offset_slow_sae." in text
+    assert "Read on the schematic" not in text
+
+
+@pytest.mark.parametrize("values", ["offset_check_ten.csv", "offset_check_extracted.csv"])
+def test_a_drawn_cell_with_schematic_values_fails(values):
+    with pytest.raises(DesignError, match="draws sa_cross .build/gds/sa_cross.gds., so its offset must be read on the "
+                                          "extracted netlist"):
+        offset.check("sa_cross", CASES / "offset_check_ten.toml", CASES / "offset_check_drawn.toml", CASES / values)
+
+
+def test_a_cell_whose_layout_is_taken_away_reads_the_schematic():
+    text = offset.check("sa_cross", CASES / "offset_check_ten.toml", CASES / "offset_check_not_drawn.toml",
+                        CASES / "offset_check_ten.csv")
+    assert "Read on the schematic, as the configuration gives sa_cross no layout yet" in text
 
 
 # LIMIT OF 1.5 EITHER WAY

@@ -1,3 +1,4 @@
+import gdstk
 import pytest
 
 from birsa.cli import main
@@ -30,7 +31,7 @@ def test_unreadable_design_fails_cleanly(capsys, tmp_path, command, cell, case, 
 
 
 # Each case below holds only what it changes, laid over the current design file
-@pytest.mark.parametrize("command, cell", [("netlist", "sa_cross"), ("layout", "sa_cross_pair")])
+@pytest.mark.parametrize("command, cell", [("netlist", "sa_cross"), ("layout", "sa_cross")])
 @pytest.mark.parametrize("case, message", [
     ("nokit.toml", "names kit 'nokit'"),
     ("no_kit.toml", "names no kit"),
@@ -50,6 +51,12 @@ def test_bad_design_fails_cleanly(capsys, tmp_path, command, cell, case, message
     assert not out.exists()
 
 
+def test_a_latch_cell_reads_only_the_tables_that_it_draws(capsys, tmp_path):
+    status, error, out = run(capsys, tmp_path, "layout", "sa_cross_pair", design=layered(CASES / "no_load.toml", tmp_path))
+    assert status == 0 and error == ""
+    assert out.exists()
+
+
 @pytest.mark.parametrize("case", ["pair_gate_minimum.toml", "pair_finger_minimum.toml"])
 def test_sizes_at_the_kit_minimum_are_taken(capsys, tmp_path, case):
     status, error, out = run(capsys, tmp_path, "layout", "sa_cross_pair", design=layered(CASES / case, tmp_path))
@@ -64,11 +71,12 @@ def test_a_finger_count_below_one_is_refused(capsys, tmp_path):
     assert not out.exists()
 
 
-def test_the_amplifier_has_no_layout_generator_yet(capsys, tmp_path):
+def test_the_amplifier_layout_holds_both_latch_cells(capsys, tmp_path):
     status, error, out = run(capsys, tmp_path, "layout", "sa_cross", design=ROOT / "design" / "sa_cross.toml")
-    assert status != 0
-    assert "no layout generator for sa_cross" in error
-    assert not out.exists()
+    assert status == 0 and error == ""
+    library = gdstk.read_gds(str(out))
+    assert sorted(cell.name for cell in library.cells) == ["sa_cross", "sa_cross_load", "sa_cross_pair"]
+    assert [cell.name for cell in library.top_level()] == ["sa_cross"]
 
 
 @pytest.mark.parametrize("command", ["netlist", "layout"])

@@ -18,3 +18,35 @@ def test_a_design_file_without_the_sweep_fails(tmp_path):
 def test_a_chosen_foot_outside_the_sweep_fails(tmp_path):
     with pytest.raises(DesignError, match="not one entry of the sweep"):
         plot.foot_sweep(layered(CASES / "foot_weak.toml", tmp_path), tmp_path / "sweep.png")
+
+
+def test_the_layout_picture_is_written(tmp_path, full_devices_library):
+    out = plot.layout(full_devices_library, "sa_cross", tmp_path / "layout.png")
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+@pytest.mark.parametrize("name, content, message", [
+    ("absent.gds", None, "not found"),
+    ("garbled.gds", b"this is not a GDS stream", "is not a readable GDS file"),
+])
+def test_a_missing_or_garbled_layout_fails(tmp_path, name, content, message):
+    path = tmp_path / name
+    if content is not None:
+        path.write_bytes(content)
+    with pytest.raises(DesignError, match=message):
+        plot.layout(path, "sa_cross", tmp_path / "layout.png")
+
+
+def test_a_layout_without_the_cell_fails(tmp_path, full_devices_library):
+    with pytest.raises(DesignError, match="has no cell nocell"):
+        plot.layout(full_devices_library, "nocell", tmp_path / "layout.png")
+
+
+@pytest.fixture
+def full_devices_library(tmp_path):
+    from birsa import design, netlist
+    from birsa.layout import cells
+
+    gds = tmp_path / "sa_cross.gds"
+    cells.build("sa_cross", design.load(ROOT / "design" / "sa_cross.toml", netlist.roles("sa_cross"))).write_gds(str(gds))
+    return gds

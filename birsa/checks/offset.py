@@ -5,7 +5,7 @@ from birsa.design_error import DesignError
 from birsa.toml_file import read_toml
 
 FACTOR = 1.5
-EXTRACTED = "layout"  # signoff's netlist column for a run on the extracted netlist
+EXTRACTED = study.EXTRACTED
 UNIT = "mV"
 
 
@@ -13,12 +13,16 @@ def check(cell, design, config, values):
     rows = offset_rows(cell, config)
     hand = hand_sigmas(design, config, rows)
     lines = study.read_values(values)
+    drawn = layout_of(cell, config)
 
     # RATIO AT EVERY CORNER
     table = []
     netlists = {}
     for row in rows:
         netlists[row["name"]], sigmas = monte_carlo(values, row, lines)
+        if drawn and netlists[row["name"]] != EXTRACTED:
+            raise DesignError(f"configuration {config} draws {cell} ({drawn}), so its offset must be read on the "
+                              f"extracted netlist, and {values} holds only schematic values of row {row['name']}")
         for corner, sigma in sigmas.items():
             table.append((row["name"], corner, hand[row["name"]][corner], sigma))
 
@@ -31,6 +35,20 @@ def check(cell, design, config, values):
             f"the hand sigma of {design} and the Monte Carlo sigma of {values} differ by more than a factor "
             f"of {FACTOR:g} at {len(beyond)} of {len(table)} corners, the worst being {name} at {corner}\n\n{text}")
     return text
+
+
+def layout_of(cell, config):
+    """The layout that the configuration gives the cell, or "" while it has none."""
+    layout = ""
+    for data in study.configurations(config):
+        layout = data.get("library", {}).get("layout", layout)
+    for data in study.configurations(config):
+        for one in data.get("cell", []):
+            if one.get("name") == cell and "layout" in one:
+                layout = one["layout"]
+    if not isinstance(layout, str):
+        raise DesignError(f"configuration {config} gives {cell} a layout that is not a path")
+    return layout.replace("{cell}", cell)
 
 
 def offset_rows(cell, config):
@@ -138,7 +156,7 @@ def report(cell, values, table, netlists):
     if extracted:
         lines.append(f"Read on the extracted netlist: {', '.join(extracted)}.")
     if schematic:
-        lines.append(f"Read on the schematic, as no extracted values are present yet: {', '.join(schematic)}.")
+        lines.append(f"Read on the schematic, as the configuration gives {cell} no layout yet: {', '.join(schematic)}.")
 
     name, corner, hand, sigma = worst(table)
     ratio = hand / sigma

@@ -138,8 +138,15 @@ def latch_pair(name, design_device):
 
 
 def build(cell, devices):
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    if cell == "sa_cross":
+        from birsa.layout import amplifier
+
+        pair = latch_pair("sa_cross_pair", devices["pair"])
+        load = latch_pair("sa_cross_load", devices["load"])
+        library.add(amplifier.build(devices, pair, load), pair, load)
+        return library
     if cell not in LATCHES:
         raise DesignError(f"no layout generator for {cell}")
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(latch_pair(cell, devices[LATCHES[cell]["role"]]))
     return library

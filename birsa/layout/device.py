@@ -112,6 +112,12 @@ def row(canvas, left, bottom, finger_width, length, gates, gate_side, metal=True
     return info
 
 
+# Contacts along a ring stand at three times the minimum pitch: a
+# densely contacted ring gives the extraction with wire resistance a mesh
+# of resistors that slows every simulation of the cell
+RING_CUT_SPACE = 3 * (LICON + LICON_PITCH_SPACE) - LICON
+
+
 def ring(canvas, inner, polarity, net):
     """Closed tap ring around `inner`, contacted up to met1; returns the outer box."""
     x0, y0, x1, y1 = inner
@@ -132,11 +138,11 @@ def ring(canvas, inner, polarity, net):
     # Corner cuts keep licon.7's 0.12 um of tap along the ring
     offset = DIFF_ENCLOSURE
     corner = nm(kit.TAP_LICON_ENCLOSURE_END)
-    bottom = canvas.squares("licon", LICON, LICON_PITCH_SPACE, ox0 + corner, oy0 + offset, ox1 - corner, y0 - offset)
-    canvas.squares("licon", LICON, LICON_PITCH_SPACE, ox0 + corner, y1 + offset, ox1 - corner, oy1 - offset)
-    clear = bottom[0][3] - oy0 + LICON_PITCH_SPACE
+    bottom = canvas.squares("licon", LICON, RING_CUT_SPACE, ox0 + corner, oy0 + offset, ox1 - corner, y0 - offset)
+    canvas.squares("licon", LICON, RING_CUT_SPACE, ox0 + corner, y1 + offset, ox1 - corner, oy1 - offset)
+    clear = bottom[0][3] - oy0 + RING_CUT_SPACE
     for left in (ox0 + offset, x1 + offset):
-        canvas.squares("licon", LICON, LICON_PITCH_SPACE, left, oy0 + clear, left + LICON, oy1 - clear)
+        canvas.squares("licon", LICON, RING_CUT_SPACE, left, oy0 + clear, left + LICON, oy1 - clear)
 
     middle = TAP // 2
     for width, layer in ((RING_LI, "li1"), (RING_M1, "met1")):
@@ -147,13 +153,13 @@ def ring(canvas, inner, polarity, net):
         canvas.rect(layer, ox1 - middle - half, oy0 + middle - half, ox1 - middle + half, oy1 - middle + half)
 
     half = MCON // 2
-    bottom = canvas.squares("mcon", MCON, MCON_PITCH_SPACE, ox0 + middle - half, oy0 + middle - half,
+    bottom = canvas.squares("mcon", MCON, RING_CUT_SPACE, ox0 + middle - half, oy0 + middle - half,
                             ox1 - middle + half, oy0 + middle + half)
-    canvas.squares("mcon", MCON, MCON_PITCH_SPACE, ox0 + middle - half, oy1 - middle - half,
+    canvas.squares("mcon", MCON, RING_CUT_SPACE, ox0 + middle - half, oy1 - middle - half,
                    ox1 - middle + half, oy1 - middle + half)
-    clear = bottom[0][3] - oy0 + MCON_PITCH_SPACE
+    clear = bottom[0][3] - oy0 + RING_CUT_SPACE
     for centre in (ox0 + middle, ox1 - middle):
-        canvas.squares("mcon", MCON, MCON_PITCH_SPACE, centre - half, oy0 + clear, centre + half, oy1 - clear)
+        canvas.squares("mcon", MCON, RING_CUT_SPACE, centre - half, oy0 + clear, centre + half, oy1 - clear)
 
     canvas.pin("met1", net, ox0 + middle - RING_M1 // 2, oy0 + middle - RING_M1 // 2,
                ox0 + middle + RING_M1 // 2, oy0 + middle + RING_M1 // 2)

@@ -2,11 +2,11 @@
 
 Birsa sizes, draws and characterises the sense amplifiers of a small 3.3 V register SRAM for an always-on domain, on SKY130 thick-oxide devices (`sky130_fd_pr__nfet_g5v0d10v5`, `sky130_fd_pr__pfet_g5v0d10v5`) at 3.3 V ± 10 % from -40 to 125 °C. The read path is the one of CMOS Design, chapter Memories, A 64 Bit Static RAM (sections Precharge Circuit, Column Selection Circuit and Analog Amplifier): bitlines precharged to VDD/2 with 0.3 pF each, nMOS column pass devices, and a sense amplifier. The central amplifier is `sa_cross`, a latch-type amplifier with cross-coupled positive feedback. Birsa is a Python package with a command line that writes the SPICE netlists and draws the layouts with gdstk.
 
-So far the thick-oxide device generators, the two matched pairs of `sa_cross`, the schematic of the whole amplifier and its sizing are built. `sa_cross` has no layout yet.
+So far the thick-oxide device generators, the schematic of the whole amplifier, its sizing and its whole layout are built, and `sa_cross` is signed off on its netlist extracted with wire resistance. The extracted netlist misses several rows of the specification that the schematic meets; `signoff/pending` lists each, and the sa_cross layout study gives the figures and the reasons.
 
 | Cell | Devices | Ports |
 |---|---|---|
-| `sa_cross` | The input and load pairs as subcircuits, transmission gates from BL to Q and BLB to QB (on while SAE is low), the nMOS foot and pMOS head timed by three enable inverters, and matched NAND gates and inverters on Q (to DOUT) and QB. Schematic only | `BL BLB SAE DOUT VDD VSS` |
+| `sa_cross` | The input and load pairs as subcircuits, transmission gates from BL to Q and BLB to QB (on while SAE is low), the nMOS foot and pMOS head timed by three enable inverters, and matched NAND gates and inverters on Q (to DOUT) and QB. Drawn 14.0 um wide with the input pair at the VSS rail, the load pair at the VDD rail, the logic between them in one n-well, and Q and QB wired as mirror images | `BL BLB SAE DOUT VDD VSS` |
 | `sa_cross_pair` | N1 (drain Q, gate QB, source F) and N2 (drain QB, gate Q, source F), common centroid ABBA over BAAB, dummies and a p+ guard ring on VSS | `Q QB F VSS` |
 | `sa_cross_load` | P1 (drain Q, gate QB, source H) and P2 (drain QB, gate Q, source H), common centroid, dummies on VDD, one n-well with an n+ ring on VDD | `Q QB H VDD` |
 
@@ -25,7 +25,7 @@ make        # creates .venv when needed, sizes into build/design/, builds every 
 make test   # tests, birsa check mismatch, signoff run, birsa check offset, then the extracted netlists
 ```
 
-`make` creates `.venv` and installs the package into it with pip when the environment is missing or older than `pyproject.toml`. pip fetches gdstk, matplotlib, NumPy and pytest from PyPI, and setuptools as the build backend. `make test` fails when a test or an own check fails, or when signoff ends in SIGNOFF FAIL. The single commands are `birsa netlist CELL` (writes `cells/CELL.spice`) and `birsa layout CELL` (writes `build/gds/CELL.gds`), run as `.venv/bin/birsa`. `.ci/run` installs its apt packages, removes `.venv`, runs `make` and `make test`, and prints the pending list.
+`make` creates `.venv` and installs the package into it with pip when the environment is missing or older than `pyproject.toml`. pip fetches gdstk, matplotlib, NumPy and pytest from PyPI, and setuptools as the build backend. `make test` fails when a test or an own check fails, or when signoff ends in SIGNOFF FAIL. The single commands are `birsa netlist CELL` (writes `cells/CELL.spice`) and `birsa layout CELL` (writes `build/gds/CELL.gds`, for `sa_cross` with both latch cells in it), run as `.venv/bin/birsa`. `.ci/run` installs its apt packages, removes `.venv`, runs `make` and `make test`, and prints the pending list.
 
 ## Sizing
 
@@ -44,6 +44,17 @@ The bare-pair decks of `birsa mismatch` are written by Birsa, so the plan's `pai
 
 `signoff/sa_cross_crossings.toml` adds the crossings of the specification's ranges that the locked corners leave out (sf and fs at both temperatures and supplies, `ff_125C_2v97` and `ss_n40C_3v63`) with the binding rows at each. It is run outside CI by `signoff sim signoff/sa_cross_crossings.toml BENCH --schematic --samples 40`. The crossings that set a row's worst value are kept in `signoff/sa_cross.toml` with that row.
 
+## Layout
+
+`birsa layout sa_cross` draws the whole amplifier with Birsa's own generators: `sa_cross_pair` and `sa_cross_load` placed whole and centred, the transmission gates' nMOS beside the input pair, a row of nMOS devices (each NAND gate with its output inverter in one diffusion, the SAE inverter, its delay stages and the foot) and two rows of pMOS devices above it, all pMOS devices in one n-well with the load pair. Each row feeds a channel of horizontal met2 tracks above it; vertical met3 lanes join the channels and land on the latch cells' tracks. BL and BLB are met3 pins on the top edge, 7.0 um apart at the centres of the two bitcell columns, DOUT a met3 pin on the bottom edge, SAE a met2 pin on the left side, and VDD and VSS met1 rails along the top and bottom edges. signoff extracts it with `parasitics = "rc"`.
+
+| Command | Writes | What it does |
+|---|---|---|
+| `birsa plot-layout CELL` | `doc/sa_cross-layout.png` | A small picture of a cell's GDS, its subcells flattened |
+| `birsa study --compare` | `doc/sa_cross-layout-table.md` | Each row at each corner on the schematic beside the extracted netlist, from the `spec/values.csv` of two signoff runs, and from the run logs of the extracted run where signoff wrote no value for a row |
+
+`make layout-study` writes both from a schematic run and an extracted run whose folders it is given; the sa_cross layout study names them.
+
 ## Benches
 
 The ngspice decks in `benches/` are run by signoff at the corners, samples and conditions of each row of `signoff/sa_cross.toml`.
@@ -61,6 +72,6 @@ Each measurement is tested against a hand value through `signoff sim --schematic
 
 ## Documents
 
-The documents are in `doc/`. `doc/design_review.rst` is the design review's table: each failing case with its severity, its fix or the reason for none, and the test or run that covers it, or the pending row that keeps it open. `doc/sa_cross-schematic.md` is the schematic study of `sa_cross`.
+The documents are in `doc/`. `doc/design_review.rst` is the design review's table: each failing case with its severity, its fix or the reason for none, and the test or run that covers it, or the pending row that keeps it open. `doc/sa_cross-schematic.md` is the schematic study of `sa_cross`, `doc/sa_cross-sizing.md` its sizing report and `doc/sa_cross-layout.md` its layout study.
 
 The committed netlists in `cells/` are generated by `birsa netlist` and must not be edited. GDS, extraction output and logs are never committed.
