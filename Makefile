@@ -75,7 +75,7 @@ layout-study: build/gds/sa_cross.gds | $(INSTALLED)
 	$(BIRSA) plot-layout sa_cross --out doc/sa_cross-layout.png
 	$(BIRSA) study --config signoff/sa_cross.toml --values $(SCHEMATIC)/values.csv --source "$(SCHEMATIC_RUN)" \
 	  --compare $(EXTRACTED)/values.csv --compare-source "$(EXTRACTED_RUN)" --compare-runs $(EXTRACTED) \
-	  --out doc/sa_cross-layout-table.md
+	  --out build/study/sa_cross-layout-table.md
 
 clean:
 	rm -rf build

@@ -1,9 +1,9 @@
 Design review table
 ===================
 
-Each failing case found in a review of the Birsa plan is listed here with its severity, its fix or the reason for none, and the test or run that covers it. Where the part that covers a case is not built yet, the row of ``signoff/pending`` that keeps it open is named instead. The cases come from the design review of the Birsa plan (its findings, the finding found while checking the fixes, and the review of the sizing plan), from the second review of the plan, and from a probe of the read bench's delay.
+Each failing case found in a review of the Birsa plan is listed here with its severity, its fix or the reason for none, and the test or run that covers it. Where the part that covers a case is not built yet, the row of ``signoff/pending`` that keeps it open is named instead. The cases come from the design review of the Birsa plan (its findings, the finding found while checking the fixes, and the review of the sizing plan), from the second review of the plan, from a probe of the read bench's delay, and from the review of the drawn ``sa_cross`` on its extracted netlist (the sa_cross layout study).
 
-Severity is *high* where a binding row is missed or a check would pass a broken design or fail a good one, *medium* where a measurement or a check is weaker than it should be, and *low* where only the order of work or the budget is affected. "The CI run" is ``make test`` in ``.ci/run``, which runs the unit and bench tests and ``signoff run signoff/sa_cross.toml`` with 40 samples at the five locked corners, on the schematic while ``sa_cross`` has no layout.
+Severity is *high* where a binding row is missed or a check would pass a broken design or fail a good one, *medium* where a measurement or a check is weaker than it should be, and *low* where only the order of work or the budget is affected. "The CI run" is ``make test`` in ``.ci/run``, which runs the unit and bench tests and ``signoff run signoff/sa_cross.toml`` with 40 samples at the five locked corners, on the netlist of ``sa_cross`` extracted with wire resistance.
 
 .. list-table::
    :header-rows: 1
@@ -16,11 +16,11 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
    * - Read energy over the limit at the fast corners: the gate-input pair conducts its tail current for the whole enable pulse (about 2 pJ at ``ff_125C_3v63``)
      - high
      - ``sa_cross`` is a latch with isolating transmission gates, which draws no current once resolved
-     - ``energy`` and ``energy_slow_sae`` rows in the CI run; ``test_energy_of_a_switched_resistor``. Open on the extracted netlist as ``sa_cross:spec:energy``
+     - ``energy`` and ``energy_slow_sae`` rows in the CI run; ``test_energy_of_a_switched_resistor``. The extracted netlist misses the row for another reason, its wiring (see the layout review below), and it is open as ``sa_cross:spec:energy``
    * - Kickback over the limit: the drains and tail couple onto floating bitlines through the pair's gates (43 mV at ``ff_n40C_3v63``)
      - high
      - Transmission gates cut the latch from the bitlines from SAE rise on
-     - ``kickback`` and ``kickback_slow_sae`` rows in the CI run; ``test_kickback_through_a_known_capacitor``, ``test_reset_is_charge_sharing_with_the_bitline``. Open on the extracted netlist as ``sa_cross:spec:kickback``
+     - ``kickback`` and ``kickback_slow_sae`` rows in the CI run; ``test_kickback_through_a_known_capacitor``, ``test_reset_is_charge_sharing_with_the_bitline``. Met on the extracted netlist in the CI run (least margin 23 %)
    * - No output edge in the read of a zero, so a delay there times nothing
      - medium
      - The project's ``glitch`` row holds DOUT under 10 % of VDD in the read of a zero. The delay case below replaces the first fix, a delay timed in the read of a one alone
@@ -52,15 +52,15 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
    * - Output NAND gate on Q alone couples SAE into Q (a systematic offset of about 65 mV)
      - high
      - A matched NAND gate and inverter on QB
-     - ``test_output_gates_are_matched_on_both_latch_nodes``; the ``offset`` row in the CI run, whose mean stays within 1 mV of zero on the schematic
+     - ``test_output_gates_are_matched_on_both_latch_nodes``; the ``offset`` row, whose mean stays within 0.6 mV of zero on the schematic (sa_cross sizing report) and within 2.4 mV on the extracted netlist in the CI run at every corner but ``ss_125C_2v97`` (sa_cross layout study)
    * - Load weight from a DC point sizes the input pair past the energy row, and makes the hand sigma 1.5 times the Monte Carlo one
      - high
      - Each pair's offset sensitivity is measured by an offset search with a known shift in series with one device, and the pair step holds energy at ``ff_125C_3v63`` with 500 ps edges as a constraint
-     - ``birsa size sa_cross`` in ``make`` measures both sensitivities at every corner and edge rate of the offset rows, again on the chosen foot (input pair 0.65 to 0.91, load pair 0.22 to 0.41), and ``birsa check offset sa_cross`` in the CI run holds the hand sigma within 1.5 of signoff's (0.94 to 1.08 on the schematic, in the sa_cross sizing report), ``test_hand_sigma_is_the_root_sum_of_both_pairs``, ``test_the_smallest_pair_that_meets_the_target_is_chosen``. The read energy at ``ff_125C_3v63`` with 500 ps edges keeps 19 % of margin on the schematic
+     - ``birsa size sa_cross`` in ``make`` measures both sensitivities at every corner and edge rate of the offset rows, again on the chosen foot (input pair 0.51 to 0.77, load pair 0.37 to 0.53), and ``birsa check offset sa_cross`` in the CI run holds the hand sigma within 1.5 of signoff's (1.01 to 1.12 on the schematic, in the sa_cross sizing report, and 0.79 to 1.10 on the extracted netlist), ``test_hand_sigma_is_the_root_sum_of_both_pairs``, ``test_the_smallest_pair_that_meets_the_target_is_chosen``. The read energy at ``ff_125C_3v63`` with 500 ps edges keeps 3 % of margin on the schematic and misses its row on the extracted netlist (see the layout review below)
    * - Offset margin rests on one 40-sample draw, which a fresh draw misses in about 5 % of cases
      - medium
      - The 75 % target is held by the hand sigma, and a 200-sample Monte Carlo at the worst corner and both edge rates confirms it outside CI
-     - The 200-sample Monte Carlo of the sa_cross sizing report, ``birsa montecarlo sa_cross --corner ff_n40C_3v63 --samples 200 --first-seed 1001``, outside CI: mean + 3 sigma 22.72 mV at 100 ps and 24.49 mV at 500 ps edges against the 26.25 mV target
+     - The 200-sample Monte Carlo of the sa_cross sizing report, ``birsa montecarlo sa_cross --corner ff_n40C_3v63 --samples 200 --first-seed 1001``, outside CI: mean + 3 sigma 22.70 mV at 100 ps and 25.46 mV at 500 ps edges against the 26.25 mV target, for the second sizing
    * - Nothing after sizing catches a wrong sense-enable delay, since the slice reads correctly with it halved
      - high
      - The slice prints Q minus QB at the 50 % point of SAE at both slow corners, with a case at half the delay
@@ -76,7 +76,7 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
    * - Second review: the sense-enable delay is timed to the bitline swing, but the latch nodes lag behind it (56 mV of latch split at a 100 mV bitline split, 0.29 ns behind, at ``ss_125C_2v97``)
      - high
      - The sense-enable delay is the time until Q minus QB reaches the required swing, from the ramp bench at the slowest corner
-     - ``birsa size sa_cross`` in ``make`` times the sense-enable delay on the ramp bench until Q minus QB holds the required swing (100 mV), at every corner of the configuration, and keeps the largest (0.949 ns at ``ss_125C_2v97``); ``test_sense_enable_delay_against_the_hand_figure``, ``test_ramp_of_a_known_latch_rc``, ``test_a_swing_that_is_never_reached_gives_no_delay``. The slice's check is open as ``birsa:slice:read_16x4``
+     - ``birsa size sa_cross`` in ``make`` times the sense-enable delay on the ramp bench until Q minus QB holds the required swing (100 mV), at every corner of the configuration, and keeps the largest (0.908 ns at ``fs_125C_2v97``, on the schematic); ``test_sense_enable_delay_against_the_hand_figure``, ``test_ramp_of_a_known_latch_rc``, ``test_a_swing_that_is_never_reached_gives_no_delay``. The slice's check is open as ``birsa:slice:read_16x4``
    * - Second review: kickback is signed off only with ideal 100 ps SAE edges, and the foot on SAE pulls on the bitlines while the transmission gates are still on (13.6 mV at 500 ps edges)
      - medium
      - The foot and then the head switch two and three inverter delays after SAE. Every row of the read and offset benches is held at 500 ps edges too, and the port table limits SAE edges to 500 ps
@@ -84,4 +84,24 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
    * - Delay timed on the read of a one alone gets shorter as the latch gets worse: with the foot at 0.42 / 2 µm the read of a one was faster than with the design's foot, while the read of a zero put DOUT at 16 to 81 % of VDD
      - high
      - ``delay_ns`` is the larger of the read of a one (DOUT at 90 % of VDD) and the read of a zero (zero, or the last fall of DOUT through 10 % until 1 ns after SAE falls)
-     - ``test_delay_through_a_known_rc``, ``test_delay_of_a_good_read_of_a_zero_is_zero``, ``test_delay_of_a_zero_held_at_half_supply_until_sae_falls``, ``test_real_cell_with_a_weak_foot_is_slow_at_the_slow_hot_corner``; the ``delay`` rows in the CI run. The real cell with its foot at 0.42 / 4 µm gives 1.70 ns at ``tt_025C_3v30``, under the 2 ns that its test expects, listed as ``birsa:miss:read_weak_foot_tt``. The ``tail_shrunk`` fault is open as ``birsa:fault:tail_shrunk``
+     - ``test_delay_through_a_known_rc``, ``test_delay_of_a_good_read_of_a_zero_is_zero``, ``test_delay_of_a_zero_held_at_half_supply_until_sae_falls``, ``test_real_cell_with_a_weak_foot_is_slow_at_the_slow_hot_corner``; the ``delay`` rows in the CI run. The real cell with its foot at 0.42 / 4 µm gives 1.73 ns at ``tt_025C_3v30``, under the 2 ns that its test expects, listed as ``birsa:miss:read_weak_foot_tt``. The ``tail_shrunk`` fault is open as ``birsa:fault:tail_shrunk``
+   * - Layout review: in the first drawn cell the enable nets ran beside the Q lane and not beside the QB lane, and they switch while Q and QB float, so the extracted netlist gave a systematic offset of 44.6 mV at ``tt_025C_3v30`` (1.0 mV with the coupling capacitors taken out)
+     - high
+     - Q and QB run on mirrored lanes whose neighbours are mirror images along their whole length; each enable net runs on the centre line or on a lane and its mirror image, with tracks that reach both; each group of enable devices ends in a supply region on both sides
+     - ``test_latch_nodes_and_bitlines_run_on_mirror_images``, ``test_latch_lanes_have_mirrored_neighbours``, ``test_no_enable_lane_runs_beside_a_latch_lane``; the ``offset`` rows in the CI run, whose extracted mean the sa_cross layout study gives at every corner
+   * - Layout review: DOUT's lane beside the bitline's coupled the output swing onto the floating bitline, 22 to 23 mV of kickback at the fast corners against the 20 mV row
+     - high
+     - DOUT's lane runs at the cell's side, far from the bitline's
+     - The ``kickback`` rows in the CI run
+   * - Layout review: the wiring of the drawn cell slowed the enable inverters and the output stage so far that the read of a one at ``ss_125C_2v97`` did not reach 90 % of VDD within the read window (38 of 40 runs), and the offset search there found 131.7 mV at 3 sigma
+     - high
+     - The head and the three enable inverters are twice the hand sizes, and the pairs and the foot are sized again with them. The NAND gates and output inverters keep their sizes, because doubling them as well put the schematic's read energy over its row. The delay at ``ss_125C_2v97`` stays over its row
+     - The ``delay`` rows in the CI run; open as ``sa_cross:spec:delay`` and ``sa_cross:spec:delay_slow_sae`` with the extracted figure
+   * - Layout review: the wiring of the drawn cell adds about a picojoule to the read energy (the extracted netlist draws 1.7 to 2.3 pJ at the typical and fast corners against the 1 pJ row), while the schematic keeps 4 % of margin
+     - high
+     - None yet. Every switching net of the cell carries wiring, and the schematic leaves too little of the row for it; a sizing that counts the extracted wiring is the next step
+     - The ``energy`` rows in the CI run; open as ``sa_cross:spec:energy`` and ``sa_cross:spec:energy_slow_sae`` with the extracted figure
+   * - Layout review: extraction with wire resistance made each offset search about 20 times slower than on the schematic (2,361 resistors, most of them in the supply meshes of tap strips and densely contacted rings), too slow for CI
+     - low
+     - No tap strips under the rails, where the latch cells' rings tie the well and the substrate, and ring contacts at three times the minimum pitch
+     - The CI time, given in the sa_cross layout study

@@ -32,30 +32,36 @@ def overlaps(a, b):
 
 
 class Nets:
-    """Connectivity of the drawn rectangles, named by the cell's labels."""
+    """Connectivity of the drawn rectangles, named by the cell's labels.
 
-    def __init__(self, cell):
-        self.shapes = [(layer, box) for layer in CONDUCTORS for box in boxes(cell, layer)]
+    By default the layers of a latch cell; the amplifier's tests pass its
+    metal stack, on a flattened copy of the cell."""
+
+    def __init__(self, cell, conductors=CONDUCTORS, cuts=CUTS, label_layers=LABEL_LAYERS):
+        self.shapes = [(layer, box) for layer in conductors for box in boxes(cell, layer)]
         self.parent = list(range(len(self.shapes)))
-        for i, (layer_i, box_i) in enumerate(self.shapes):
-            for j in range(i + 1, len(self.shapes)):
-                layer_j, box_j = self.shapes[j]
-                if layer_i == layer_j and touches(box_i, box_j):
-                    self._join(i, j)
-        for cut, (lower, upper) in CUTS.items():
+        by_layer = {}
+        for index, (layer, _) in enumerate(self.shapes):
+            by_layer.setdefault(layer, []).append(index)
+        for indices in by_layer.values():
+            for n, i in enumerate(indices):
+                for j in indices[n + 1:]:
+                    if touches(self.shapes[i][1], self.shapes[j][1]):
+                        self._join(i, j)
+        for cut, (lower, upper) in cuts.items():
             for box in boxes(cell, cut):
-                below = [i for i, (layer, shape) in enumerate(self.shapes) if layer == lower and overlaps(shape, box)]
-                above = [i for i, (layer, shape) in enumerate(self.shapes) if layer == upper and overlaps(shape, box)]
-                for i in below + above:
-                    self._join(i, (below + above)[0])
+                joined = [i for i in by_layer.get(lower, []) + by_layer.get(upper, []) if overlaps(self.shapes[i][1], box)]
+                for i in joined:
+                    self._join(i, joined[0])
         self.names = {}
         for label in cell.labels:
-            layer = LABEL_LAYERS.get((label.layer, label.texttype))
+            layer = label_layers.get((label.layer, label.texttype))
             if layer is None:
                 continue
             x, y = label.origin
-            for i, (shape_layer, box) in enumerate(self.shapes):
-                if shape_layer == layer and box[0] <= x <= box[2] and box[1] <= y <= box[3]:
+            for i in by_layer.get(layer, []):
+                box = self.shapes[i][1]
+                if box[0] <= x <= box[2] and box[1] <= y <= box[3]:
                     self.names.setdefault(self._root(i), set()).add(label.text)
 
     def _root(self, i):
@@ -66,6 +72,9 @@ class Nets:
 
     def _join(self, i, j):
         self.parent[self._root(i)] = self._root(j)
+
+    def shapes_of(self, net):
+        return {self.shapes[i] for i in range(len(self.shapes)) if net in self.names.get(self._root(i), ())}
 
     def net_at(self, layer, box):
         for i, (shape_layer, shape) in enumerate(self.shapes):

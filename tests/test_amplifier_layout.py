@@ -7,7 +7,7 @@ from birsa import design, kit, netlist
 from birsa.design_error import DesignError
 from birsa.layout import amplifier, cells
 from conftest import CASES, DESIGN, layered
-from layout_nets import boxes, overlaps, touches
+from layout_nets import Nets, boxes
 
 WIDTH_UM = 14.0
 METALS = ("met1", "met2", "met3")
@@ -30,49 +30,11 @@ def top(library):
     return next(cell for cell in library.cells if cell.name == "sa_cross")
 
 
-class MetalNets:
-    """Connectivity of the metal stack of a flattened cell, named by labels."""
-
-    def __init__(self, cell):
-        flat = cell.copy(cell.name + "_flat")
-        flat.flatten()
-        self.shapes = [(layer, box) for layer in METALS for box in boxes(flat, layer)]
-        self.parent = list(range(len(self.shapes)))
-        by_layer = {}
-        for index, (layer, box) in enumerate(self.shapes):
-            by_layer.setdefault(layer, []).append(index)
-        for indices in by_layer.values():
-            for n, i in enumerate(indices):
-                for j in indices[n + 1:]:
-                    if touches(self.shapes[i][1], self.shapes[j][1]):
-                        self._join(i, j)
-        for cut, (lower, upper) in CUTS.items():
-            for box in boxes(flat, cut):
-                joined = [i for i in by_layer[lower] + by_layer[upper] if overlaps(self.shapes[i][1], box)]
-                for i in joined:
-                    self._join(i, joined[0])
-        self.names = {}
-        for label in flat.labels:
-            layer = LABELS.get((label.layer, label.texttype))
-            if layer is None:
-                continue
-            x, y = label.origin
-            for i in by_layer[layer]:
-                box = self.shapes[i][1]
-                if box[0] <= x <= box[2] and box[1] <= y <= box[3]:
-                    self.names.setdefault(self._root(i), set()).add(label.text)
-
-    def _root(self, i):
-        while self.parent[i] != i:
-            self.parent[i] = self.parent[self.parent[i]]
-            i = self.parent[i]
-        return i
-
-    def _join(self, i, j):
-        self.parent[self._root(i)] = self._root(j)
-
-    def shapes_of(self, net):
-        return {self.shapes[i] for i in range(len(self.shapes)) if net in self.names.get(self._root(i), ())}
+def metal_nets(cell):
+    """Nets of the metal stack of a flattened copy of a cell, named by its and its subcells' labels."""
+    flat = cell.copy(cell.name + "_flat")
+    flat.flatten()
+    return Nets(flat, METALS, CUTS, LABELS)
 
 
 def mirror(layer_box):
@@ -142,7 +104,7 @@ def test_rails_run_the_whole_width_in_met1(top):
 # SYMMETRY
 @pytest.mark.parametrize("net, image", [("Q", "QB"), ("BL", "BLB")])
 def test_latch_nodes_and_bitlines_run_on_mirror_images(top, net, image):
-    nets = MetalNets(top)
+    nets = metal_nets(top)
     own = own_shapes(top)
     drawn = nets.shapes_of(net) & own
     assert drawn, f"no wire of {net} is drawn in the top cell"
@@ -150,7 +112,7 @@ def test_latch_nodes_and_bitlines_run_on_mirror_images(top, net, image):
 
 
 def test_latch_lanes_have_mirrored_neighbours(top):
-    nets = MetalNets(top)
+    nets = metal_nets(top)
     met3 = [box for box in boxes(top, "met3")]
     reach = (amplifier.LANE_PITCH + amplifier.LANE) / 1000
 

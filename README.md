@@ -51,9 +51,9 @@ The bare-pair decks of `birsa mismatch` are written by Birsa, so the plan's `pai
 | Command | Writes | What it does |
 |---|---|---|
 | `birsa plot-layout CELL` | `doc/sa_cross-layout.png` | A small picture of a cell's GDS, its subcells flattened |
-| `birsa study --compare` | `doc/sa_cross-layout-table.md` | Each row at each corner on the schematic beside the extracted netlist, from the `spec/values.csv` of two signoff runs, and from the run logs of the extracted run where signoff wrote no value for a row |
+| `birsa study --compare` | `build/study/sa_cross-layout-table.md` | Each row at each corner on the schematic beside the extracted netlist, from the `spec/values.csv` of two signoff runs, and from the run logs of the extracted run where signoff wrote no value for a row |
 
-`make layout-study` writes both from a schematic run and an extracted run whose folders it is given; the sa_cross layout study names them.
+`make layout-study SCHEMATIC=... EXTRACTED=... SCHEMATIC_RUN=... EXTRACTED_RUN=...` writes both, from the `spec/` folders of a schematic run and an extracted run and the names of those runs; the sa_cross layout study holds the picture and the table and names its runs.
 
 ## Benches
 
