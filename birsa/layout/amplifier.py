@@ -1,13 +1,14 @@
 """The whole sa_cross amplifier.
 
 The input pair sits at the VSS rail, the load pair at the VDD rail, and
-the logic in between: two rows of nMOS devices (the transmission gates
-and the foot, then the NAND gates with the output inverters, the SAE
-inverter and its delay stages) and two rows of pMOS devices (the same,
-then the head and the transmission gates). So the enable and output nets stay
-short, and only Q, QB, the bitlines, H, F and DOUT run the height of the
-cell. Every device of the Q side has its mirror image on the QB side about
-the vertical centre line, and Q and QB run on mirrored wires of the same
+the logic in between: two rows of nMOS devices (the transmission gates,
+the second delay stage and the foot; then the NAND gates with the output
+inverters, the SAE inverter and the first delay stage) and two rows of
+pMOS devices (the NAND gates, the output inverters, the SAE inverter and
+the first delay stage; then the transmission gates, the second delay
+stage and the head), all pMOS devices in one n-well with the load pair.
+Every device of the Q side has its mirror image on the QB side about the
+vertical centre line, and Q and QB run on mirrored wires of the same
 length, layers and neighbours; in each channel their track lies farthest
 from the row that feeds it, beside a supply track where there is one.
 

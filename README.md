@@ -2,7 +2,7 @@
 
 Birsa sizes, draws and characterises the sense amplifiers of a small 3.3 V register SRAM for an always-on domain, on SKY130 thick-oxide devices (`sky130_fd_pr__nfet_g5v0d10v5`, `sky130_fd_pr__pfet_g5v0d10v5`) at 3.3 V ± 10 % from -40 to 125 °C. The read path is the one of CMOS Design, chapter Memories, A 64 Bit Static RAM (sections Precharge Circuit, Column Selection Circuit and Analog Amplifier): bitlines precharged to VDD/2 with 0.3 pF each, nMOS column pass devices, and a sense amplifier. The central amplifier is `sa_cross`, a latch-type amplifier with cross-coupled positive feedback. Birsa is a Python package with a command line that writes the SPICE netlists and draws the layouts with gdstk.
 
-So far the thick-oxide device generators, the schematic of the whole amplifier, its sizing and its whole layout are built, and `sa_cross` is signed off on its netlist extracted with wire resistance. The extracted netlist misses several rows of the specification that the schematic meets; `signoff/pending` lists each, and the sa_cross layout study gives the figures and the reasons.
+So far the thick-oxide device generators, the schematic of the whole amplifier, its sizing and its whole layout are built, and `signoff run` judges every row of `sa_cross` on its netlist extracted with wire resistance. It ends in SIGNOFF OPEN, not a sign-off: the extracted netlist misses rows that the schematic meets (the read energy at every corner, and the offset and the delay at the slow hot corner), `signoff/pending` lists each with its figure, and the sa_cross layout study gives the figures and the reasons.
 
 | Cell | Devices | Ports |
 |---|---|---|
@@ -10,7 +10,7 @@ So far the thick-oxide device generators, the schematic of the whole amplifier, 
 | `sa_cross_pair` | N1 (drain Q, gate QB, source F) and N2 (drain QB, gate Q, source F), common centroid ABBA over BAAB, dummies and a p+ guard ring on VSS | `Q QB F VSS` |
 | `sa_cross_load` | P1 (drain Q, gate QB, source H) and P2 (drain QB, gate Q, source H), common centroid, dummies on VDD, one n-well with an n+ ring on VDD | `Q QB H VDD` |
 
-SAE must have rail-to-rail edges of 500 ps or faster. The rows of the read and offset benches are signed off at 100 ps and at 500 ps edges.
+SAE must have rail-to-rail edges of 500 ps or faster. The rows of the read and offset benches are run at 100 ps and at 500 ps edges.
 
 The device sizes are in `design/sa_cross.toml`, which `birsa size` writes with the hand estimates beside them. Every design rule that the generators use is in `birsa/kit.py`, with the rule's name from the kit's KLayout deck or Magic's tech file.
 

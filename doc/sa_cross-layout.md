@@ -1,10 +1,10 @@
 # sa_cross layout study
 
-`birsa layout sa_cross` draws the whole amplifier, and signoff extracts it with wire resistance (`parasitics = "rc"`) and runs every row on the extracted netlist at the five locked corners and the three kept crossings, with 40 fixed samples. This study gives the cell, the wiring that extraction finds, the rows on the schematic beside the extracted netlist, what the first drawn cell taught about symmetry and sizes, and the crossings of passives against transistors.
+`birsa layout sa_cross` draws the whole amplifier, and signoff extracts it with wire resistance (`parasitics = "rc"`) and runs every row on the extracted netlist at the five locked corners and at the crossings kept in the configuration, with 40 fixed samples. This study gives the cell, the wiring that extraction finds, the rows on the schematic beside the extracted netlist, what the first drawn cell taught about symmetry and sizes, and the crossings of passives against transistors.
 
 Runs named below:
 
-- The extracted run: `signoff run signoff/sa_cross.toml` at commit 6b742c5, the commit that drew the cell, on this 8-core machine.
+- The extracted run: `signoff run signoff/sa_cross.toml` at commit 6b742c5, the commit that drew the cell, on this 8-core machine, with the three crossings kept then. The CI run of commit b55db8f gave the same figures for every row that both hold, and adds the rows at the crossing `fs_125C_2v97` that the Crossings section below kept.
 - The schematic run: `signoff run build/sa_cross_schematic.toml` at the same commit, a copy of `signoff/sa_cross.toml` whose only change sets the layout of `sa_cross` aside (`layout = ""`), so that every row runs on the schematic (sa_cross sizing report, Rows on the sized schematic).
 - The attempts and the crossings below, each run outside CI at the same commit, with the commands given there.
 
@@ -31,7 +31,7 @@ BL and BLB are met3 pins on the top edge at x = 3.5 and 10.5 µm, the centres of
 
 ## Symmetry
 
-Q and QB float from the moment the transmission gates open until the foot turns on, and the enable nets switch in that time. A net that couples a femtofarad more to one latch node than to the other moves it by tens of millivolts. The first drawn cell (not committed) ran the enable nets beside the Q lane and not beside the QB lane. Its extracted netlist gave a nominal offset of 44.6 mV at `tt_025C_3v30` (`signoff sim ... offset --corner tt_025C_3v30 --samples 0`), and 1.0 mV when its coupling capacitors were taken out of the extracted netlist by hand. The drawn cell therefore holds these rules, and the tests of `tests/test_amplifier_layout.py` hold the first three:
+Q and QB float from the moment the transmission gates open until the foot turns on, and the enable nets switch in that time. A net that couples a femtofarad more to one latch node than to the other moves it by tens of millivolts. The first drawn cell (not committed) ran the enable nets beside the Q lane and not beside the QB lane. Its extracted netlist gave a nominal offset of 44.6 mV at `tt_025C_3v30` (`signoff sim ... offset --corner tt_025C_3v30 --samples 0`), and 1.0 mV when its coupling capacitors were taken out of a copy of that netlist. The drawn cell therefore holds these rules, and the tests of `tests/test_amplifier_layout.py` hold the first three:
 
 - Every wire of Q in the top cell is the mirror image of one of QB's about the centre line, in the same layer (`test_latch_nodes_and_bitlines_run_on_mirror_images`), and so are those of BL and BLB.
 - The lanes beside the Q lane are the mirror images of those beside the QB lane (`test_latch_lanes_have_mirrored_neighbours`): F, X and H share one lane beside Q, and F, XB and H its mirror beside QB.
@@ -164,7 +164,7 @@ The read and idle benches were run on the extracted netlist, outside CI, at the 
 | sf_125C_3v63 | 1.743 / 1.775 | 13.43 / 13.35 | 2.318 / 2.354 | 5.71 / 6.46 | 8.333 | |
 | sf_n40C_3v63 | | | | | | -25.33 / -26.90 |
 
-The slow corners with low R and C and the fast ones with high R and C gave exactly the figures of `ss_125C_2v97`, `ss_n40C_2v97`, `ff_n40C_3v63` and `ff_125C_3v63` in the extracted run. signoff's res and cap corners choose the kit's resistor and capacitor model sections, while the wiring that it extracts keeps the same R and C at every corner: the extracted netlists of its `ss_125C_2v97` and `ff_n40C_3v63` runs are the same file. The crossing of passives against transistors therefore cannot be run through signoff for this cell, which holds no kit resistor or capacitor, and `signoff/pending` keeps it open with a reason that starts with 'tool:'. A probe stands in: the nominal read on the extracted netlist with every wiring resistance scaled by 1.2 or 0.8 and every wiring capacitance by 1.1 or 0.9, by hand in a copy of the run's netlist. These factors are assumed, not the kit's.
+The slow corners with low R and C and the fast ones with high R and C gave exactly the figures of `ss_125C_2v97`, `ss_n40C_2v97`, `ff_n40C_3v63` and `ff_125C_3v63` in the extracted run. signoff's res and cap corners choose the kit's resistor and capacitor model sections, while the wiring that it extracts keeps the same R and C at every corner: the extracted netlists of its `ss_125C_2v97` and `ff_n40C_3v63` runs are the same file. The crossing of passives against transistors therefore cannot be run through signoff for this cell, which holds no kit resistor or capacitor, and `signoff/pending` keeps it open with a reason that starts with 'tool:'. A probe stands in: the nominal read on the extracted netlist with every wiring resistance scaled by 1.2 or 0.8 and every wiring capacitance by 1.1 or 0.9, in a copy of the run's netlist outside the repository. These factors are assumed, not the kit's.
 
 | Corner | Wiring R, C | Delay (ns) | Kickback (mV) | Energy (pJ) |
 |---|---|---|---|---|
@@ -187,13 +187,15 @@ Each missed row is listed in `signoff/pending`. The sizing step reads the config
 
 ## Simulation and CI time
 
-Extraction with wire resistance makes every run slower than the schematic's. The first drawn cell had 2,361 resistors, most of them in the supply meshes of tap strips under the rails and of densely contacted rings, and one offset search took 14.3 s against about 0.7 s on the schematic; with the supply nets merged by hand in its netlist it took 4.2 s. The drawn cell has no tap strips, since the latch cells' rings tie the well and the substrate and rest on the rails, and its ring contacts stand at three times the minimum pitch: 934 resistors.
+Extraction with wire resistance makes every run slower than the schematic's. The first drawn cell had 2,361 resistors, most of them in the supply meshes of tap strips under the rails and of densely contacted rings, and one offset search took 14.3 s against about 0.7 s on the schematic; with the supply nets merged in a copy of its netlist it took 4.2 s. The drawn cell has no tap strips, since the latch cells' rings tie the well and the substrate and rest on the rails, and its ring contacts stand at three times the minimum pitch: 934 resistors.
 
-CI_TIMES
+The CI run of commit b55db8f (`.ci/run` on a clean clone, with an empty HOME, on this 8-core machine) took 824 s in all. signoff's spec check took 731 s of it, for 480 offset searches, 600 read transients and 240 operating points on the extracted netlist; drc, lvs and pex took 5 s. Before the layout, the CI run of commit d0d9cb0 took 350 s, of which the spec check on the schematic took 196 s for 440, 440 and 240 runs. The whole run stays under the 30 minutes that the issue allows on this machine.
+
+On 2 cores the spec check would take about four times as long, some 49 minutes, and the whole run some 52 minutes. That is under the plan's hard limit of 60 minutes, but over its budget of 20 minutes for signoff on `sa_cross` with its faults and of 45 minutes in all. This estimate was not run on 2 cores.
 
 ## Not run
 
-- The crossings on the extracted netlist were run for the read and idle benches, and for the offset bench at the two offset crossings, at 100 ps edges only.
+- On the extracted netlist the read and idle benches were run at the seven corners of the Crossings table and the offset bench at two crossings; the other crossings of the sizing report were run on the schematic only.
 - The ramp bench was not run on the extracted netlist, so the sense-enable delay of the design file is the schematic's.
 - No figure was separated by net or by device; the wiring figures are signoff's totals.
 - The first drawn cell and the probes on its netlist are not committed; their figures are given for the reasons above and named by their command only.

@@ -4,7 +4,7 @@
 
 The sized design is 4 fingers of 0.6/0.8 µm for each input device, 4 fingers of 0.9/0.6 µm for each load device, a foot of 0.7/0.5 µm, and a sense-enable delay of 0.908 ns at a read current of 50 µA. The head is 2.0/0.5 µm and the enable inverters 1.4/0.5 µm.
 
-This is the second sizing. The first, at commit 5c0ef4a, started from a head of 1.0 µm and enable inverters of 0.7 µm, and chose an input pair of 4 × 0.9/0.6 µm, a load pair of 8 × 0.5/0.6 µm and a foot of 0.42/0.5 µm. On the netlist extracted from the drawn cell, that design's read of a one at `ss_125C_2v97` did not finish within the read window, so the start sizes of the head and the enable inverters were doubled and the step run again (sa_cross layout study, Sizes after extraction). Every figure below is of the second sizing, made at commit 6b742c5, except the mismatch fit, which did not change.
+This is the second sizing. The first, at commit 5c0ef4a, started from a head of 1.0 µm and enable inverters of 0.7 µm, and chose an input pair of 4 × 0.9/0.6 µm, a load pair of 8 × 0.5/0.6 µm and a foot of 0.42/0.5 µm. On the netlist extracted from the drawn cell, that design's read of a one at `ss_125C_2v97` did not finish within the read window, so the start sizes of the head and the enable inverters were doubled and the step run again (sa_cross layout study, Sizes after extraction). Every figure below is of the second sizing, made at commit 6b742c5, except the mismatch fit, which did not change, and the figures at the crossing `fs_125C_2v97`, which the layout study kept as a corner at commit b55db8f, where `make design` wrote them with every size unchanged.
 
 The mismatch fit was first run at commit 2a8e140 and again at 5c0ef4a. The fit and the sizing come from `make design`, which runs `birsa mismatch` and `birsa size sa_cross --bitline-cap 0.3p --precharge 0.5 --yield-sigma 3 --read-current 50u`. The Monte Carlo figures of the schematic come from `signoff run build/sa_cross_schematic.toml` at commit 6b742c5, a copy of `signoff/sa_cross.toml` whose only change sets the layout of `sa_cross` aside (`layout = ""`), so that signoff runs every row on the schematic with 40 fixed samples at each corner, and from `birsa check offset sa_cross` on its values.
 
