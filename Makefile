@@ -11,7 +11,7 @@ NETLISTS = $(CELLS:%=cells/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 SOURCES = $(wildcard birsa/*.py birsa/layout/*.py)
 
-.PHONY: all views netlists layout sizing design test extract study layout-study clean
+.PHONY: all views netlists layout sizing design test check-layout extract study layout-study clean
 
 all: sizing views
 
@@ -48,15 +48,20 @@ cells/%.spice: $(DESIGN) $(SOURCES) | $(INSTALLED)
 build/gds/%.gds: $(DESIGN) $(SOURCES) | $(INSTALLED)
 	$(BIRSA) layout $* --design $(DESIGN)
 
-# UNIT TESTS, SIGN-OFF, THE CHECKS OF ITS REPORT AND EXTRACTED NETLISTS
+# UNIT TESTS, OWN CHECKS OF THE BUILT VIEWS, SIGN-OFF, THE CHECKS OF ITS REPORT AND EXTRACTED NETLISTS
 test: all | $(INSTALLED)
 	status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	$(BIRSA) check mismatch || status=1; \
+	$(MAKE) --no-print-directory check-layout || status=1; \
 	signoff run signoff/sa_cross.toml || status=1; \
 	$(BIRSA) check offset sa_cross || status=1; \
 	$(MAKE) --no-print-directory extract || status=1; \
 	exit $$status
+
+# Guard ring, dummies and common centroid of the latch cells, read from the GDS
+check-layout: layout | $(INSTALLED)
+	$(BIRSA) check layout sa_cross
 
 extract: layout
 	signoff extract signoff/sa_cross.toml $(CELLS)

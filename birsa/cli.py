@@ -103,6 +103,12 @@ def _check_mismatch(args):
     print(mismatch.check(Path(args.mismatch)))
 
 
+def _check_layout(args):
+    from birsa.checks import layout
+
+    print(layout.check(args.cell, Path(args.gds or Path("build") / "gds" / f"{args.cell}.gds")))
+
+
 def _check_offset(args):
     from birsa.checks import offset
 
@@ -177,6 +183,11 @@ def main(argv=None):
     command = checks.add_parser("mismatch", help="fitted coefficients against the kit's card")
     command.add_argument("--mismatch", default="design/mismatch.toml", help="file written by birsa mismatch")
     command.set_defaults(handler=_check_mismatch)
+    command = checks.add_parser("layout", help="guard ring, dummies and common centroid, read from the GDS")
+    command.add_argument("cell")
+    command.add_argument("--gds", help="GDS file, by default build/gds/CELL.gds")
+    command.set_defaults(handler=_check_layout)
+
     command = checks.add_parser("offset", help="hand offset sigma against signoff's Monte Carlo sigma")
     command.add_argument("cell")
     command.add_argument("--design", default="design/sa_cross.toml", help="sized design file")

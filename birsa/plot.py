@@ -57,22 +57,16 @@ LAYOUT_COLOURS = {
 
 def layout(gds, cell, out):
     """A small picture of a cell's layout, its sub-cells flattened, with its port labels."""
-    import gdstk
     import matplotlib
 
     from birsa import kit
+    from birsa.layout.nets import read_gds
 
     matplotlib.use("Agg")
     from matplotlib import pyplot
     from matplotlib.patches import Polygon
 
-    gds = Path(gds)
-    if not gds.is_file():
-        raise DesignError(f"layout {gds} not found")
-    try:
-        library = gdstk.read_gds(str(gds))
-    except Exception as error:  # gdstk raises a bare error on a file that is not GDS
-        raise DesignError(f"layout {gds} is not a readable GDS file: {error}") from None
+    library = read_gds(gds)
     found = [item for item in library.cells if item.name == cell]
     if not found:
         raise DesignError(f"layout {gds} has no cell {cell}")

@@ -28,7 +28,7 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
    * - Offset search clips at its range, so a halved input device gives equal samples and no catch
      - high
      - The search doubles its range from ±50 mV up to ±VDD/2 and prints nothing when it can't bracket
-     - ``test_offset_with_150_mv_in_series_with_bl``, ``test_offset_with_150_mv_in_series_with_blb``, ``test_offset_search_that_never_flips_gives_no_figure``. The fault itself is open as ``birsa:fault:input_width_halved``
+     - ``test_offset_with_150_mv_in_series_with_bl``, ``test_offset_with_150_mv_in_series_with_blb``, ``test_offset_search_that_never_flips_gives_no_figure``. The fault itself is open as ``birsa:fault:input_width_halved``: its patch is not written, and the offset row already misses at ``ss_125C_2v97`` on the extracted netlist, so signoff could not count a catch
    * - CI ran sign-off twice, and own checks before their input existed
      - low
      - ``make test`` runs the tests, ``signoff run`` and the checks that read its report once each and in that order, and ``.ci/run`` calls ``make`` and ``make test`` once
@@ -72,7 +72,7 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
    * - Both spec faults break when the sizer changes its output, and a halved finger can fall below the kit's minimum width
      - medium
      - The patches are written against the code that reads the design file, with dummies for half the input fingers and the foot at the kit's minimum W
-     - Open as ``birsa:fault:input_width_halved`` and ``birsa:fault:tail_shrunk``
+     - Open as ``birsa:fault:input_width_halved`` and ``birsa:fault:tail_shrunk``, whose reasons name what blocks them: both rows already miss on the extracted netlist. The four faults of the layout (``output_bitline_short``, ``poly_spacing_cut``, ``guard_ring_missing``, ``dummies_missing``) are ``[[fault]]`` entries whose patches change the generators, not the sized file, and signoff's faults check catches each in the CI run
    * - Second review: the sense-enable delay is timed to the bitline swing, but the latch nodes lag behind it (56 mV of latch split at a 100 mV bitline split, 0.29 ns behind, at ``ss_125C_2v97``)
      - high
      - The sense-enable delay is the time until Q minus QB reaches the required swing, from the ramp bench at the slowest corner

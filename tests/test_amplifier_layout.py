@@ -7,7 +7,7 @@ from birsa import design, kit, netlist
 from birsa.design_error import DesignError
 from birsa.layout import amplifier, cells
 from conftest import CASES, DESIGN, layered
-from layout_nets import Nets, boxes
+from birsa.layout.nets import Nets, boxes
 
 WIDTH_UM = 14.0
 METALS = ("met1", "met2", "met3")

@@ -4,7 +4,7 @@ import pytest
 from birsa import design, kit
 from birsa.layout import cells, device
 from conftest import CASES, layered
-from layout_nets import Nets, boxes, region
+from birsa.layout.nets import Nets, boxes, region
 
 NMOS = "sky130_fd_pr__nfet_g5v0d10v5"
 PMOS = "sky130_fd_pr__pfet_g5v0d10v5"

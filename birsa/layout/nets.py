@@ -1,6 +1,13 @@
+"""Connectivity of drawn rectangles, read from the geometry of a GDS cell
+and named by its labels: the layout tests and `birsa check layout` read
+nets from what is drawn, not from the generator's records."""
+
+from pathlib import Path
+
 import gdstk
 
 from birsa import kit
+from birsa.design_error import DesignError
 
 CONDUCTORS = ("poly", "li1", "met1", "met2")
 CUTS = {"licon": ("poly", "li1"), "mcon": ("li1", "met1"), "via": ("met1", "met2")}
@@ -82,3 +89,14 @@ class Nets:
                 names = self.names.get(self._root(i), set())
                 return "/".join(sorted(names)) or None
         return None
+
+
+def read_gds(path):
+    """A GDS library, or a plain error for a missing or unreadable file."""
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"layout {path} not found")
+    try:
+        return gdstk.read_gds(str(path))
+    except Exception as error:  # gdstk raises a bare error on a file that is not GDS
+        raise DesignError(f"layout {path} is not a readable GDS file: {error}") from None

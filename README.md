@@ -38,6 +38,7 @@ Birsa runs its own ngspice decks for the sizing, with the sections of the kit's 
 | `birsa plot-foot` | `doc/sa_cross-foot-sweep.png` | The foot sweep of `design/sa_cross.toml` as a plot |
 | `birsa check mismatch` | | Fails when a fitted coefficient is more than 15 % from sqrt(2) times the kit's card value |
 | `birsa check offset sa_cross` | | Fails when the hand sigma and signoff's Monte Carlo sigma differ by more than a factor of 1.5 at any corner. It runs after `signoff run` in `make test` |
+| `birsa check layout sa_cross` | | Reads the GDS that `make layout` wrote and fails when the input pair's p+ guard ring is missing or not closed around its gates, when a row of either latch cell does not end in a dummy (a gate on the ring's net) at each end, or when the input pair's gates are not ABBA over BAAB by net. `make check-layout` runs it, and `make test` before `signoff run` |
 | `birsa montecarlo sa_cross --corner C --samples N --first-seed S` | | The offset bench with mismatch at one corner, outside CI, one seed a sample |
 
 The bare-pair decks of `birsa mismatch` are written by Birsa, so the plan's `pair` bench is not a file in `benches/`. The plot uses matplotlib, which `make` installs with the other packages.
@@ -54,6 +55,10 @@ The bare-pair decks of `birsa mismatch` are written by Birsa, so the plan's `pai
 | `birsa study --compare` | `build/study/sa_cross-layout-table.md` | Each row at each corner on the schematic beside the extracted netlist, from the `spec/values.csv` of two signoff runs, and from the run logs of the extracted run where signoff wrote no value for a row |
 
 `make layout-study SCHEMATIC=... EXTRACTED=... SCHEMATIC_RUN=... EXTRACTED_RUN=...` writes both, from the `spec/` folders of a schematic run and an extracted run and the names of those runs; the sa_cross layout study holds the picture and the table and names its runs.
+
+## Planted faults
+
+`signoff/sa_cross.toml` lists four `[[fault]]` entries, each a patch in `tests/faults/` whose first lines say that it is a deliberate test bug, which signoff's faults check plants in a copy of the project and rebuilds with `make layout`: `output_bitline_short` (a met1 bridge from DOUT to BL, which LVS must catch), `poly_spacing_cut` (a dummy gate 0.1 um from the input pair's first gate, which DRC must catch), and `guard_ring_missing` and `dummies_missing`, which `make check-layout` must catch. The two faults of the specification's rows, `input_width_halved` and `tail_shrunk`, are not built; `signoff/pending` says why.
 
 ## Benches
 
