@@ -93,7 +93,7 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
      - high
      - DOUT's lane runs at the cell's side, far from the bitline's
      - The ``kickback`` rows in the CI run
-   * - Layout review: the wiring of the drawn cell slowed the enable inverters and the output stage so far that the read of a one at ``ss_125C_2v97`` did not reach 90 % of VDD within the read window (38 of 40 runs), and the offset search there found 131.7 mV at 3 sigma
+   * - Layout review: with the first sizing, the wiring of the drawn cell slowed the enable inverters and the output stage so far that the read of a one at ``ss_125C_2v97`` did not reach 90 % of VDD within the read window (38 of 40 runs in a signoff run of an earlier drawn cell, not committed; no delay in the nominal run of attempt 1 of the sa_cross layout study), and the offset there went far over its row (131.7 mV at 3 sigma in that run, 172.5 mV nominal in attempt 1)
      - high
      - The head and the three enable inverters are twice the hand sizes, and the pairs and the foot are sized again with them. The NAND gates and output inverters keep their sizes, because doubling them as well put the schematic's read energy over its row. The delay at ``ss_125C_2v97`` stays over its row
      - The ``delay`` rows in the CI run; open as ``sa_cross:spec:delay`` and ``sa_cross:spec:delay_slow_sae`` with the extracted figure
