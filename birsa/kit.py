@@ -116,7 +116,6 @@ NWELL_NDIFF_SPACE = 0.43      # hvdifftap.18, hvdifftap.24
 NWELL_PTAP_SPACE = 0.43       # hvdifftap.20
 NWELL_WIDTH = 0.84            # nwell.1
 HV_NWELL_SPACE = 2.0          # hvnwell.8
-HV_TAP_DIFF_IN_WELL_SPACE = 0.76  # diff/tap.20 + diff/tap.17,19 (Magic), p-tap to n-tap or p-diff in a well
 
 # Spacings that the generators hold, above the minimum where the kit's own
 # device generator does the same (diff_tap_space, diff_gate_space)

@@ -14,7 +14,6 @@ the generator's. It fails when
 
 import gdstk
 
-from birsa import kit
 from birsa.design_error import DesignError
 from birsa.layout.nets import Nets, boxes, read_gds, region
 
