@@ -29,7 +29,12 @@ Sblb NBLB PBLB PRE 0 preset
 Vsae SAE 0 PWL(0 0 {t1} 0 {t1+tedge} {vdd} {t1+thigh} {vdd} {t1+thigh+tedge} 0
 + {t2} 0 {t2+tedge} {vdd} {t2+thigh} {vdd} {t2+thigh+tedge} 0)
 
-.tran 5p {t2+thigh+tedge+3n}
+* A 10 ps step, which lets ngspice take longer steps between the edges: on
+* the extracted netlist, nominal, at five corners with both SAE edges, it
+* gave every figure within 0.05 % of a 5 ps step in 59 % of the time; on the
+* schematic, whose kickback is a shorter spike, the kickback read up to 2.0 %
+* low (sa_cross layout study, Simulation and CI time)
+.tran 10p {t2+thigh+tedge+3n}
 
 * DELAY, THE LARGER OF BOTH READS
 .meas tran sae_rise when v(SAE)='vdd/2' rise=1

@@ -151,6 +151,8 @@ def simulate_all(runs, config=CONFIG, root=RUNS, workers=None):
     names = [run.name for run in runs]
     if len(set(names)) != len(names):
         raise DesignError("two runs share a folder")
-    workers = workers or os.cpu_count() or 1
+    # The cores that this process may use, as signoff counts them, so that a
+    # run held to fewer cores (taskset) starts no more runs than it has
+    workers = workers or len(os.sched_getaffinity(0)) or 1
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(lambda run: simulate(run, config, root), runs))

@@ -28,7 +28,7 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
    * - Offset search clips at its range, so a halved input device gives equal samples and no catch
      - high
      - The search doubles its range from ±50 mV up to ±VDD/2 and prints nothing when it can't bracket
-     - ``test_offset_with_150_mv_in_series_with_bl``, ``test_offset_with_150_mv_in_series_with_blb``, ``test_offset_search_that_never_flips_gives_no_figure``. The fault itself is open as ``birsa:fault:input_width_halved``: its patch is not written, and the offset row already misses at ``ss_125C_2v97`` on the extracted netlist, so signoff could not count a catch
+     - ``test_offset_with_150_mv_in_series_with_bl``, ``test_offset_with_150_mv_in_series_with_blb``, ``test_offset_search_that_never_flips_gives_no_figure``; the ``input_width_halved`` fault in the CI run, which signoff's faults check counts as caught by ``offset_at_crossing`` (-104.4 mV at 3 sigma at ``sf_n40C_3v63``, in the ``signoff run`` of the sa_cross layout study's Planted faults section), because the ``offset`` row that the plan names already misses at ``ss_125C_2v97`` on the extracted netlist and can count no catch
    * - CI ran sign-off twice, and own checks before their input existed
      - low
      - ``make test`` runs the tests, ``signoff run`` and the checks that read its report once each and in that order, and ``.ci/run`` calls ``make`` and ``make test`` once
@@ -72,7 +72,7 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
    * - Both spec faults break when the sizer changes its output, and a halved finger can fall below the kit's minimum width
      - medium
      - The patches are written against the code that reads the design file, with dummies for half the input fingers and the foot at the kit's minimum W
-     - Open as ``birsa:fault:input_width_halved`` and ``birsa:fault:tail_shrunk``, whose reasons name what blocks them: both rows already miss on the extracted netlist. The four faults of the layout (``output_bitline_short``, ``poly_spacing_cut``, ``guard_ring_missing``, ``dummies_missing``) are ``[[fault]]`` entries whose patches change the generators, not the sized file, and signoff's faults check catches each in the CI run
+     - ``input_width_halved`` and ``tail_shrunk`` are ``[[fault]]`` entries built with ``make views``, whose patches change the netlist writer, the layout generator and the design file's reader; signoff's faults check catches them by ``offset_at_crossing`` and ``glitch_slow_sae_at_crossing`` in the CI run, since the ``offset`` and ``delay`` rows that the plan names already miss on the extracted netlist. ``tail_shrunk`` survives every delay row, listed as ``birsa:miss:fault_tail_shrunk_delay`` (see the planted-fault case below). The four faults of the layout (``output_bitline_short``, ``poly_spacing_cut``, ``guard_ring_missing``, ``dummies_missing``) are ``[[fault]]`` entries whose patches change the generators, not the sized file, and signoff's faults check catches each in the CI run
    * - Second review: the sense-enable delay is timed to the bitline swing, but the latch nodes lag behind it (56 mV of latch split at a 100 mV bitline split, 0.29 ns behind, at ``ss_125C_2v97``)
      - high
      - The sense-enable delay is the time until Q minus QB reaches the required swing, from the ramp bench at the slowest corner
@@ -84,7 +84,7 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
    * - Delay timed on the read of a one alone gets shorter as the latch gets worse: with the foot at 0.42 / 2 µm the read of a one was faster than with the design's foot, while the read of a zero put DOUT at 16 to 81 % of VDD
      - high
      - ``delay_ns`` is the larger of the read of a one (DOUT at 90 % of VDD) and the read of a zero (zero, or the last fall of DOUT through 10 % until 1 ns after SAE falls)
-     - ``test_delay_through_a_known_rc``, ``test_delay_of_a_good_read_of_a_zero_is_zero``, ``test_delay_of_a_zero_held_at_half_supply_until_sae_falls``, ``test_real_cell_with_a_weak_foot_is_slow_at_the_slow_hot_corner``; the ``delay`` rows in the CI run. The real cell with its foot at 0.42 / 4 µm gives 1.73 ns at ``tt_025C_3v30``, under the 2 ns that its test expects, listed as ``birsa:miss:read_weak_foot_tt``. The ``tail_shrunk`` fault is open as ``birsa:fault:tail_shrunk``
+     - ``test_delay_through_a_known_rc``, ``test_delay_of_a_good_read_of_a_zero_is_zero``, ``test_delay_of_a_zero_held_at_half_supply_until_sae_falls``, ``test_real_cell_with_a_weak_foot_is_slow_at_the_slow_hot_corner``; the ``delay`` rows in the CI run. The real cell with its foot at 0.42 / 4 µm gives 1.73 ns at ``tt_025C_3v30``, under the 2 ns that its test expects, listed as ``birsa:miss:read_weak_foot_tt``. The ``tail_shrunk`` fault, a foot of 0.42 / 0.5 µm, reads faster than the sized foot and is caught by the glitch row at ``sf_125C_3v63`` instead (see the planted-fault case below)
    * - Layout review: in the first drawn cell the enable nets ran beside the Q lane and not beside the QB lane, and they switch while Q and QB float, so the extracted netlist gave a systematic offset of 44.6 mV at ``tt_025C_3v30`` (1.0 mV with the coupling capacitors taken out)
      - high
      - Q and QB run on mirrored lanes whose neighbours are mirror images along their whole length; each enable net runs on the centre line or on a lane and its mirror image, with tracks that reach both; each group of enable devices ends in a supply region on both sides
@@ -105,3 +105,19 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
      - low
      - No tap strips under the rails, where the latch cells' rings tie the well and the substrate, and ring contacts at three times the minimum pitch
      - The CI time, given in the sa_cross layout study
+   * - Planted-fault review: the rows that the plan names for ``input_width_halved`` (``offset``) and ``tail_shrunk`` (``delay``) already miss at ``ss_125C_2v97`` on the extracted netlist, and signoff counts a fault only where it turns a passing item into a failing one, so no catch could be counted on them
+     - medium
+     - Each fault is aimed at a row of the same bench that passes, at a crossing kept in the configuration: ``offset_at_crossing`` at ``sf_n40C_3v63`` and ``glitch_slow_sae_at_crossing`` at ``sf_125C_3v63``. The plan's rows come back once ``sa_cross:spec:offset`` and ``sa_cross:spec:delay`` are met
+     - signoff's faults check in the CI run, 6 of 6 caught in the ``signoff run`` of the sa_cross layout study's Planted faults section
+   * - Planted-fault review: the foot of ``tail_shrunk`` (0.42 / 0.5 µm, the kit's minimum W with the sized L, since the sized foot of 0.7 / 0.5 µm is not at minimum W) reads faster than the sized foot on the extracted netlist (2.39 to 2.45 ns against 2.58 ns at ``ss_125C_2v97``), so no delay row can catch it, while DOUT rises to 13.4 % of VDD in the read of a zero at ``sf_125C_3v63`` with 500 ps edges
+     - medium
+     - None within the fault's description, which allows a longer L only where the sized foot is at minimum W already; the entry is aimed at ``glitch_slow_sae_at_crossing``, which catches it
+     - signoff's faults check in the CI run; the survival on the delay rows is listed as ``birsa:miss:fault_tail_shrunk_delay``
+   * - Planted-fault review: at ``ss_125C_2v97`` the halved N1 pulls against the drawn cell's own systematic offset (mean +26.9 mV), and four samples gave -1.4 to 14.3 mV there with 100 ps edges, inside the offset row, while ``sf_n40C_3v63`` gave -70 to -94 mV and ``tt_025C_3v30`` -46 to -69 mV
+     - medium
+     - None: the other corners of the offset rows catch it. The slow hot corner's offset is open as ``sa_cross:spec:offset``
+     - ``signoff sim`` of the offset bench with the fault, four samples a corner (sa_cross layout study, Planted faults); ``offset_at_crossing`` in the faults check of the CI run
+   * - Planted-fault review: with the two spec faults, a CI run on 2 cores was estimated over the plan's 45 minutes, most of it in read transients and offset searches on the extracted netlist
+     - low
+     - The read bench steps at 10 ps, not 5 ps: on the extracted netlist every figure moved by less than 0.05 % and a run took 59 % of the time. A 20 ps step of the offset bench changed the schematic's offsets enough that ``make design`` chose another pair, load and foot, so that bench keeps its 10 ps step
+     - The CI time and the comparison of both steps in the sa_cross layout study (Simulation and CI time); signoff's ``rebuilt`` check holds the design file that ``make design`` writes with the 10 ps step to the committed one

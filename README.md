@@ -58,7 +58,7 @@ The bare-pair decks of `birsa mismatch` are written by Birsa, so the plan's `pai
 
 ## Planted faults
 
-`signoff/sa_cross.toml` lists four `[[fault]]` entries, each a patch in `tests/faults/` whose first lines say that it is a deliberate test bug, which signoff's faults check plants in a copy of the project and rebuilds with `make layout`: `output_bitline_short` (a met1 bridge from DOUT to BL, which LVS must catch), `poly_spacing_cut` (a dummy gate 0.1 um from the input pair's first gate, which DRC must catch), and `guard_ring_missing` and `dummies_missing`, which `make check-layout` must catch. The two faults of the specification's rows, `input_width_halved` and `tail_shrunk`, are not built; `signoff/pending` says why.
+`signoff/sa_cross.toml` lists six `[[fault]]` entries, each a patch in `tests/faults/` whose first lines say that it is a deliberate test bug, which signoff's faults check plants in a copy of the project and rebuilds. Four change the layout generators and are rebuilt with `make layout`: `output_bitline_short` (a met1 bridge from DOUT to BL, which LVS must catch), `poly_spacing_cut` (a dummy gate 0.1 um from the input pair's first gate, which DRC must catch), and `guard_ring_missing` and `dummies_missing`, which `make check-layout` must catch. Two are rebuilt with `make views`, and their patches change the code that reads the design file or draws from it, not `design/sa_cross.toml`, so that they still apply after `birsa size` writes new sizes: `input_width_halved` (the two fingers of input device N1 in the pair's top row get their gate on the common source, in the netlist and the layout, so N1 keeps half its W) and `tail_shrunk` (the foot at the kit's minimum W). The plan aims them at the `offset` and `delay` rows; both rows miss at `ss_125C_2v97` on the extracted netlist without a fault, so signoff can count no catch there, and the entries are aimed at `offset_at_crossing` and `glitch_slow_sae_at_crossing`, rows of the same benches that pass. The weak foot reads faster than the sized one, so it survives every delay row; `signoff/pending` lists that as a miss.
 
 ## Benches
 

@@ -99,30 +99,32 @@ No candidate lost on height or energy. The passes and the losses come from the s
 
 The foot is swept over W = 0.42, 0.7, 1.0, 1.5, 2.0 and 3.0 µm and L = 0.5, 0.7 and 1.0 µm, with the chosen pairs and nominal read transients at 100 ps SAE edges. The delay is the larger of both reads at the two slow corners, the read energy the larger at the two fast corners, and the disabled current the largest at the four corners at 125 °C, which include the crossings kept below. The glitch is the largest over the slow and fast corners.
 
-The delay falls as the foot gets weaker. A weak foot lets the head pull both latch nodes up before it has resolved them, and DOUT rises in the read of a zero too (42.35 % of VDD with 0.42/1.0 µm). Such a foot is fast for the wrong reason, so the step counts a foot only while its nominal glitch stays within 25 % of the 10 % row. With the stronger head, every foot of 0.42 µm fails that (4.27 % at 0.42/0.5 µm). Among the feet that hold it, 0.7/0.5 µm is the fastest (1.066 ns), and it is the smallest within 5 % of itself.
+The delay falls as the foot gets weaker. A weak foot lets the head pull both latch nodes up before it has resolved them, and DOUT rises in the read of a zero too (42.23 % of VDD with 0.42/1.0 µm). Such a foot is fast for the wrong reason, so the step counts a foot only while its nominal glitch stays within 25 % of the 10 % row. With the stronger head, every foot of 0.42 µm fails that (4.25 % at 0.42/0.5 µm). Among the feet that hold it, 0.7/0.5 µm is the fastest (1.066 ns), and it is the smallest within 5 % of itself.
 
 | W (µm) | L (µm) | Delay, slow corners (ns) | Glitch (%) | Energy, fast corners (pJ) | Disabled current, 125 °C (nA) |
 |---|---|---|---|---|---|
-| 0.42 | 0.5 | 1.036 | 4.27 | 0.880 | 7.236 |
-| 0.42 | 0.7 | 1.018 | 10.87 | 0.920 | 7.236 |
-| 0.42 | 1 | 0.993 | 42.35 | 0.957 | 7.236 |
-| 0.7 (chosen) | 0.5 | 1.066 | 1.43 | 0.870 | 7.236 |
-| 0.7 | 0.7 | 1.052 | 3.89 | 0.897 | 7.236 |
-| 0.7 | 1 | 1.025 | 13.73 | 0.949 | 7.236 |
-| 1 | 0.5 | 1.087 | 0.70 | 0.874 | 7.236 |
-| 1 | 0.7 | 1.077 | 1.93 | 0.898 | 7.236 |
-| 1 | 1 | 1.056 | 6.23 | 0.938 | 7.236 |
+| 0.42 | 0.5 | 1.036 | 4.25 | 0.880 | 7.236 |
+| 0.42 | 0.7 | 1.018 | 10.82 | 0.920 | 7.236 |
+| 0.42 | 1 | 0.993 | 42.23 | 0.957 | 7.236 |
+| 0.7 (chosen) | 0.5 | 1.066 | 1.43 | 0.871 | 7.236 |
+| 0.7 | 0.7 | 1.052 | 3.87 | 0.897 | 7.236 |
+| 0.7 | 1 | 1.025 | 13.68 | 0.949 | 7.236 |
+| 1 | 0.5 | 1.087 | 0.69 | 0.874 | 7.236 |
+| 1 | 0.7 | 1.077 | 1.92 | 0.898 | 7.236 |
+| 1 | 1 | 1.056 | 6.21 | 0.938 | 7.236 |
 | 1.5 | 0.5 | 1.109 | 0.59 | 0.887 | 7.236 |
 | 1.5 | 0.7 | 1.105 | 0.94 | 0.913 | 7.236 |
-| 1.5 | 1 | 1.089 | 3.40 | 0.953 | 7.236 |
-| 2 | 0.5 | 1.125 | 0.59 | 0.901 | 7.236 |
+| 1.5 | 1 | 1.089 | 3.38 | 0.954 | 7.236 |
+| 2 | 0.5 | 1.125 | 0.59 | 0.902 | 7.236 |
 | 2 | 0.7 | 1.126 | 0.64 | 0.932 | 7.236 |
-| 2 | 1 | 1.114 | 2.36 | 0.978 | 7.236 |
+| 2 | 1 | 1.114 | 2.35 | 0.978 | 7.236 |
 | 3 | 0.5 | 1.150 | 0.59 | 0.930 | 7.236 |
 | 3 | 0.7 | 1.158 | 0.59 | 0.971 | 7.236 |
 | 3 | 1 | 1.153 | 1.53 | 1.032 | 7.236 |
 
 The disabled current does not depend on the foot, which is off with SAE low, and is highest at the crossing `sf_125C_3v63`.
+
+The figures of this table are those that `make design` wrote after the read bench's step went from 5 to 10 ps (sa_cross layout study, Simulation and CI time). With the 5 ps step of commit 6b742c5 they differed by at most 0.12 points of glitch (42.35 against 42.23 % at 0.42/1.0 µm) and 0.001 pJ, the delays were the same to 1 ps, and the step chose the same foot and pairs.
 
 ![Delay and read energy of the foot sweep](sa_cross-foot-sweep.png)
 
