@@ -62,7 +62,7 @@ The bare-pair decks of `birsa mismatch` are written by Birsa, so the plan's `pai
 
 ## Benches
 
-The ngspice decks in `benches/` are run by signoff at the corners, samples and conditions of each row of `signoff/sa_cross.toml`.
+The ngspice decks in `benches/` are run by signoff at the corners, samples and conditions of each row of `signoff/sa_cross.toml`, with ngspice's KLU solver (`[spice]` there), which gives the figures of the default solver in about 55 % of the time on the extracted netlist (sa_cross layout study, Simulation and CI time). Birsa's own runs keep the default solver.
 
 | Bench | Prints | Run by signoff |
 |---|---|---|

@@ -7,6 +7,7 @@ Runs named below:
 - The extracted run: `signoff run signoff/sa_cross.toml` at commit 6b742c5, the commit that drew the cell, on this 8-core machine, with the three crossings kept then. The CI run of commit b55db8f gave the same figures for every row that both hold, and adds the rows at the crossing `fs_125C_2v97` that the Crossings section below kept.
 - The schematic run: `signoff run build/sa_cross_schematic.toml` at the same commit, a copy of `signoff/sa_cross.toml` whose only change sets the layout of `sa_cross` aside (`layout = ""`), so that every row runs on the schematic (sa_cross sizing report, Rows on the sized schematic).
 - The attempts and the crossings below, each run outside CI at the same commit, with the commands given there.
+- The planted faults' probes and the comparisons of time steps and solvers in the last two sections, run outside CI at commit 9982e48 or cee1bb9 as each names, and the CI runs of commit cee1bb9 and later, which those sections name.
 
 ## The cell
 
@@ -185,6 +186,27 @@ Kept as corners of `signoff/sa_cross.toml`, with the rows that they miss or whos
 
 Each missed row is listed in `signoff/pending`. The sizing step reads the configuration's offset rows and corners, so it now measures the sensitivities at `fs_125C_2v97` with 500 ps edges too, and times the sense enable there; the sense-enable delay of the design file moved from 0.906 ns at `ss_125C_2v97` to 0.908 ns at `fs_125C_2v97`, and no size changed.
 
+## Planted faults
+
+The two faults of the specification's rows (architecture, Planted faults) are patches of the code that reads the design file or draws from it, rebuilt with `make views`. `input_width_halved` puts the gates of N1's two fingers in the top row of the input pair on the common source F, in the netlist and in the layout, so that they are dummies and N1 keeps half its W. `tail_shrunk` puts the foot at the kit's minimum W in one finger, 0.42 / 0.5 µm; the sized foot of 0.7 / 0.5 µm is not at minimum W, so the fault's description keeps its L. In a copy with each patch applied, drc and lvs pass (`signoff run signoff/sa_cross.toml --only drc,lvs,pex`), so both faults keep every device legal.
+
+The plan aims them at the `offset` and `delay` rows. Both rows miss at `ss_125C_2v97` on the extracted netlist without a fault, and signoff's faults check counts a fault only where it turns a passing item into a failing one. Before choosing other rows, each fault was run with four samples a corner: `signoff sim signoff/sa_cross.toml offset --corner sf_n40C_3v63,tt_025C_3v30,ss_125C_2v97 --samples 4` and `signoff sim signoff/sa_cross.toml read --corner sf_125C_3v63,ss_125C_2v97,tt_025C_3v30,ff_125C_3v63 --samples 4`, each in a copy of commit 9982e48 (the read bench's 5 ps step) with the patch applied and `make views` run. The range of the four samples:
+
+| Fault | Corner | Offset 100 / 500 ps (mV) | Delay 100 / 500 ps (ns) | Glitch 100 / 500 ps (%) |
+|---|---|---|---|---|
+| input_width_halved | sf_n40C_3v63 | -93.7 to -70.4 / -98.9 to -72.8 | | |
+| input_width_halved | tt_025C_3v30 | -69.0 to -45.9 / -69.2 to -45.6 | | |
+| input_width_halved | ss_125C_2v97 | -1.4 to 14.3 / 63.3 to 79.2 | | |
+| tail_shrunk | sf_125C_3v63 | | 1.61 to 1.65 / 1.64 to 1.68 | 7.96 to 10.04 / 8.75 to 11.15 |
+| tail_shrunk | ss_125C_2v97 | | 2.39 to 2.45 / 2.48 to 2.53 | 4.08 to 4.13 / 3.74 to 3.80 |
+| tail_shrunk | tt_025C_3v30 | | 1.57 to 1.60 / 1.62 to 1.66 | 3.91 to 3.95 / 3.02 to 3.09 |
+| tail_shrunk | ff_125C_3v63 | | 1.54 to 1.57 / 1.58 to 1.61 | 5.63 to 6.97 / 5.74 to 7.17 |
+
+Without a fault, the extracted netlist gives a mean offset of +26.9 / +72.7 mV at `ss_125C_2v97` and -1.6 / -1.5 mV at `tt_025C_3v30` (Symmetry, above), a delay of 2.58 ns at `ss_125C_2v97` (worst of 40), and a glitch of at most 5.71 / 6.46 % at `sf_125C_3v63`. So:
+
+- The halved N1 moves the offset by about -50 to -80 mV at the typical and fast crossing corners, far outside the 35 mV row. At `ss_125C_2v97` it pulls against the drawn cell's own systematic offset and the four samples land inside the row with 100 ps edges; with 500 ps edges that corner's offset is set by the latch not resolving in time, with or without the fault. The entry is aimed at `offset_at_crossing`, the offset row at `sf_n40C_3v63`, which passes without the fault.
+- The weak foot reads faster than the sized foot at every corner run (the foot sweep of the sizing report shows the same on the schematic), so no delay row can catch it, whether or not the row passes; that survival is listed as `birsa:miss:fault_tail_shrunk_delay`. The weak foot lets DOUT rise in the read of a zero instead, which the glitch rows judge: the entry is aimed at `glitch_slow_sae_at_crossing` at `sf_125C_3v63`, where half the samples above are already over 10 %.
+
 ## Simulation and CI time
 
 Extraction with wire resistance makes every run slower than the schematic's. The first drawn cell had 2,361 resistors, most of them in the supply meshes of tap strips under the rails and of densely contacted rings, and one offset search took 14.3 s against about 0.7 s on the schematic; with the supply nets merged in a copy of its netlist it took 4.2 s. The drawn cell has no tap strips, since the latch cells' rings tie the well and the substrate and rest on the rails, and its ring contacts stand at three times the minimum pitch: 934 resistors.
@@ -192,6 +214,15 @@ Extraction with wire resistance makes every run slower than the schematic's. The
 The CI run of commit b55db8f (`.ci/run` on a clean clone, with an empty HOME, on this 8-core machine) took 824 s in all. signoff's spec check took 731 s of it, for 480 offset searches, 600 read transients and 240 operating points on the extracted netlist; drc, lvs and pex took 5 s. Before the layout, the CI run of commit d0d9cb0 took 350 s, of which the spec check on the schematic took 196 s for 440, 440 and 240 runs. The whole run stays under the 30 minutes that the issue allows on this machine.
 
 On 2 cores the spec check would take about four times as long, some 49 minutes, and the whole run some 52 minutes. That is under the plan's hard limit of 60 minutes, but over its budget of 20 minutes for signoff on `sa_cross` with its faults and of 45 minutes in all. This estimate was not run on 2 cores.
+
+### With the planted faults
+
+The two spec faults (Planted faults, above) add runs on the extracted netlist to the faults check: 40 offset searches under `input_width_halved`, each about 17 s of one core because an offset of over 50 mV makes the search widen its range first, and 40 read transients under `tail_shrunk`. The CI run of commit cee1bb9, the commit that added them (`.ci/run` on a clean clone with an empty HOME, held by `taskset` to 6 of this machine's 8 cores while another CI run held the other 2), took 1,300 s: the spec check 847 s, for 480 offset searches (3,205 s of one core, 6.7 s each), 600 read transients (1,720 s, 2.9 s each) and 240 operating points (82 s), and the faults check 357 s, of which the runs under `input_width_halved` took 685 s of one core and those under `tail_shrunk` 242 s. The same commit gave 6 of 6 faults caught.
+
+Two changes cut that time and leave the figures where they were:
+
+- The read bench's time step went from 5 to 10 ps in the same commit; ngspice still shortens its step at each edge. Each bench was run nominally on the netlist that signoff extracts, at `tt_025C_3v30`, `ss_125C_2v97`, `ff_125C_3v63`, `sf_125C_3v63` and `fs_125C_2v97` with 100 and 500 ps SAE edges, at both steps (a deck that signoff wrote, with the corner's model sections, the step and the edge set by hand, run outside CI at commit 9982e48). The largest differences of 10 ps from 5 ps were 0.013 % on the delay, 0.045 % on the kickback, 0.017 % on the energy, 0.046 % on the glitch and 0.012 % on the reset, and one run took 5.1 s against 8.7 s. On the schematic, at `tt_025C_3v30`, `sf_125C_3v63` and `ff_125C_3v63`, the kickback, a shorter spike there, read up to 2.0 % low and the glitch up to 0.55 % low; the schematic is judged only by `make design`, whose design file kept every size (sa_cross sizing report, Foot). A 20 ps step gave 0.4 % on the extracted netlist but 9.8 % low on the schematic's kickback, and was not taken. A 20 ps step of the offset bench gave the same offset as 10 ps in six of seven extracted samples, but it moved the schematic's offsets enough that `make design` chose another input pair, load pair and foot (the offset target gave way), so the offset bench keeps its 10 ps step.
+- signoff runs ngspice with its KLU solver (`[spice] options = "klu"` in `signoff/sa_cross.toml`), which solves the same equations as the default solver. `signoff run signoff/sa_cross.toml` with KLU, at the tree of commit cee1bb9 with that line added, held to 6 cores, gave every offset of the 480 searches equal to the CI run of commit cee1bb9, and every other value within 0.016 % (0.11 ps of delay, 0.00015 pJ of energy). Its spec check took 480 s: the offset searches took 1,763 s of one core (3.7 s each) and the read transients 962 s (1.6 s each). Its faults check took 195 s, with 362 and 137 s of one core under `input_width_halved` and `tail_shrunk`, and caught 6 of 6 with the same figures as the CI run. Birsa's own runs (`make design`) keep the default solver.
 
 ## Not run
 
