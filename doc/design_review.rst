@@ -28,7 +28,7 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
    * - Offset search clips at its range, so a halved input device gives equal samples and no catch
      - high
      - The search doubles its range from ±50 mV up to ±VDD/2 and prints nothing when it can't bracket
-     - ``test_offset_with_150_mv_in_series_with_bl``, ``test_offset_with_150_mv_in_series_with_blb``, ``test_offset_search_that_never_flips_gives_no_figure``; the ``input_width_halved`` fault in the CI run, which signoff's faults check counts as caught by ``offset_at_crossing`` (-104.4 mV at 3 sigma at ``sf_n40C_3v63``, in the ``signoff run`` of the sa_cross layout study's Planted faults section), because the ``offset`` row that the plan names already misses at ``ss_125C_2v97`` on the extracted netlist and can count no catch
+     - ``test_offset_with_150_mv_in_series_with_bl``, ``test_offset_with_150_mv_in_series_with_blb``, ``test_offset_search_that_never_flips_gives_no_figure``; the ``input_width_halved`` fault in the CI run, which signoff's faults check counts as caught by ``offset_at_crossing`` (-104.4 mV at 3 sigma at ``sf_n40C_3v63`` in the CI run of commit cee1bb9, sa_cross layout study, Simulation and CI time), because the ``offset`` row that the plan names already misses at ``ss_125C_2v97`` on the extracted netlist and can count no catch
    * - CI ran sign-off twice, and own checks before their input existed
      - low
      - ``make test`` runs the tests, ``signoff run`` and the checks that read its report once each and in that order, and ``.ci/run`` calls ``make`` and ``make test`` once
@@ -108,7 +108,7 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
    * - Planted-fault review: the rows that the plan names for ``input_width_halved`` (``offset``) and ``tail_shrunk`` (``delay``) already miss at ``ss_125C_2v97`` on the extracted netlist, and signoff counts a fault only where it turns a passing item into a failing one, so no catch could be counted on them
      - medium
      - Each fault is aimed at a row of the same bench that passes, at a crossing kept in the configuration: ``offset_at_crossing`` at ``sf_n40C_3v63`` and ``glitch_slow_sae_at_crossing`` at ``sf_125C_3v63``. The plan's rows come back once ``sa_cross:spec:offset`` and ``sa_cross:spec:delay`` are met
-     - signoff's faults check in the CI run, 6 of 6 caught in the ``signoff run`` of the sa_cross layout study's Planted faults section
+     - signoff's faults check in the CI run, 6 of 6 caught in the CI run of commit cee1bb9 (sa_cross layout study, Simulation and CI time)
    * - Planted-fault review: the foot of ``tail_shrunk`` (0.42 / 0.5 µm, the kit's minimum W with the sized L, since the sized foot of 0.7 / 0.5 µm is not at minimum W) reads faster than the sized foot on the extracted netlist (2.39 to 2.45 ns against 2.58 ns at ``ss_125C_2v97``), so no delay row can catch it, while DOUT rises to 13.4 % of VDD in the read of a zero at ``sf_125C_3v63`` with 500 ps edges
      - medium
      - None within the fault's description, which allows a longer L only where the sized foot is at minimum W already; the entry is aimed at ``glitch_slow_sae_at_crossing``, which catches it
@@ -119,5 +119,5 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
      - ``signoff sim`` of the offset bench with the fault, four samples a corner (sa_cross layout study, Planted faults); ``offset_at_crossing`` in the faults check of the CI run
    * - Planted-fault review: with the two spec faults, a CI run on 2 cores was estimated over the plan's 45 minutes, most of it in read transients and offset searches on the extracted netlist
      - low
-     - The read bench steps at 10 ps, not 5 ps: on the extracted netlist every figure moved by less than 0.05 % and a run took 59 % of the time. A 20 ps step of the offset bench changed the schematic's offsets enough that ``make design`` chose another pair, load and foot, so that bench keeps its 10 ps step
+     - The read bench steps at 10 ps, not 5 ps: on the extracted netlist every figure moved by less than 0.05 % and a run took 59 % of the time. signoff runs ngspice with its KLU solver, which gave every offset unchanged and every other value within 0.016 % in about 55 % of the time. A 20 ps step of the offset bench changed the schematic's offsets enough that ``make design`` chose another pair, load and foot, so that bench keeps its 10 ps step
      - The CI time and the comparison of both steps in the sa_cross layout study (Simulation and CI time); signoff's ``rebuilt`` check holds the design file that ``make design`` writes with the 10 ps step to the committed one

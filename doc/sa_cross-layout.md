@@ -204,7 +204,7 @@ The plan aims them at the `offset` and `delay` rows. Both rows miss at `ss_125C_
 
 Without a fault, the extracted netlist gives a mean offset of +26.9 / +72.7 mV at `ss_125C_2v97` and -1.6 / -1.5 mV at `tt_025C_3v30` (Symmetry, above), a delay of 2.58 ns at `ss_125C_2v97` (worst of 40), and a glitch of at most 5.71 / 6.46 % at `sf_125C_3v63`. So:
 
-- The halved N1 moves the offset by about -50 to -80 mV at the typical and fast crossing corners, far outside the 35 mV row. At `ss_125C_2v97` it pulls against the drawn cell's own systematic offset and the four samples land inside the row with 100 ps edges; with 500 ps edges that corner's offset is set by the latch not resolving in time, with or without the fault. The entry is aimed at `offset_at_crossing`, the offset row at `sf_n40C_3v63`, which passes without the fault.
+- The halved N1 moves the offset by about -45 to -95 mV at `tt_025C_3v30` and `sf_n40C_3v63`, far outside the 35 mV row. At `ss_125C_2v97` it pulls against the drawn cell's own systematic offset and the four samples land inside the row with 100 ps edges; with 500 ps edges that corner's offset is set by the latch not resolving in time, with or without the fault. The entry is aimed at `offset_at_crossing`, the offset row at `sf_n40C_3v63`, which passes without the fault.
 - The weak foot reads faster than the sized foot at every corner run (the foot sweep of the sizing report shows the same on the schematic), so no delay row can catch it, whether or not the row passes; that survival is listed as `birsa:miss:fault_tail_shrunk_delay`. The weak foot lets DOUT rise in the read of a zero instead, which the glitch rows judge: the entry is aimed at `glitch_slow_sae_at_crossing` at `sf_125C_3v63`, where half the samples above are already over 10 %.
 
 ## Simulation and CI time
@@ -213,16 +213,18 @@ Extraction with wire resistance makes every run slower than the schematic's. The
 
 The CI run of commit b55db8f (`.ci/run` on a clean clone, with an empty HOME, on this 8-core machine) took 824 s in all. signoff's spec check took 731 s of it, for 480 offset searches, 600 read transients and 240 operating points on the extracted netlist; drc, lvs and pex took 5 s. Before the layout, the CI run of commit d0d9cb0 took 350 s, of which the spec check on the schematic took 196 s for 440, 440 and 240 runs. The whole run stays under the 30 minutes that the issue allows on this machine.
 
-On 2 cores the spec check would take about four times as long, some 49 minutes, and the whole run some 52 minutes. That is under the plan's hard limit of 60 minutes, but over its budget of 20 minutes for signoff on `sa_cross` with its faults and of 45 minutes in all. This estimate was not run on 2 cores.
+On 2 cores the spec check would take about four times as long, some 49 minutes, and the whole run some 52 minutes. That is under the plan's hard limit of 60 minutes, but over its budget of 20 minutes for signoff on `sa_cross` with its faults and of 45 minutes in all. This estimate was not run on 2 cores; the run of commit cee1bb9 below was.
 
 ### With the planted faults
 
-The two spec faults (Planted faults, above) add runs on the extracted netlist to the faults check: 40 offset searches under `input_width_halved`, each about 17 s of one core because an offset of over 50 mV makes the search widen its range first, and 40 read transients under `tail_shrunk`. The CI run of commit cee1bb9, the commit that added them (`.ci/run` on a clean clone with an empty HOME, held by `taskset` to 6 of this machine's 8 cores while another CI run held the other 2), took 1,300 s: the spec check 847 s, for 480 offset searches (3,205 s of one core, 6.7 s each), 600 read transients (1,720 s, 2.9 s each) and 240 operating points (82 s), and the faults check 357 s, of which the runs under `input_width_halved` took 685 s of one core and those under `tail_shrunk` 242 s. The same commit gave 6 of 6 faults caught.
+The two spec faults (Planted faults, above) add runs on the extracted netlist to the faults check: 40 offset searches under `input_width_halved`, each about 17 s of one core because an offset of over 50 mV makes the search widen its range first, and 40 read transients under `tail_shrunk`. The CI run of commit cee1bb9, the commit that added them (`.ci/run` on a clean clone with an empty HOME, held by `taskset` to 6 of this machine's 8 cores while another CI run held the other 2), took 1,300 s: the spec check 847 s, for 480 offset searches (3,205 s of one core, 6.7 s each), 600 read transients (1,720 s, 2.9 s each) and 240 operating points (82 s), and the faults check 357 s, of which the runs under `input_width_halved` took 685 s of one core and those under `tail_shrunk` 242 s. The same commit gave 6 of 6 faults caught. A second CI run of commit cee1bb9, held by `taskset` to 2 cores at the same time, took 3,021 s (50 minutes): the spec check 2,502 s and the faults check 327 s, the rest 192 s.
 
 Two changes cut that time and leave the figures where they were:
 
-- The read bench's time step went from 5 to 10 ps in the same commit; ngspice still shortens its step at each edge. Each bench was run nominally on the netlist that signoff extracts, at `tt_025C_3v30`, `ss_125C_2v97`, `ff_125C_3v63`, `sf_125C_3v63` and `fs_125C_2v97` with 100 and 500 ps SAE edges, at both steps (a deck that signoff wrote, with the corner's model sections, the step and the edge set by hand, run outside CI at commit 9982e48). The largest differences of 10 ps from 5 ps were 0.013 % on the delay, 0.045 % on the kickback, 0.017 % on the energy, 0.046 % on the glitch and 0.012 % on the reset, and one run took 5.1 s against 8.7 s. On the schematic, at `tt_025C_3v30`, `sf_125C_3v63` and `ff_125C_3v63`, the kickback, a shorter spike there, read up to 2.0 % low and the glitch up to 0.55 % low; the schematic is judged only by `make design`, whose design file kept every size (sa_cross sizing report, Foot). A 20 ps step gave 0.4 % on the extracted netlist but 9.8 % low on the schematic's kickback, and was not taken. A 20 ps step of the offset bench gave the same offset as 10 ps in six of seven extracted samples, but it moved the schematic's offsets enough that `make design` chose another input pair, load pair and foot (the offset target gave way), so the offset bench keeps its 10 ps step.
+- The read bench's time step went from 5 to 10 ps in the same commit; ngspice still shortens its step at each edge. Each bench was run nominally on the netlist that signoff extracts, at `tt_025C_3v30`, `ss_125C_2v97`, `ff_125C_3v63`, `sf_125C_3v63` and `fs_125C_2v97` with 100 and 500 ps SAE edges, at both steps (a deck that signoff wrote, with the corner's model sections, the step and the edge set by hand, run outside CI at commit 9982e48). The largest differences of 10 ps from 5 ps were 0.013 % on the delay, 0.045 % on the kickback, 0.017 % on the energy, 0.046 % on the glitch and 0.012 % on the reset, and one run took 5.1 s against 8.7 s. On the schematic, at `tt_025C_3v30`, `sf_125C_3v63` and `ff_125C_3v63`, the kickback, a shorter spike there, read up to 2.0 % low and the glitch up to 0.55 % low; on the schematic, the read bench serves only `make design` and the bench tests, and the design file that `make design` wrote with the 10 ps step kept every size (sa_cross sizing report, Foot). A 20 ps step gave 0.4 % on the extracted netlist but 9.8 % low on the schematic's kickback, and was not taken. A 20 ps step of the offset bench gave the same offset as 10 ps in six of seven extracted samples, but it moved the schematic's offsets enough that `make design` chose another input pair, load pair and foot (the offset target gave way), so the offset bench keeps its 10 ps step.
 - signoff runs ngspice with its KLU solver (`[spice] options = "klu"` in `signoff/sa_cross.toml`), which solves the same equations as the default solver. `signoff run signoff/sa_cross.toml` with KLU, at the tree of commit cee1bb9 with that line added, held to 6 cores, gave every offset of the 480 searches equal to the CI run of commit cee1bb9, and every other value within 0.016 % (0.11 ps of delay, 0.00015 pJ of energy). Its spec check took 480 s: the offset searches took 1,763 s of one core (3.7 s each) and the read transients 962 s (1.6 s each). Its faults check took 195 s, with 362 and 137 s of one core under `input_width_halved` and `tail_shrunk`, and caught 6 of 6 with the same figures as the CI run. Birsa's own runs (`make design`) keep the default solver.
+
+The CI run of commit f41bf32, the commit that chose KLU, held to 6 cores, took 738 s: the spec check 449 s and the faults check 193 s. Its spec check took 2,694 s of the 6 cores, against 5,082 s for commit cee1bb9, so on 2 cores we expect that check to take some 23 minutes and the whole run some 29 minutes, within the plan's 45 minutes in all but over its 20 minutes for signoff on `sa_cross` with its faults. This 2-core figure is an estimate from the time of one core; it had not been run when this section was written.
 
 ## Not run
 
