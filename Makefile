@@ -9,9 +9,10 @@ CELLS = sa_cross sa_cross_pair sa_cross_load
 
 NETLISTS = $(CELLS:%=cells/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
-SOURCES = $(wildcard birsa/*.py birsa/layout/*.py)
+SOURCES = $(wildcard birsa/*.py birsa/layout/*.py birsa/sizing/*.py)
+VARIANTS = sa_cross late_enable nor_output short_enable bitline_input
 
-.PHONY: all views netlists layout sizing design test check-layout extract study layout-study clean
+.PHONY: all views netlists layout sizing design wiring variants test check-layout extract study layout-study clean
 
 all: sizing views
 
@@ -27,14 +28,31 @@ sizing: $(SIZED)
 build/design/mismatch.toml: birsa/mismatch.py birsa/spice.py signoff/sa_cross.toml signoff/sa_cross.limits.toml | $(INSTALLED)
 	$(BIRSA) mismatch --out $@
 
-build/design/sa_cross.toml: build/design/mismatch.toml design/sa_cross.start.toml $(wildcard benches/*.sp) \
-  signoff/sa_cross.toml $(SOURCES) | $(INSTALLED)
+build/design/sa_cross.toml: build/design/mismatch.toml design/sa_cross.start.toml design/sa_cross.wiring.toml \
+  $(wildcard benches/*.sp) signoff/sa_cross.toml $(SOURCES) | $(INSTALLED)
 	$(BIRSA) size sa_cross $(SIZING) --mismatch build/design/mismatch.toml --out $@
 
 # Takes a new sizing into the committed design files
 design: $(SIZED)
 	cp build/design/mismatch.toml design/mismatch.toml
 	cp build/design/sa_cross.toml design/sa_cross.toml
+
+# Wiring of the drawn cell, from signoff's extraction of the present layout.
+# Outside CI: run after a change of the layout, then size and commit both.
+wiring: layout | $(INSTALLED)
+	signoff extract signoff/sa_cross.toml sa_cross
+	$(BIRSA) wiring sa_cross
+
+# Variant study of the sizing report, outside CI: each variant of the enable
+# and output path sized in every role on an estimate of its own wiring
+variants: build/design/mismatch.toml | $(INSTALLED)
+	for variant in $(VARIANTS); do \
+	  $(BIRSA) wiring sa_cross --estimate --circuit $$variant --out design/variants/$$variant.wiring.toml || exit 1; \
+	  $(BIRSA) size sa_cross $(SIZING) --circuit $$variant --start design/variants/$$variant.start.toml \
+	    --wiring design/variants/$$variant.wiring.toml --mismatch build/design/mismatch.toml \
+	    --out design/variants/$$variant.toml || exit 1; \
+	done
+	$(BIRSA) variants $(VARIANTS:%=design/variants/%.toml) --out build/study/sa_cross-variants.md
 
 views: netlists layout
 
@@ -54,6 +72,7 @@ test: all | $(INSTALLED)
 	$(PYTHON) -m pytest -q tests || status=1; \
 	$(BIRSA) check mismatch || status=1; \
 	$(MAKE) --no-print-directory check-layout || status=1; \
+	$(BIRSA) energy sa_cross --corner ff_125C_3v63 --tedge 500p || status=1; \
 	signoff run signoff/sa_cross.toml || status=1; \
 	$(BIRSA) check offset sa_cross || status=1; \
 	$(MAKE) --no-print-directory extract || status=1; \

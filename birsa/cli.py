@@ -59,9 +59,13 @@ def _size(args):
         raise DesignError(f"birsa size has no sizing step for {args.cell}")
     settings = sizing.Settings(*(sizing.parse_value(value) for value in
                                  (args.bitline_cap, args.precharge, args.yield_sigma, args.read_current)))
-    result = sizing.size(settings, Path(args.mismatch), Path(args.start), Path(args.config))
+    # One folder of runs for each output file, so that two sizings never share one
+    tag = "size/" + str(Path(args.out).with_suffix("")).strip("/").replace("/", "_")
+    result = sizing.size(settings, Path(args.mismatch), Path(args.start), Path(args.config), Path(args.wiring),
+                         args.circuit, tag)
     command = (f"birsa size {args.cell} --bitline-cap {args.bitline_cap} --precharge {args.precharge} "
-               f"--yield-sigma {args.yield_sigma} --read-current {args.read_current}")
+               f"--yield-sigma {args.yield_sigma} --read-current {args.read_current}"
+               + (f" --circuit {args.circuit}" if args.circuit != args.cell else ""))
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(sizing.design_text(result, command, args.start))
@@ -76,7 +80,8 @@ def _montecarlo(args):
     if args.cell != "sa_cross":
         raise DesignError(f"birsa montecarlo has no offset bench for {args.cell}")
     settings = sizing.Settings(*(sizing.parse_value(value) for value in (args.bitline_cap, args.precharge, "3")))
-    print(montecarlo.offset_report(Path(args.design), args.corner, args.samples, args.first_seed, settings))
+    print(montecarlo.offset_report(Path(args.design), args.corner, args.samples, args.first_seed, settings,
+                                   wiring_path=Path(args.wiring) if args.wiring else None))
 
 
 def _plot_layout(args):
@@ -114,6 +119,35 @@ def _check_offset(args):
 
     _cell(args.cell)
     print(offset.check(args.cell, Path(args.design), Path(args.config), Path(args.values)))
+
+
+def _wiring(args):
+    from birsa import wiring
+
+    cell = _cell(args.cell)
+    if args.estimate:
+        if not args.out:
+            raise DesignError("an estimate needs --out, so that it never takes the place of an extracted wiring file")
+        print(wiring.estimate_command(cell, args.circuit, Path(args.out)))
+        return
+    netlist = Path(args.netlist or wiring.default_netlist(cell))
+    print(wiring.command(cell, netlist, Path(args.out or wiring.default_out(cell))))
+
+
+def _energy(args):
+    from birsa import energy
+
+    _cell(args.cell)
+    if args.cell != "sa_cross":
+        raise DesignError(f"birsa energy has no supply groups for {args.cell}")
+    wiring = None if args.no_wiring else Path(args.wiring)
+    print(energy.report(args.cell, args.corner, args.tedge, Path(args.design), wiring, args.bitline_cap, args.precharge))
+
+
+def _variants(args):
+    from birsa import variants
+
+    print(variants.command([Path(path) for path in args.designs], Path(args.out), Path(args.config), args.workers))
 
 
 def main(argv=None):
@@ -155,6 +189,8 @@ def main(argv=None):
     command.add_argument("--start", default="design/sa_cross.start.toml", help="sizes that the step starts from")
     command.add_argument("--mismatch", default="design/mismatch.toml", help="file written by birsa mismatch")
     command.add_argument("--config", default="signoff/sa_cross.toml", help="signoff configuration with the rows")
+    command.add_argument("--wiring", default="design/sa_cross.wiring.toml", help="wiring file laid over the schematic")
+    command.add_argument("--circuit", default="sa_cross", help="the amplifier or a variant of its enable and output path")
     command.add_argument("--out", default="design/sa_cross.toml", help="output design file")
     command.set_defaults(handler=_size)
 
@@ -166,6 +202,7 @@ def main(argv=None):
     command.add_argument("--design", default="design/sa_cross.toml", help="design file")
     command.add_argument("--bitline-cap", default="0.3p")
     command.add_argument("--precharge", default="0.5")
+    command.add_argument("--wiring", help="wiring file laid over the schematic (default: none)")
     command.set_defaults(handler=_montecarlo)
 
     command = commands.add_parser("plot-foot", help="plot the foot sweep of a design file")
@@ -178,6 +215,32 @@ def main(argv=None):
     command.add_argument("--gds", help="GDS file, by default build/gds/CELL.gds")
     command.add_argument("--out", required=True, help="output PNG")
     command.set_defaults(handler=_plot_layout)
+
+    command = commands.add_parser("wiring", help="capacitance between each pair of nets of an extracted cell")
+    command.add_argument("cell")
+    command.add_argument("--netlist", help="netlist from signoff extract, by default build/extracted/CELL.spice")
+    command.add_argument("--out", help="wiring file, by default design/CELL.wiring.toml")
+    command.add_argument("--estimate", action="store_true", help="every net of the circuit at its wiring budget")
+    command.add_argument("--circuit", help="a variant of the amplifier, for an estimate")
+    command.set_defaults(handler=_wiring)
+
+    command = commands.add_parser("energy", help="split the read energy among the device groups' supplies")
+    command.add_argument("cell")
+    command.add_argument("--corner", required=True)
+    command.add_argument("--tedge", default="100p", help="SAE edge time")
+    command.add_argument("--design", default="design/sa_cross.toml", help="design file")
+    command.add_argument("--wiring", default="design/sa_cross.wiring.toml", help="wiring file laid over the schematic")
+    command.add_argument("--no-wiring", action="store_true", help="split the schematic without wiring")
+    command.add_argument("--bitline-cap", default="0.3p")
+    command.add_argument("--precharge", default="0.5")
+    command.set_defaults(handler=_energy)
+
+    command = commands.add_parser("variants", help="compare sized variants of sa_cross at nominal, outside CI")
+    command.add_argument("designs", nargs="+", metavar="DESIGN", help="design files written by birsa size")
+    command.add_argument("--out", required=True, help="markdown file")
+    command.add_argument("--config", default="signoff/sa_cross.toml", help="signoff configuration with the rows")
+    command.add_argument("--workers", type=int, help="ngspice runs at once (default: one a core)")
+    command.set_defaults(handler=_variants)
 
     checks = commands.add_parser("check", help="own checks").add_subparsers(dest="check", required=True)
     command = checks.add_parser("mismatch", help="fitted coefficients against the kit's card")

@@ -33,6 +33,10 @@ ROLES = {
     "nand_p": ("p", 1),
     "output_n": ("n", 1),
     "output_p": ("p", 1),
+    "nor_n": ("n", 1),
+    "nor_p": ("p", 1),
+    "latch_n": ("n", 1),
+    "reset_p": ("p", 1),
 }
 
 

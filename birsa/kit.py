@@ -46,6 +46,14 @@ DEVICES = {
 # parameters of the combined models); a pair's is sqrt(2) times this
 MISMATCH_CARD_MV_UM = {"sky130_fd_pr__nfet_g5v0d10v5": 8.2, "sky130_fd_pr__pfet_g5v0d10v5": 12.0}
 
+# Capacitance of met1 to the substrate at the nominal corner, from the
+# technology LEF of the kit's high-density standard cells (LAYER met1,
+# CAPACITANCE CPERSQDIST and EDGECAPACITANCE). The rules pages of the kit's
+# documentation (Parasitic Layout Extraction, Capacitance Values) give only
+# the capacitance between layers.
+M1_SUBSTRATE_AREA_AF_UM2 = 25.7784
+M1_SUBSTRATE_FRINGE_AF_UM = 40.567
+
 # DESIGN RULES (um), named as in the kit's KLayout decks, or as in Magic's
 # tech file where only Magic's full rules hold them
 HV_DIFF_WIDTH = 0.29          # hvdifftap.14

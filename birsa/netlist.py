@@ -1,6 +1,7 @@
 from pathlib import Path
 
 from birsa.design import ROLES
+from birsa.design_error import DesignError
 
 # Each device is (name, drain, gate, source, body, role); each instance is
 # (name, nets, cell).
@@ -55,17 +56,100 @@ CELLS = {
 }
 
 
-def roles(cell):
+# VARIANTS OF THE AMPLIFIER'S ENABLE AND OUTPUT PATH, NOT DRAWN YET
+_LATCH = CELLS["sa_cross"]["devices"][:4]       # the transmission gates
+_ENABLE = CELLS["sa_cross"]["devices"][4:12]    # foot, head and the three enable inverters
+_OUTPUT = CELLS["sa_cross"]["devices"][12:]     # NAND gates and output inverters
+
+
+def _variant(devices):
+    return {"ports": CELLS["sa_cross"]["ports"], "instances": CELLS["sa_cross"]["instances"], "devices": devices}
+
+
+def _late_nand(node, output, inner, second):
+    """NAND of a latch node with SAE and its delayed copy SAED, so it turns off with SAE."""
+    prefix = "NA" if node == "Q" else "NB"
+    return [
+        (f"{prefix}1", output, node, inner, "VSS", "nand_n"),
+        (f"{prefix}2", inner, "SAE", second, "VSS", "nand_n"),
+        (f"{prefix}3", second, "SAED", "VSS", "VSS", "nand_n"),
+        (f"P{prefix[1]}1", output, node, "VDD", "VDD", "nand_p"),
+        (f"P{prefix[1]}2", output, "SAE", "VDD", "VDD", "nand_p"),
+        (f"P{prefix[1]}3", output, "SAED", "VDD", "VDD", "nand_p"),
+    ]
+
+
+def _nor(node, output, inner, matched):
+    """NOR of a latch node with SAEB, high only while SAE is high and the node low."""
+    prefix = "R" if not matched else "S"
+    return [
+        (f"N{prefix}1", output, node, "VSS", "VSS", "nor_n"),
+        (f"N{prefix}2", output, "SAEB", "VSS", "VSS", "nor_n"),
+        (f"P{prefix}1", output, node, inner, "VDD", "nor_p"),
+        (f"P{prefix}2", inner, "SAEB", "VDD", "VDD", "nor_p"),
+    ]
+
+
+VARIANTS = {
+    # output gates enabled only once the foot is on
+    "late_enable": _variant(_LATCH + _ENABLE + _late_nand("Q", "X", "XM", "XN") + _OUTPUT[4:6]
+                            + _late_nand("QB", "XB", "XBM", "XBN") + _OUTPUT[10:]),
+    # a NOR of QB and SAEB drives DOUT, one stage instead of two
+    "nor_output": _variant(_LATCH + _ENABLE + _nor("QB", "DOUT", "YM", False) + _nor("Q", "DOUTB", "YBM", True)),
+    # another latch: the input pair's gates on the bitlines, the cross-coupled
+    # pairs above it, every node reset to VDD while SAE is low, and an
+    # inverter from each latch node, so DOUT is low while Q is reset high
+    "bitline_input": {
+        "ports": CELLS["sa_cross"]["ports"],
+        "senses": "bitlines",   # the latch nodes are reset, not fed from the bitlines, before SAE
+        "instances": [("LOAD", ["Q", "QB", "VDD", "VDD"], "sa_cross_load")],
+        "devices": [
+            ("NI1", "P", "BL", "F", "VSS", "pair"),
+            ("NI2", "PB", "BLB", "F", "VSS", "pair"),
+            ("NL1", "Q", "QB", "P", "VSS", "latch_n"),
+            ("NL2", "QB", "Q", "PB", "VSS", "latch_n"),
+            ("NF", "F", "SAE", "VSS", "VSS", "foot"),
+            ("PR1", "Q", "SAE", "VDD", "VDD", "reset_p"),
+            ("PR2", "QB", "SAE", "VDD", "VDD", "reset_p"),
+            ("PR3", "P", "SAE", "VDD", "VDD", "reset_p"),
+            ("PR4", "PB", "SAE", "VDD", "VDD", "reset_p"),
+            ("NO", "DOUT", "Q", "VSS", "VSS", "output_n"),
+            ("PO", "DOUT", "Q", "VDD", "VDD", "output_p"),
+            ("NOB", "DOUTB", "QB", "VSS", "VSS", "output_n"),
+            ("POB", "DOUTB", "QB", "VDD", "VDD", "output_p"),
+        ],
+    },
+    # foot on SAE and head on SAEB, without the two delay stages
+    "short_enable": _variant(_LATCH + [
+        ("NF", "F", "SAE", "VSS", "VSS", "foot"),
+        ("PH", "H", "SAEB", "VDD", "VDD", "head"),
+        ("NE", "SAEB", "SAE", "VSS", "VSS", "enable_n"),
+        ("PE", "SAEB", "SAE", "VDD", "VDD", "enable_p"),
+    ] + _OUTPUT),
+}
+
+
+def circuit_spec(cell, circuit=None):
+    """A cell's table, or that of a variant of the amplifier's enable and output path."""
+    if circuit in (None, cell):
+        return CELLS[cell]
+    if cell != "sa_cross" or circuit not in VARIANTS:
+        raise DesignError(f"unknown circuit {circuit} of {cell}; variants: {', '.join(sorted(VARIANTS))}")
+    return VARIANTS[circuit]
+
+
+def roles(cell, circuit=None):
     """Device tables that a cell and the cells it instantiates need."""
-    needed = {device[5] for device in CELLS[cell]["devices"]}
-    for _, _, subcell in CELLS[cell].get("instances", []):
+    spec = circuit_spec(cell, circuit)
+    needed = {device[5] for device in spec["devices"]}
+    for _, _, subcell in spec.get("instances", []):
         needed.update(roles(subcell))
     return sorted(needed, key=list(ROLES).index)
 
 
-def spice(cell, devices, design_path, name=None):
-    spec = CELLS[cell]
-    command = f"birsa netlist {cell}" + (f" --name {name}" if name else "")
+def spice(cell, devices, design_path, name=None, circuit=None):
+    spec = circuit_spec(cell, circuit)
+    command = f"birsa netlist {cell}" + (f" --name {name}" if name else "") + (f" --circuit {circuit}" if circuit not in (None, cell) else "")
     name = name or cell
     lines = [
         f"* {name}",

@@ -21,6 +21,10 @@ def foot_sweep(design_path, out):
                   for entry in sweep]
     except KeyError as error:
         raise DesignError(f"design file {design_path}: a [[foot_sweep]] entry lacks {error.args[0]}") from None
+    # A foot whose read of a one never reaches 90 % has no delay, and no point
+    points = [point[:2] + (float("nan") if point[2] == "none" else point[2],) + point[3:] for point in points]
+    if any(not isinstance(value, (int, float)) for point in points for value in point):
+        raise DesignError(f"design file {design_path}: a [[foot_sweep]] entry holds a value that is not a number")
 
     figure, (delay_axes, energy_axes) = pyplot.subplots(1, 2, figsize=(8, 3.2))
     for length in sorted({point[1] for point in points}):
@@ -34,8 +38,8 @@ def foot_sweep(design_path, out):
     delay_axes.plot(chosen[0][0], chosen[0][2], marker="s", markersize=11, fillstyle="none", color="black",
                     label="chosen")
     energy_axes.plot(chosen[0][0], chosen[0][3], marker="s", markersize=11, fillstyle="none", color="black")
-    delay_axes.set(xlabel="foot W (um)", ylabel="delay, slow corners (ns)")
-    energy_axes.set(xlabel="foot W (um)", ylabel="read energy, fast corners (pJ)")
+    delay_axes.set(xlabel="foot W (um)", ylabel="delay, worst of the delay rows (ns)")
+    energy_axes.set(xlabel="foot W (um)", ylabel="read energy at ff_125C_3v63 (pJ)")
     delay_axes.legend(fontsize=8)
     for axes in (delay_axes, energy_axes):
         axes.grid(alpha=0.3)

@@ -60,6 +60,7 @@ class Run:
     seed: int
     figures: tuple             # names that the run must print
     mismatch: bool = False
+    may_fail: tuple = ()       # measures that may fail, and so leave a figure out
 
 
 def library_section(library, section):
@@ -97,17 +98,43 @@ def deck(run, corner, library):
     ])
 
 
-def read_figures(text, wanted, where):
-    """The name = value lines of an ngspice log; every wanted name must be a number."""
+FAILED_MEASURE = re.compile(r"^\s*Error: measure\s+(\w+)\b|^\s*Undefined parameter \[(\w+)\]")
+FOLLOWING = re.compile(r"^\s*(Expression err|Cannot compute substitute|Netlist line no)", re.I)
+
+
+def _errors(text, may_fail):
+    """Error lines of a log, less those of a measure that may fail and of the expressions that use it."""
+    errors, excused = [], False
     for line in text.splitlines():
+        failed = FAILED_MEASURE.match(line)
+        if failed and (failed.group(1) or failed.group(2)) in may_fail:
+            excused = True
+            continue
+        if excused and FOLLOWING.match(line):
+            continue
+        excused = False
         if ERROR.search(line):
-            raise DesignError(f"{where}: ngspice error: {line.strip()}")
+            errors.append(line.strip())
+    return errors
+
+
+def read_figures(text, wanted, where, may_fail=()):
+    """The name = value lines of an ngspice log; every wanted name must be a number.
+
+    A figure of may_fail that ngspice gives as failed, or not at all, is None.
+    """
+    errors = _errors(text, may_fail)
+    if errors:
+        raise DesignError(f"{where}: ngspice error: {errors[0]}")
     figures = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
         if not match or match.group(1) not in wanted:
             continue
         name, value = match.groups()
+        if name in may_fail and value == "failed":
+            figures[name] = None
+            continue
         try:
             number = float(value)
         except ValueError:
@@ -117,6 +144,9 @@ def read_figures(text, wanted, where):
         if name in figures:
             raise DesignError(f"{where}: {name} is printed twice")
         figures[name] = number
+    for name in may_fail:
+        if name in wanted:
+            figures.setdefault(name, None)
     missing = [name for name in wanted if name not in figures]
     if missing:
         raise DesignError(f"{where}: no figure {', '.join(missing)}")
@@ -143,7 +173,7 @@ def simulate(run, config=CONFIG, root=RUNS):
     (folder / "run.log").write_text(log)
     if result.returncode != 0:
         raise DesignError(f"{path}: ngspice exited with {result.returncode}")
-    return read_figures(log, run.figures, path)
+    return read_figures(log, run.figures, path, run.may_fail)
 
 
 def simulate_all(runs, config=CONFIG, root=RUNS, workers=None):

@@ -70,3 +70,7 @@ def devices():
 @pytest.fixture(scope="session")
 def layouts(devices):
     return {name: cells.build(name, devices).top_level()[0] for name in cells.LATCHES}
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "signoff: runs the signoff command, which CI has on PATH; fails without it")

@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from birsa import design, montecarlo, sizing
+from birsa import design, montecarlo, netlist, sizing
 from birsa.cli import main
 from birsa.design_error import DesignError
 from conftest import ROOT
@@ -45,6 +45,6 @@ def test_a_sample_equals_signoffs_sample_of_the_same_seed():
     log = ROOT / "build" / "signoff" / "sa_cross.sim.offset" / "spec" / "offset" / "tt_025C_3v30_sample_2" / "run.log"
     assert log.exists(), result.stdout + result.stderr
     theirs = float(re.search(r"^offset_mv = (\S+)$", log.read_text(), re.M).group(1))
-    devices = design.load(ROOT / "design" / "sa_cross.toml", list(design.ROLES))
+    devices = design.load(ROOT / "design" / "sa_cross.toml", netlist.roles("sa_cross"))
     ours = montecarlo.offset_samples(devices, sizing.Settings(0.3e-12, 0.5, 3.0), "tt_025C_3v30", "100p", [2])
     assert ours == [theirs]

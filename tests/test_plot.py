@@ -2,22 +2,42 @@ import pytest
 
 from birsa import plot
 from birsa.design_error import DesignError
-from conftest import CASES, ROOT, layered
+from conftest import ROOT
+
+
+SWEPT = ROOT / "design" / "variants" / "sa_cross.toml"   # a design file whose foot was swept
 
 
 def test_the_foot_sweep_plot_is_written(tmp_path):
-    out = plot.foot_sweep(ROOT / "design" / "sa_cross.toml", tmp_path / "sweep.png")
+    out = plot.foot_sweep(SWEPT, tmp_path / "sweep.png")
     assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+def test_a_foot_without_a_delay_is_left_out_and_a_text_value_fails(tmp_path):
+    text = SWEPT.read_text()
+    first = text.index("delay_ns = ", text.index("[[foot_sweep]]"))
+    end = text.index("\n", first)
+    none = tmp_path / "none.toml"
+    none.write_text(text[:first] + 'delay_ns = "none"' + text[end:])
+    assert plot.foot_sweep(none, tmp_path / "sweep.png").exists()
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text(text[:first] + 'delay_ns = "fast"' + text[end:])
+    with pytest.raises(DesignError, match="not a number"):
+        plot.foot_sweep(garbled, tmp_path / "sweep.png")
 
 
 def test_a_design_file_without_the_sweep_fails(tmp_path):
     with pytest.raises(DesignError, match="has no \\[\\[foot_sweep\\]\\]"):
-        plot.foot_sweep(ROOT / "design" / "sa_cross.start.toml", tmp_path / "sweep.png")
+        plot.foot_sweep(ROOT / "design" / "sa_cross.toml", tmp_path / "sweep.png")
 
 
 def test_a_chosen_foot_outside_the_sweep_fails(tmp_path):
+    text = SWEPT.read_text()
+    foot = text.index("[foot]")
+    moved = tmp_path / "moved.toml"
+    moved.write_text(text[:foot] + text[foot:].replace("length_um = 0.5", "length_um = 4.0", 1))
     with pytest.raises(DesignError, match="not one entry of the sweep"):
-        plot.foot_sweep(layered(CASES / "foot_weak.toml", tmp_path), tmp_path / "sweep.png")
+        plot.foot_sweep(moved, tmp_path / "sweep.png")
 
 
 def test_the_layout_picture_is_written(tmp_path, full_devices_library):

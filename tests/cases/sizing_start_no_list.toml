@@ -1,0 +1,1 @@
+kit = "sky130A"

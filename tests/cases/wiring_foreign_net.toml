@@ -1,0 +1,6 @@
+cell = "sa_cross"
+kind = "extracted"
+
+[capacitance_ff]
+"Q QB" = 0.35
+"NBL Q" = 0.1

@@ -1,0 +1,5 @@
+cell = "sa_cross"
+kind = "extracted"
+
+[capacitance_ff
+"Q QB" = 0.35

@@ -1,0 +1,2 @@
+cell = "sa_cross"
+kind = "extracted"

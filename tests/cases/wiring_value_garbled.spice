@@ -1,0 +1,5 @@
+* sa_cross, extracted by Magic
+.subckt sa_cross BL BLB SAE DOUT VDD VSS
+C1 q__a_1n2 qb__a_2n0 2.0e-16
+C2 q__a_1t0 VSS 1.2e-1x5
+.ends sa_cross

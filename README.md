@@ -2,7 +2,7 @@
 
 Birsa sizes, draws and characterises the sense amplifiers of a small 3.3 V register SRAM for an always-on domain, on SKY130 thick-oxide devices (`sky130_fd_pr__nfet_g5v0d10v5`, `sky130_fd_pr__pfet_g5v0d10v5`) at 3.3 V ± 10 % from -40 to 125 °C. The read path is the one of CMOS Design, chapter Memories, A 64 Bit Static RAM (sections Precharge Circuit, Column Selection Circuit and Analog Amplifier): bitlines precharged to VDD/2 with 0.3 pF each, nMOS column pass devices, and a sense amplifier. The central amplifier is `sa_cross`, a latch-type amplifier with cross-coupled positive feedback. Birsa is a Python package with a command line that writes the SPICE netlists and draws the layouts with gdstk.
 
-So far the thick-oxide device generators, the schematic of the whole amplifier, its sizing and its whole layout are built, and `signoff run` judges every row of `sa_cross` on its netlist extracted with wire resistance. It ends in SIGNOFF OPEN, not a sign-off: the extracted netlist misses rows that the schematic meets (the read energy at every corner, and the offset and the delay at the slow hot corner), `signoff/pending` lists each with its figure, and the sa_cross layout study gives the figures and the reasons.
+So far the thick-oxide device generators, the schematic of the whole amplifier, its sizing and its whole layout are built, and `signoff run` judges every row of `sa_cross` on its netlist extracted with wire resistance. It ends in SIGNOFF OPEN, not a sign-off: the extracted netlist misses rows that the schematic meets (the read energy at every corner, and the offset and the delay at the slow hot corner), `signoff/pending` lists each with its figure, and the sa_cross layout study gives the figures and the reasons. The sizing now lays the extracted wiring over the schematic in every run, splits the read energy by supply group, and can size every role; the sa_cross sizing report compares variants of the enable and output path on estimates of their own wiring and names the one to draw next.
 
 | Cell | Devices | Ports |
 |---|---|---|
@@ -22,7 +22,7 @@ With those in place, two commands build and test everything:
 
 ```
 make        # creates .venv when needed, sizes into build/design/, builds every netlist and layout
-make test   # tests, birsa check mismatch, signoff run, birsa check offset, then the extracted netlists
+make test   # tests, birsa check mismatch, the layout check, the energy split, signoff run, birsa check offset, then the extracted netlists
 ```
 
 `make` creates `.venv` and installs the package into it with pip when the environment is missing or older than `pyproject.toml`. pip fetches gdstk, matplotlib, NumPy and pytest from PyPI, and setuptools as the build backend. `make test` fails when a test or an own check fails, or when signoff ends in SIGNOFF FAIL. The single commands are `birsa netlist CELL` (writes `cells/CELL.spice`) and `birsa layout CELL` (writes `build/gds/CELL.gds`, for `sa_cross` with both latch cells in it), run as `.venv/bin/birsa`. `.ci/run` installs its apt packages, removes `.venv`, runs `make` and `make test`, and prints the pending list.
@@ -34,14 +34,20 @@ Birsa runs its own ngspice decks for the sizing, with the sections of the kit's 
 | Command | Writes | What it does |
 |---|---|---|
 | `birsa mismatch` | `design/mismatch.toml` | 100 diode-connected pairs a deck, 8 geometries of each device type at `tt_025C_3v30` and both slow corners, each deck with its own seed, and the Pelgrom coefficient of the pair fitted through the origin |
-| `birsa size sa_cross --bitline-cap 0.3p --precharge 0.5 --yield-sigma 3 --read-current 50u` | `design/sa_cross.toml` | Measures the offset sensitivity of each pair with a 20 mV source on one device's gates, and keeps the smallest input pair, and the smallest load from that of `design/sa_cross.start.toml` up, whose mean plus 3 hand sigma stays within 75 % of the offset row, with the read energy and the height under the area row as constraints. Then it sweeps the foot with nominal read transients and keeps the smallest foot within 5 % of the fastest, among feet that meet the rows with their glitch within a quarter of its row, and times the sense enable on the ramp bench until Q minus QB holds the required swing. Every other role keeps its size from `design/sa_cross.start.toml` |
+| `birsa size sa_cross --bitline-cap 0.3p --precharge 0.5 --yield-sigma 3 --read-current 50u` | `design/sa_cross.toml` | Sizes the roles that the start file lists in `sized`, with the capacitors of the wiring file (`--wiring`, by default `design/sa_cross.wiring.toml`) in every deck. The pairs: it measures the offset sensitivity of each pair with a 20 mV source on one device's gates, and keeps the smallest input pair, and the smallest load from the start file's up, whose mean plus 3 hand sigma stays within 75 % of the offset row and whose cells fit the height left under the area row; an offset condition whose read misses the delay row is set aside and named. Every other role: one role at a time, it keeps the size of least read energy at `ff_125C_3v63` (the larger of 100 and 500 ps SAE edges, with the charge drawn from the SAE source) among the sizes whose nominal reads and operating points meet every row of the read and idle benches with 25 % of margin, until a pass changes no size. It times the sense enable on the ramp bench until Q minus QB holds the required swing, and writes the rows' nominal figures beside the sizes. `design/sa_cross.start.toml` sizes no role, so the drawn cell keeps its sizes; `--circuit` sizes a variant of the enable and output path |
 | `birsa plot-foot` | `doc/sa_cross-foot-sweep.png` | The foot sweep of `design/sa_cross.toml` as a plot |
 | `birsa check mismatch` | | Fails when a fitted coefficient is more than 15 % from sqrt(2) times the kit's card value |
 | `birsa check offset sa_cross` | | Fails when the hand sigma and signoff's Monte Carlo sigma differ by more than a factor of 1.5 at any corner. It runs after `signoff run` in `make test` |
 | `birsa check layout sa_cross` | | Reads the GDS that `make layout` wrote and fails when the input pair's p+ guard ring is missing or not closed around its gates, when a row of either latch cell does not end in a dummy (a gate on the ring's net) at each end, or when the input pair's gates are not ABBA over BAAB by net. `make check-layout` runs it, and `make test` before `signoff run` |
-| `birsa montecarlo sa_cross --corner C --samples N --first-seed S` | | The offset bench with mismatch at one corner, outside CI, one seed a sample |
+| `birsa montecarlo sa_cross --corner C --samples N --first-seed S` | | The offset bench with mismatch at one corner, outside CI, one seed a sample, with a wiring file's capacitors when `--wiring` is given |
+| `birsa wiring sa_cross` | `design/sa_cross.wiring.toml` | The capacitance between each pair of nets of the netlist that `signoff extract` wrote, with the pieces of a net summed, the rails' pieces merged and the capacitance between the rails left out. `make wiring` extracts and writes it, outside CI, after a change of the layout |
+| `birsa wiring sa_cross --estimate --circuit NAME --out FILE` | `design/variants/NAME.wiring.toml` | An estimate for a circuit with no extraction: every signal net at its wiring budget (Q and QB 14 fF, the series nodes of a gate 0.2 fF, every other net 3 fF), all of it to VSS |
+| `birsa energy sa_cross --corner C [--tedge T]` | | The read energy of the larger read split by supply group (enable inverters, head and latch, transmission gates, output gates, output inverters, wiring to VDD) through a 0 V source in each group's supply, in a copy of the schematic with the wiring file's capacitors, and the charge drawn from the SAE source times VDD. It fails when the groups do not add up to the bench's `energy_pj` within 1 %. `make test` runs it at `ff_125C_3v63` with 500 ps edges |
+| `birsa variants DESIGN... --out FILE` | `build/study/sa_cross-variants.md` | The variant table of the sizing report from the variants' design files, each on its own wiring file. `make variants` sizes each variant in `design/variants/` and writes it, outside CI |
 
 The bare-pair decks of `birsa mismatch` are written by Birsa, so the plan's `pair` bench is not a file in `benches/`. The plot uses matplotlib, which `make` installs with the other packages.
+
+The variants of the enable and output path are in `birsa/netlist.py` (`VARIANTS`), each with a start file, an estimate of its wiring and its sized design file in `design/variants/`. They are not drawn; `birsa netlist` and `birsa layout` write the drawn circuit.
 
 `signoff/sa_cross_crossings.toml` adds the crossings of the specification's ranges that the locked corners leave out (sf and fs at both temperatures and supplies, `ff_125C_2v97` and `ss_n40C_3v63`) with the binding rows at each. It is run outside CI by `signoff sim signoff/sa_cross_crossings.toml BENCH --schematic --samples 40`. The crossings that set a row's worst value are kept in `signoff/sa_cross.toml` with that row.
 
@@ -69,7 +75,7 @@ The ngspice decks in `benches/` are run by signoff at the corners, samples and c
 | `read.sp` | `delay_ns` (the larger of `delay_one_ns` and `delay_zero_ns`), `kickback_mv`, `energy_pj`, `glitch_pct`, `reset_mv` | yes |
 | `offset.sp` | `offset_mv`, or no figure when the search can't bracket | yes |
 | `idle.sp` | `current_na` | yes |
-| `ramp.sp` | `bitline_ns`, `lag_ns`, `latch_ns`, `latch_split_mv`: the times for the bitlines and for Q minus QB to reach the `swing` parameter (100 mV) under the read current `iread` | no, Birsa's own; the sizing step takes the sense-enable delay from it |
+| `ramp.sp` | `bitline_ns`, `lag_ns`, `latch_ns`, `latch_split_mv`: the times for the bitlines and for Q minus QB to reach the `swing` parameter (100 mV) under the read current `iread`, with a window of twice C·ΔV/I plus 3 ns for any bitline capacitance `cbl` | no, Birsa's own; the sizing step takes the sense-enable delay from it |
 
 The read bench times the delay to the correct output in both reads, from SAE at 50 %. In the read of a one it is DOUT at 90 % of VDD, and a read that never gets there prints no delay. In the read of a zero it is zero while DOUT stays below 10 % of VDD from SAE rise until 1 ns after SAE falls, and otherwise the last fall of DOUT through 10 % in that window. A latch that lets DOUT rise in the read of a zero therefore gives a long delay and not a short one.
 
@@ -77,6 +83,6 @@ Each measurement is tested against a hand value through `signoff sim --schematic
 
 ## Documents
 
-The documents are in `doc/`. `doc/design_review.rst` is the design review's table: each failing case with its severity, its fix or the reason for none, and the test or run that covers it, or the pending row that keeps it open. `doc/sa_cross-schematic.md` is the schematic study of `sa_cross`, `doc/sa_cross-sizing.md` its sizing report and `doc/sa_cross-layout.md` its layout study.
+The documents are in `doc/`. `doc/design_review.rst` is the design review's table: each failing case with its severity, its fix or the reason for none, and the test or run that covers it, or the pending row that keeps it open. `doc/sa_cross-schematic.md` is the schematic study of `sa_cross`, `doc/sa_cross-sizing.md` its sizing report, with the wiring that the sizing sees, the energy split and the study of circuit variants, and `doc/sa_cross-layout.md` its layout study.
 
 The committed netlists in `cells/` are generated by `birsa netlist` and must not be edited. GDS, extraction output and logs are never committed.
