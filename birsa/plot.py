@@ -16,8 +16,10 @@ def foot_sweep(design_path, out):
     foot = data.get("foot")
     if not sweep or not isinstance(foot, dict):
         raise DesignError(f"design file {design_path} has no [[foot_sweep]] or no [foot]")
+    # the sizing's objective where the sweep holds it, the bench's energy otherwise
+    energy = "energy_sae_pj" if all("energy_sae_pj" in entry for entry in sweep) else "energy_pj"
     try:
-        points = [(entry["finger_width_um"], entry["length_um"], entry["delay_ns"], entry["energy_pj"])
+        points = [(entry["finger_width_um"], entry["length_um"], entry["delay_ns"], entry[energy])
                   for entry in sweep]
     except KeyError as error:
         raise DesignError(f"design file {design_path}: a [[foot_sweep]] entry lacks {error.args[0]}") from None
@@ -39,7 +41,8 @@ def foot_sweep(design_path, out):
                     label="chosen")
     energy_axes.plot(chosen[0][0], chosen[0][3], marker="s", markersize=11, fillstyle="none", color="black")
     delay_axes.set(xlabel="foot W (um)", ylabel="delay, worst of the delay rows (ns)")
-    energy_axes.set(xlabel="foot W (um)", ylabel="read energy at ff_125C_3v63 (pJ)")
+    energy_axes.set(xlabel="foot W (um)",
+                    ylabel="energy with SAE, ff_125C (pJ)" if energy == "energy_sae_pj" else "energy, ff_125C (pJ)")
     delay_axes.legend(fontsize=8)
     for axes in (delay_axes, energy_axes):
         axes.grid(alpha=0.3)

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each failing case found in a review of the Birsa plan is listed here with its severity, its fix or the reason for none, and the test or run that covers it. Where the part that covers a case is not built yet, the row of ``signoff/pending`` that keeps it open is named instead. The cases come from the design review of the Birsa plan (its findings, the finding found while checking the fixes, and the review of the sizing plan), from the second review of the plan, from a probe of the read bench's delay, and from the review of the drawn ``sa_cross`` on its extracted netlist (the sa_cross layout study).
+Each failing case found in a review of the Birsa plan is listed here with its severity, its fix or the reason for none, and the test or run that covers it. Where the part that covers a case is not built yet, the row of ``signoff/pending`` that keeps it open is named instead. The cases come from the design review of the Birsa plan (its findings, the finding found while checking the fixes, and the review of the sizing plan), from the second review of the plan, from a probe of the read bench's delay, from the review of the drawn ``sa_cross`` on its extracted netlist (the sa_cross layout study), from the review of the energy and wiring plan (findings E1 to E5), and from the sizing that sees the wiring (the sa_cross sizing report).
 
 Severity is *high* where a binding row is missed or a check would pass a broken design or fail a good one, *medium* where a measurement or a check is weaker than it should be, and *low* where only the order of work or the budget is affected. "The CI run" is ``make test`` in ``.ci/run``, which runs the unit and bench tests and ``signoff run signoff/sa_cross.toml`` with 40 samples at the five locked corners, on the netlist of ``sa_cross`` extracted with wire resistance.
 
@@ -121,3 +121,47 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
      - low
      - The read bench steps at 10 ps, not 5 ps: on the extracted netlist every figure moved by less than 0.05 % and a run took 59 % of the time. signoff runs ngspice with its KLU solver, which gave every offset unchanged and every other value within 0.016 % in about 55 % of the time. A 20 ps step of the offset bench changed the schematic's offsets enough that ``make design`` chose another pair, load and foot, so that bench keeps its 10 ps step
      - The CI time and the comparison of both steps in the sa_cross layout study (Simulation and CI time); signoff's ``rebuilt`` check holds the design file that ``make design`` writes with the 10 ps step to the committed one
+   * - E1: ``tail_shrunk`` can't fail the delay row, because its foot of 0.42 / 0.5 µm reads faster than the sized foot of 0.7 / 0.5 µm (1.036 against 1.066 ns in the foot sweep of the schematic)
+     - medium
+     - The plan now puts the fault's foot at the kit's minimum W and four times the design's L (0.42 / 2.0 µm). The patch is not changed yet: the fault is aimed at the delay row once that row passes, which needs the chosen variant drawn
+     - Open as ``birsa:miss:fault_tail_shrunk_delay``; until then signoff's faults check in the CI run catches the fault by ``glitch_slow_sae_at_crossing``
+   * - E2: a check of net totals misses a lopsided latch; 0.1 fF more from an enable net on one latch node moves it by about 12 mV while it floats
+     - high
+     - ``birsa check wiring`` will compare every pair of nets of a fresh extraction with ``design/sa_cross.wiring.toml``, which ``birsa wiring`` writes with one entry for each pair of nets, and hold each net's coupling to Q and QB within 0.05 fF and the two totals within 0.1 fF
+     - ``test_pieces_are_summed_into_nets`` and ``test_round_trip_gives_the_hand_sum`` for the pairs of nets; the check itself is open as ``birsa:check:wiring``
+   * - E3: the circuit variants would be ranked on the extracted wiring of the drawn circuit, which credits a variant with fewer enable stages about 0.49 pJ and counts a new net as free
+     - high
+     - Each variant is sized and ranked on its own estimate file (``birsa wiring sa_cross --estimate --circuit NAME``), which lists every net of that variant at its wiring budget. The back-annotation refuses a wiring file that names a net the circuit does not hold
+     - ``test_a_variant_takes_its_own_wiring_and_refuses_another``, ``test_annotation_refuses_a_net_that_the_subcircuit_lacks``; the variant study of the sa_cross sizing report (``make variants``, outside CI). The ranking after the first extraction of the chosen variant is open as ``birsa:sizing:wiring``
+   * - E4: a late output enable made by delaying SAE turns off late, so DOUT can rise after SAE falls when the transmission gates reconnect the latch
+     - high
+     - The late enable of the ``late_enable`` variant is SAE AND its delayed copy SAED, in a three-input NAND gate, so it turns off with SAE. ``birsa variants`` reports DOUT and the supply current in the nanosecond after SAE falls for every variant
+     - ``tests/test_variants.py``; the variant study of the sa_cross sizing report
+   * - E5: the read energy leaves out the charge of SAE's gates, so a variant that moves a gate onto SAE looks cheaper than it is
+     - medium
+     - The sizing minimises the bench's energy plus the charge drawn from the SAE source times VDD, and ``birsa energy`` prints that charge on a line of its own. The locked row keeps the bench's figure
+     - ``test_the_energy_counts_the_sae_charge_at_the_larger_edge``, ``test_the_read_deck_takes_the_bitline_capacitance_and_the_sae_charge``, the energy tests of ``tests/test_energy.py``; ``birsa energy sa_cross --corner ff_125C_3v63 --tedge 500p`` in the CI run (0.392 pJ of SAE charge against 2.300 pJ of read energy). The datasheet's SAE input capacitance is open as ``birsa:view:datasheet``
+   * - Wiring sizing: with the drawn cell's wiring, the nominal offset at ``ss_125C_2v97`` is +15.5 mV with 100 ps edges and +44.3 mV with 500 ps edges on the back-annotated schematic, because the latch there resolves a small input only at the end of the read window. No pair can hold the offset row there, and a pair step that tried would grow the pairs past the area row
+     - high
+     - The pair step sets aside every offset condition whose read of a one misses the delay row, and names it in the design file (``offset_set_aside``); the delay row is the one that must be met there
+     - ``test_offset_conditions_whose_read_is_late_are_set_aside``, ``test_a_condition_set_aside_does_not_size_the_pairs``; ``make`` writes the conditions set aside into ``design/sa_cross.toml``. The rows stay open as ``sa_cross:spec:offset`` and ``sa_cross:spec:delay``
+   * - Wiring sizing: in a first sizing of the ``nor_output`` variant, one output size met the delay row at one crossing only by missing the glitch rows, so no candidate met every row that some candidate met, and the step took the nearest candidate and let the glitch rows slip
+     - medium
+     - Where no candidate meets every row, the rows that the fewest candidates meet give way one at a time, until some candidate meets the rest
+     - ``test_a_row_that_one_candidate_meets_at_the_cost_of_another_gives_way``, ``test_rows_that_no_candidate_meets_together_give_way_in_the_configurations_order``
+   * - Wiring sizing: two sizings started together wrote their ngspice runs into the same folders, so each could read the other's figures
+     - medium
+     - Each output file of ``birsa size`` has its own folder of runs under ``build/birsa/size/``
+     - The variant study, whose five sizings and ``make design`` ran at the same time in separate folders
+   * - Any load a user may give: ``birsa size`` with 0.6 pF and 20 µA stopped with an ngspice error, because the ramp bench's window was fixed at 3 ns while C·ΔV/I was 3 ns
+     - medium
+     - The ramp bench's window is the start time plus twice C·ΔV/I plus 2 ns, and the bitline capacitance is a parameter of the bench
+     - ``test_the_ramp_window_follows_a_larger_load_and_a_weaker_cell``, ``test_the_ramp_deck_takes_the_bitline_capacitance``; ``birsa size sa_cross --bitline-cap 0.6p --precharge 0.5 --yield-sigma 3 --read-current 20u`` outside CI (sa_cross sizing report)
+   * - The symmetry rule of finding E2, applied to the drawn cell's wiring file: the rails couple to Q and QB 0.07 fF (VDD) and 0.12 fF (VSS) apart, DOUT couples 0.18 fF to Q against 0.01 fF from DOUTB to QB, and every net with a mirror image (BL, X, XM, DOUT) couples to one latch node by design
+     - medium
+     - None in this issue. The check must compare a net's coupling to Q with its mirror's coupling to QB, and the plan does not say whether the static rails count; the drawn cell is redrawn by the next issue
+     - Open as ``birsa:check:wiring``; the figures are from ``design/sa_cross.wiring.toml``
+   * - The back-annotated schematic carries no junction areas (the sizing's device lines give W and L only), so it reads fast and low against the extracted netlist
+     - low
+     - None needed while the difference stays within 10 %: at ``ff_125C_3v63`` with 500 ps edges it reads the energy 3.3 % low and the delay 5.8 % short, at ``ss_125C_2v97`` 3.5 % and 8.8 %
+     - The comparison of the sa_cross sizing report (Wiring seen by the sizing)

@@ -230,5 +230,5 @@ The CI run of commit f41bf32, the commit that chose KLU, held to 6 cores, took 7
 
 - On the extracted netlist the read and idle benches were run at the seven corners of the Crossings table and the offset bench at two crossings; the other crossings of the sizing report were run on the schematic only.
 - The ramp bench was not run on the extracted netlist, so the sense-enable delay of the design file is the schematic's.
-- No figure was separated by net or by device; the wiring figures are signoff's totals.
+- No figure was separated by net or by device here; the sa_cross sizing report (Wiring seen by the sizing, Where the read energy goes) gives the wiring of each net and the read energy of each supply group of this cell.
 - The first drawn cell and the probes on its netlist are not committed; their figures are given for the reasons above and named by their command only.

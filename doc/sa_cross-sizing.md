@@ -1,12 +1,151 @@
 # sa_cross sizing report
 
-`birsa size sa_cross` sizes the input pair (N1, N2), the load pair (P1, P2) and the foot of `sa_cross`, and times the sense enable. It takes the Pelgrom coefficients that `birsa mismatch` fits to Birsa's own Monte Carlo runs, measures how strongly each pair's mismatch reaches the input, and keeps the smallest input pair whose mean plus 3 hand sigma stays within 75 % of the 35 mV offset row. The read energy at `ff_125C_3v63` with 500 ps SAE edges and the height left under the area row are its constraints, and it may enlarge the load pair. A sweep of nominal read transients then chooses the foot, and the ramp bench gives the sense-enable delay. The head, the transmission gates and the logic keep the sizes of `design/sa_cross.start.toml`.
+The drawn `sa_cross` has an input pair of 4 fingers of 0.6/0.8 µm a device, a load pair of 4 fingers of 0.9/0.6 µm, a foot of 0.7/0.5 µm, a head of 2.0/0.5 µm and enable inverters of 1.4/0.5 µm. The pairs and the foot were chosen by the sizing step at commit 6b742c5, before it saw the wiring, and the head and enable inverters are twice the first hand sizes. On its extracted netlist the cell misses the read energy at every corner, and the delay and offset at `ss_125C_2v97`. The sizing step now lays the wiring of the cell's own extraction over the schematic in every deck, splits the read energy by supply group, and can size every role. This report gives what the wiring costs, where the energy goes, and a study of variants of the enable and output path, each sized in every role on an estimate of its own wiring, which names the circuit that the next layout draws.
 
-The sized design is 4 fingers of 0.6/0.8 µm for each input device, 4 fingers of 0.9/0.6 µm for each load device, a foot of 0.7/0.5 µm, and a sense-enable delay of 0.908 ns at a read current of 50 µA. The head is 2.0/0.5 µm and the enable inverters 1.4/0.5 µm.
+`design/sa_cross.start.toml` sizes no role of the drawn cell, so `make` keeps its sizes and its layout. It still measures the offset sensitivities, the rows and the sense-enable delay with the extracted wiring, and `design/sa_cross.toml` holds those figures. The earlier sizings are kept below, where they explain the drawn sizes.
 
-This is the second sizing. The first, at commit 5c0ef4a, started from a head of 1.0 µm and enable inverters of 0.7 µm, and chose an input pair of 4 × 0.9/0.6 µm, a load pair of 8 × 0.5/0.6 µm and a foot of 0.42/0.5 µm. On the netlist extracted from the drawn cell, that design's read of a one at `ss_125C_2v97` did not finish within the read window, so the start sizes of the head and the enable inverters were doubled and the step run again (sa_cross layout study, Sizes after extraction). Every figure below is of the second sizing, made at commit 6b742c5, except the mismatch fit, which did not change, and the figures at the crossing `fs_125C_2v97`, which the layout study kept as a corner at commit b55db8f, where `make design` wrote them with every size unchanged.
+Runs named below:
 
-The mismatch fit was first run at commit 2a8e140 and again at 5c0ef4a. The fit and the sizing come from `make design`, which runs `birsa mismatch` and `birsa size sa_cross --bitline-cap 0.3p --precharge 0.5 --yield-sigma 3 --read-current 50u`. The Monte Carlo figures of the schematic come from `signoff run build/sa_cross_schematic.toml` at commit 6b742c5, a copy of `signoff/sa_cross.toml` whose only change sets the layout of `sa_cross` aside (`layout = ""`), so that signoff runs every row on the schematic with 40 fixed samples at each corner, and from `birsa check offset sa_cross` on its values.
+- The design file of the drawn cell: `make design` (`birsa size sa_cross --bitline-cap 0.3p --precharge 0.5 --yield-sigma 3 --read-current 50u`) at commit 65476ff, with `design/sa_cross.wiring.toml`.
+- The extracted reads: `signoff sim signoff/sa_cross.toml read --corner ff_125C_3v63,ss_125C_2v97 --samples 0`, with and without `--at tedge=500p`, on the same tree, whose layout is that of commit 17ccc2f.
+- The energy split: `birsa energy sa_cross --corner C [--tedge 500p] [--no-wiring]` on the same tree.
+- The variant study: `make variants` on the same tree, which sizes each variant in `design/variants/` and writes the table with `birsa variants`.
+- The sizings of commit 6b742c5 and the schematic run `signoff run build/sa_cross_schematic.toml` at that commit, a copy of `signoff/sa_cross.toml` whose only change sets the layout of `sa_cross` aside (`layout = ""`), for the sections from Mismatch fit on that say so.
+
+## Wiring seen by the sizing
+
+`birsa wiring sa_cross` reads the netlist that `signoff extract` writes for the drawn cell, sums the capacitance between each pair of nets over the pieces of each net (`NET__*`), merges the pieces of the rails, and leaves out the 31.6 fF between VDD and VSS. `design/sa_cross.wiring.toml` holds 112 pairs of nets and 95.0 fF, which with the rails' 31.6 fF is signoff's 126.6 fF. Each net's total, with the rails' share of each net counted on the net:
+
+| Net | Q | QB | SAEB | SAE | SAED | H | X | XB | F | SAEDB | BL | BLB | DOUT | DOUTB | XM | XBM |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Wiring (fF) | 23.18 | 23.16 | 17.61 | 15.92 | 12.78 | 7.94 | 7.03 | 7.03 | 6.82 | 6.76 | 5.16 | 5.11 | 5.06 | 3.01 | 0.13 | 0.13 |
+
+One straight wire was extracted and compared with a hand figure, as `test_one_met1_wire_against_the_kit_figures` does on every run: a met1 wire 0.14 µm wide and 20 µm long, drawn alone and extracted by `signoff extract`, has 1.7063 fF to the substrate. Its area times 25.78 aF/µm² plus its perimeter times 40.57 aF/µm, the met1 figures of the technology LEF of the kit's high-density cells (LAYER met1, CAPACITANCE CPERSQDIST and EDGECAPACITANCE), gives 1.7062 fF. Magic's extraction rules hold the same two figures, so the comparison holds our reading of the netlist, its units and the sums, not Magic's calibration.
+
+Every deck of the sizing step adds these capacitors to the schematic of `sa_cross` (`Cwire_A_B A B value`), and refuses a wiring file that names a net the circuit does not hold. The back-annotated schematic against the extracted netlist, nominal, without mismatch:
+
+| Figure | Back-annotated schematic | Extracted netlist | Difference |
+|---|---|---|---|
+| Read energy at `ff_125C_3v63`, 500 ps edges (pJ) | 2.300 | 2.378 | -3.3 % |
+| Delay at `ff_125C_3v63`, 500 ps edges (ns) | 1.568 | 1.664 | -5.8 % |
+| Read energy at `ss_125C_2v97`, 100 ps edges (pJ) | 1.279 | 1.326 | -3.5 % |
+| Delay at `ss_125C_2v97`, 100 ps edges (ns) | 2.332 | 2.558 | -8.8 % |
+
+Both stay within 10 %. The back-annotated schematic reads low and fast, because its devices carry no drain and source areas, so it has no junction capacitance, and because lumped capacitors leave out the wire resistance into the latch nodes. The schematic alone draws 0.960 pJ at `ff_125C_3v63` with 500 ps edges (`birsa energy ... --no-wiring`).
+
+An estimate file stands in for a circuit that has not been drawn (`birsa wiring sa_cross --estimate --circuit NAME`). It lists every signal net at its wiring budget, all of it to VSS: Q and QB 14 fF with the latch cells, the series nodes of a gate 0.2 fF, every other net 3 fF. It has no coupling between signal nets, so it cannot show the kickback and the offset that an enable net's coupling onto a floating latch node gives. Those wait for the extraction of the drawn variant.
+
+## Where the read energy goes
+
+`birsa energy` gives each group of devices its own supply through a 0 V source, in a copy of the back-annotated schematic, and splits the larger read's energy by group. The read of a one drew more in every case. The groups add up to the bench's `energy_pj` within 0.05 %.
+
+| Supply group | `ff_125C_3v63`, 500 ps, schematic (pJ) | `ff_125C_3v63`, 500 ps, with the wiring (pJ) | `ss_125C_2v97`, 100 ps, schematic (pJ) | `ss_125C_2v97`, 100 ps, with the wiring (pJ) |
+|---|---|---|---|---|
+| Enable inverters | 0.357 | 0.980 | 0.182 | 0.617 |
+| Head and latch | 0.277 | 0.598 | 0.152 | 0.324 |
+| Transmission gates | 0.000 | 0.000 | 0.000 | 0.000 |
+| Output gates (NAND) | 0.162 | 0.400 | 0.066 | 0.190 |
+| Output inverters | 0.164 | 0.324 | 0.100 | 0.158 |
+| Wiring to VDD | | -0.002 | | -0.008 |
+| Sum | 0.960 | 2.300 | 0.500 | 1.279 |
+| SAE driver, not in the sum | 0.130 | 0.392 | 0.084 | 0.253 |
+
+The wiring adds 1.34 pJ at the fast hot corner, and more than half of it (0.62 pJ) is drawn by the enable inverters, which drive SAEB, SAED and SAEDB with 37 fF of wiring between them, each on a slower edge than the schematic's. The head and latch take 0.32 pJ more for the 46 fF on Q and QB, the NAND gates 0.24 pJ more, as they conduct longer while the latch nodes sit near VDD/2, and the output inverters 0.16 pJ more. A capacitor from a net to VDD gives its charge back over the window, so the wiring group reads near zero, and its cost appears in the group that drives the net. The transmission gates hold only their n-well bodies on VDD. The charge drawn from the SAE source is 108 fC (0.392 pJ), so the array's SAE driver pays another 17 % that the locked row does not count.
+
+The nanosecond after SAE falls costs 0.77 pJ in either read at `ff_125C_3v63` with 100 ps edges (`birsa variants design/sa_cross.toml`), a third of the read: the three enable inverters and both output paths switch back, each on its wiring. A circuit with fewer enable stages saves on both edges.
+
+## Sizing every role
+
+The step sizes the roles that the start file lists. Every candidate design is judged by nominal read transients at each corner and SAE edge of the configuration's rows of the read bench, and by operating points at the corners of its idle rows, all on the back-annotated schematic. A candidate meets a row when its worst figure over the row's corners stays 25 % under the bound (1.5 ns for the delay, 15 mV for the kickback, 7.5 % for the glitch, 7.5 nA for the disabled current). Its energy is the larger of the bench's `energy_pj` with 100 and 500 ps edges at `ff_125C_3v63`, plus the charge drawn from the SAE source times VDD.
+
+- The pairs are chosen first, as before, from the measured offset sensitivities: the smallest input pair, and the smallest load from the start file's up, whose mean plus 3 hand sigma stays within 75 % of the offset row and whose cells fit the height left under the area row. The read energy grows with the pairs' gate area, so the smallest pair that meets the target is also the one of least energy. An offset condition whose read of a one misses the delay row, or whose offset search finds no decision, is set aside and named, because the latch there resolves a small input only at the end of the window, and no pair size changes that.
+- Every other role is then swept alone, one after the other (foot, head, enable inverters, transmission gates, output gates, output inverters), and takes the size of least energy among those that meet every row. Where no size meets every row, the rows that the fewest sizes meet give way one at a time until some size meets the rest, and of a row that gave way only the sizes within 5 % of the best figure are kept, never worse than the present size, so a row that gives way in sweep after sweep does not drift. Energies within 1 % count as equal, and then the smaller device wins. The passes repeat until one changes no size, at most four times.
+- The sensitivities are measured again on the new sizes, and the pairs are chosen again where the target no longer holds.
+
+The design file gives the chosen sizes, the worst nominal figure of each row with the wiring, every target or row that the design does not meet, and the sweeps of the last pass.
+
+## Circuit variants
+
+Five circuits of the enable and output path were sized in every role by the step, each on an estimate of its own wiring, and compared on the back-annotated schematic. `make variants` writes the estimates, sizes each variant into `design/variants/` and writes the table below with `birsa variants`, which runs each design file's reads again. The circuits are in `birsa/netlist.py` (`VARIANTS`), and every one keeps the latch cells, the ports and DOUT low while SAE is low.
+
+| Variant | What it changes |
+|---|---|
+| `sa_cross` | Nothing: the drawn circuit, sized again on its budget, so that it is ranked on the same terms |
+| `late_enable` | Each output NAND gate takes Q (or QB), SAE and its delayed copy SAED, so it conducts only once the foot is on and turns off with SAE (finding E4) |
+| `nor_output` | A NOR gate of QB and SAEB drives DOUT, and its match on Q drives DOUTB, in place of the NAND gates and output inverters |
+| `short_enable` | The foot on SAE and the head on SAEB, without the two delay stages SAED and SAEDB |
+| `bitline_input` | Another latch: the input pair's gates on the bitlines, no transmission gates, the cross-coupled pairs above the input pair, every inner node reset to VDD while SAE is low, and an inverter from each latch node. Its input and cross-coupled pMOS pairs keep the drawn cell's sizes, and its other roles are sized |
+
+The table was written by `make variants` at commit 65476ff, and is copied here without its rows of file names. Every figure is nominal, without mismatch, with the variant's own estimate of its wiring. The offset is the step's hand figure.
+
+| Figure | sa_cross | late_enable | nor_output | short_enable | bitline_input |
+|---|---|---|---|---|---|
+| Read energy at ff_125C_3v63, 100 ps edges (pJ, at most 1) | 1.432 (over) | 1.553 (over) | 1.631 (over) | 0.885 | 1.029 (over) |
+| Read energy with the SAE charge, 100 ps edges (pJ) | 1.616 | 1.749 | 1.755 | 1.022 | 1.200 |
+| Read energy at ff_125C_3v63, 500 ps edges (pJ, at most 1) | 1.524 (over) | 1.607 (over) | 1.690 (over) | 0.918 | 1.044 (over) |
+| Read energy with the SAE charge, 500 ps edges (pJ) | 1.706 | 1.792 | 1.814 | 1.054 | 1.213 |
+| Read split by supply group, the larger at ff_125C_3v63, 500 ps edges | one | one | one | one | one |
+| Supply group enable inverters (pJ) | 0.510 | 0.503 | 0.565 | 0.099 | - |
+| Supply group head and latch (pJ) | 0.495 | 0.606 | 0.719 | 0.384 | 0.197 |
+| Supply group transmission gates (pJ) | 0.000 | 0.000 | 0.000 | 0.000 | - |
+| Supply group output gates (pJ) | 0.267 | 0.217 | 0.406 | 0.218 | - |
+| Supply group output inverters (pJ) | 0.252 | 0.281 | - | 0.218 | 0.287 |
+| Supply group reset devices (pJ) | - | - | - | - | 0.561 |
+| Delay, larger read, at ss_125C_2v97, 100 ps edges (ns, at most 2, aim 1.5) | 1.542 (over the aim) | 1.676 (over the aim) | 2.115 (over) | 1.469 | 1.830 (over the aim) |
+| Delay, larger read, at ss_125C_2v97, 500 ps edges (ns, at most 2, aim 1.5) | 1.586 (over the aim) | 1.723 (over the aim) | 2.178 (over) | 1.498 | 1.824 (over the aim) |
+| Delay, larger read, at fs_125C_2v97, 100 ps edges (ns, at most 2, aim 1.5) | 1.424 | 1.541 (over the aim) | 1.865 (over the aim) | 1.327 | 1.803 (over the aim) |
+| Delay, larger read, at fs_125C_2v97, 500 ps edges (ns, at most 2, aim 1.5) | 1.483 | 1.596 (over the aim) | 1.933 (over the aim) | 1.369 | 1.801 (over the aim) |
+| Delay, larger read, at ff_125C_3v63, 100 ps edges (ns, at most 2, aim 1.5) | 1.003 | 1.025 | 1.474 | 0.939 | 1.073 |
+| Delay, larger read, at ff_125C_3v63, 500 ps edges (ns, at most 2, aim 1.5) | 1.035 | 1.051 | 1.518 (over the aim) | 0.935 | 1.052 |
+| Worst kickback, 500 ps edges (mV, at most 20) | 1.78 at ff_125C_3v63 | 2.17 at ss_125C_2v97 | 1.72 at ss_125C_2v97 | 1.10 at ff_n40C_3v63 | 28.20 at ff_125C_3v63 (over) |
+| Worst glitch over the glitch rows (%, at most 10) | 7.47 at sf_125C_3v63, 500 ps | 6.30 at ss_125C_2v97, 500 ps | 7.44 at ff_125C_3v63, 500 ps | 1.58 at sf_125C_3v63, 500 ps | 2.78 at sf_125C_3v63, 100 ps |
+| Largest nominal offset, mean (mV) | -1.61 at ss_125C_2v97, offset_slow_sae | -1.81 at ss_125C_2v97, offset | +5.03 at ss_125C_2v97, offset_slow_sae | +0.05 at tt_025C_3v30, offset | +2.39 at ss_125C_2v97, offset_slow_sae |
+| Offset, mean + yield sigma x hand sigma (mV, at most 35) | 22.57, 3 sigma | 20.45, 3 sigma | 19.48, 3 sigma | 24.34, 3 sigma | 10.28, 3 sigma |
+| Offset conditions set aside | none | none | ss_125C_2v97 100 ps, ss_125C_2v97 500 ps | none | none |
+| DOUT peak after SAE falls, read of a zero (ff_125C_3v63, 100 ps edges, % of VDD) | 0.04 | 0.09 | 0.56 | 0.03 | 0.08 |
+| DOUT below 10 % after SAE falls, read of a one (ns) | 0.589 | 0.853 | 0.490 | 0.621 | 0.799 |
+| VDD energy in the ns after SAE falls, read of a one (pJ) | 0.392 | 0.423 | 0.353 | 0.187 | 0.457 |
+| VDD energy in the ns after SAE falls, read of a zero (pJ) | 0.395 | 0.430 | 0.356 | 0.191 | 0.469 |
+| Mean VDD current in the ns after SAE falls, read of a one (uA) | 108.1 | 116.5 | 97.2 | 51.6 | 125.9 |
+| Mean VDD current in the ns after SAE falls, read of a zero (uA) | 108.7 | 118.5 | 98.0 | 52.5 | 129.3 |
+
+| Role | sa_cross | late_enable | nor_output | short_enable | bitline_input |
+|---|---|---|---|---|---|
+| pair | 4 x 0.42 / 0.8 | 8 x 0.8 / 0.5 | 4 x 0.5 / 0.7 | 4 x 0.42 / 0.7 | 4 x 0.6 / 0.8 (kept) |
+| load | 8 x 0.9 / 0.7 | 8 x 2 / 0.7 | 8 x 2 / 0.6 | 8 x 0.8 / 0.6 | 4 x 0.9 / 0.6 (kept) |
+| gate_n | 1 x 0.5 / 0.5 | 1 x 0.42 / 0.5 | 1 x 0.7 / 0.5 | 1 x 0.42 / 0.5 | - |
+| gate_p | 1 x 0.7 / 0.5 | 1 x 0.7 / 0.5 | 1 x 0.7 / 0.5 | 1 x 0.42 / 0.5 | - |
+| foot | 1 x 0.7 / 0.5 | 1 x 0.42 / 0.5 | 1 x 0.7 / 0.5 | 1 x 0.42 / 0.5 | 1 x 3 / 0.5 |
+| head | 1 x 1.4 / 0.5 | 1 x 0.7 / 0.5 | 1 x 2 / 0.5 | 1 x 0.7 / 0.5 | - |
+| enable_n | 1 x 1.4 / 0.5 | 1 x 1.4 / 0.5 | 1 x 1.4 / 0.5 | 1 x 1 / 0.5 | - |
+| enable_p | 1 x 2 / 0.5 | 1 x 1.4 / 0.5 | 1 x 1.4 / 0.5 | 1 x 0.42 / 0.5 | - |
+| nand_n | 1 x 0.5 / 0.5 | 1 x 0.7 / 0.5 | - | 1 x 0.5 / 0.5 | - |
+| nand_p | 1 x 0.5 / 0.5 | 1 x 0.42 / 1 | - | 1 x 0.42 / 0.5 | - |
+| output_n | 1 x 0.42 / 0.5 | 1 x 0.42 / 0.5 | - | 1 x 0.42 / 0.5 | 1 x 0.5 / 0.5 |
+| output_p | 1 x 1 / 0.5 | 1 x 2 / 0.5 | - | 1 x 1 / 0.5 | 1 x 2 / 0.5 |
+| nor_n | - | - | 1 x 0.7 / 0.5 | - | - |
+| nor_p | - | - | 1 x 1.4 / 0.5 | - | - |
+| latch_n | - | - | - | - | 1 x 1 / 0.5 |
+| reset_p | - | - | - | - | 1 x 0.7 / 0.5 |
+
+`short_enable` is the only variant under the energy row: 0.918 pJ at `ff_125C_3v63` with 500 ps edges (1.054 pJ with the SAE charge), 2 % over the plan's aim of 0.9 pJ, and it meets every row with 25 % of margin. Its delay at `ss_125C_2v97` with 500 ps edges is 1.498 ns, at the 1.5 ns aim. The two stages it drops cost the drawn circuit most of its energy: on the same budgets the enable inverters draw 0.099 pJ against 0.510 pJ, and the nanosecond after SAE falls 0.19 pJ against 0.39 pJ. With one inverter less to drive, the step shrinks the head to 0.7 µm, the foot to 0.42/0.5 µm and the enable inverter's pMOS to 0.42 µm, while its nMOS, which turns the head on, stays at 1.0 µm. The input pair is 4 × 0.42/0.7 µm, and the hand offset of 24.34 mV is within the 26.25 mV target.
+
+The other variants miss the energy row by 4 to 69 % on their budgets.
+
+- `sa_cross` on its budget draws 1.524 pJ, against 2.300 pJ with its extracted wiring, so a compact floorplan alone would not meet the row. It misses the delay aim by 6 % at `ss_125C_2v97`.
+- `late_enable` draws more than the drawn circuit, 1.607 pJ: the three-input NAND gates load SAED, and the enable inverters stay at 1.4 µm to drive it. It misses the delay aim at the slow hot corners (1.723 ns).
+- `nor_output` misses the 2 ns delay row itself at `ss_125C_2v97` (2.178 ns with 500 ps edges), and the step sets that corner's offset aside. Its series pMOS must stay weak to hold the glitch (7.44 %), so it drives DOUT slowly.
+- `bitline_input` draws 1.044 pJ and kicks a floating bitline by 28.2 mV at `ff_125C_3v63` with 500 ps edges, against the 20 mV row: the input pair's drains fall by the supply while its gates sit on the bitlines. This is the kickback that led the plan to isolate the latch from the bitlines, and no size of the other roles removes it. Its hand offset of 10.28 mV counts the load pair alone, because the step's shift sits on N1 of the pair cell, which this latch does not hold; its input pair's mismatch reaches the input one to one, 8.2 mV of sigma for 4 × 0.6/0.8 µm.
+
+No variant lets DOUT rise after SAE falls (finding E4). In the read of a zero DOUT stays under 0.6 % of VDD in the nanosecond after SAE falls, and in the read of a one it falls below 10 % within 0.49 to 0.85 ns.
+
+The next layout draws `short_enable`. The estimate has no coupling between signal nets, so two of its figures are not yet known. Its kickback with the foot now switching on while the transmission gates switch off: the second review measured 13.6 mV at 500 ps edges on a schematic with the foot on SAE, and the drawn cell's kickback comes from coupling (15 mV extracted against 2.6 mV on its schematic). And its offset from the enable nets' coupling onto Q and QB while they float. Its delay of 1.498 ns has no room left against the aim, and the drawn cell's extraction read 6 to 9 % slower than its back-annotated schematic, so the drawn variant may land near 1.6 ns, under the 2 ns row. The ranking is run again on its first extraction.
+
+The foot sweep of `short_enable`, from its design file:
+
+![Delay and read energy of the foot sweep](sa_cross-foot-sweep.png)
+
+The plot is written by `birsa plot-foot --design design/variants/short_enable.toml`. The weaker feet are faster, and 0.42/1.0 µm lets DOUT rise to 12.65 % of VDD in the read of a zero, so it is out. Only the feet of 0.42/0.5, 0.42/0.7 and 0.7/1.0 µm meet the 1.5 ns aim with the glitch within its margin, and 0.42/0.5 µm draws the least of them.
 
 ## Mismatch fit
 
@@ -52,23 +191,32 @@ Raw sigmas of the gate-voltage difference, in mV, with the seed of each deck:
 
 ## Offset sensitivity
 
-The hand offset sigma is the root sum of each pair's Pelgrom sigma times its offset sensitivity. Each sensitivity is measured by a nominal offset search of the offset bench with a 20 mV source in series with the gates of every finger of N1, and then of P1. The shift of the input offset, divided by 20 mV, is the sensitivity. The sizing step measures it at every corner and SAE edge rate of the configuration's offset rows, once on the start sizes, again on each choice of pairs and again on the chosen foot. The searches of one corner share one deck. The values of the sized design, from `design/sa_cross.toml`, with `fs_125C_2v97` at 500 ps edges from the row that the layout study kept there:
+The hand offset sigma is the root sum of each pair's Pelgrom sigma times its offset sensitivity. Each sensitivity is measured by a nominal offset search of the offset bench with a 20 mV source in series with the gates of every finger of N1, and then of P1. The shift of the input offset, divided by 20 mV, is the sensitivity. The sizing step measures it at every corner and SAE edge rate of the configuration's offset rows, on the start sizes and again whenever the sizes change. The searches of one corner share one deck. The values of the drawn cell with its extracted wiring, from `design/sa_cross.toml`, beside those of its schematic at commit 6b742c5:
 
-| Corner | Input pair, 100 ps | Load pair, 100 ps | Input pair, 500 ps | Load pair, 500 ps |
-|---|---|---|---|---|
-| tt_025C_3v30 | 0.620 | 0.439 | 0.674 | 0.464 |
-| ss_125C_2v97 | 0.542 | 0.488 | 0.562 | 0.508 |
-| ss_n40C_2v97 | 0.591 | 0.435 | 0.620 | 0.459 |
-| ff_n40C_3v63 | 0.698 | 0.386 | 0.771 | 0.405 |
-| ff_125C_3v63 | 0.649 | 0.420 | 0.703 | 0.430 |
-| sf_n40C_3v63 | 0.737 | 0.366 | | |
-| fs_125C_2v97 | | | 0.513 | 0.532 |
+| Corner | Edges | Input pair, with the wiring | Load pair, with the wiring | Nominal offset, with the wiring (mV) | Input pair, schematic | Load pair, schematic |
+|---|---|---|---|---|---|---|
+| tt_025C_3v30 | 100 ps | 0.703 | 0.400 | +0.05 | 0.620 | 0.439 |
+| ss_125C_2v97 | 100 ps | 0.605 | 0.439 | +15.48 | 0.542 | 0.488 |
+| ss_n40C_2v97 | 100 ps | 0.723 | 0.386 | +0.44 | 0.591 | 0.435 |
+| ff_n40C_3v63 | 100 ps | 0.742 | 0.366 | +0.05 | 0.698 | 0.386 |
+| ff_125C_3v63 | 100 ps | 0.698 | 0.400 | -0.44 | 0.649 | 0.420 |
+| sf_n40C_3v63 | 100 ps | 0.767 | 0.347 | -0.05 | 0.737 | 0.366 |
+| tt_025C_3v30 | 500 ps | 0.718 | 0.410 | -0.05 | 0.674 | 0.464 |
+| ss_125C_2v97 | 500 ps | 0.542 | 0.420 | +44.29 | 0.562 | 0.508 |
+| ss_n40C_2v97 | 500 ps | 0.718 | 0.391 | +2.10 | 0.620 | 0.459 |
+| ff_n40C_3v63 | 500 ps | 0.776 | 0.376 | -0.05 | 0.771 | 0.405 |
+| ff_125C_3v63 | 500 ps | 0.713 | 0.405 | -1.03 | 0.703 | 0.430 |
+| fs_125C_2v97 | 500 ps | 0.552 | 0.464 | +20.95 | 0.513 | 0.532 |
 
-The design review of the Birsa plan (Review of the sizing plan) found 0.42 to 0.59 for a ratio of transconductances at a DC point, against 0.22 to 0.32 in a 200-sample draw, because the head turns on after the foot, when the input pair has already built most of the split. The load pair's weight depends on how much of the split the input pair has built when the head turns on. With the head of 1.0 µm and the foot of 0.42/0.5 µm of the first sizing it was 0.22 to 0.41. The head of 2.0 µm pulls the load pair in harder, and the weight is now 0.37 to 0.53, while the input pair's falls to 0.51 to 0.77. The nominal offset of each search is within 0.24 mV of zero and is the mean in the hand estimate.
+The design review of the Birsa plan (Review of the sizing plan) found 0.42 to 0.59 for a ratio of transconductances at a DC point, against 0.22 to 0.32 in a 200-sample draw, because the head turns on after the foot, when the input pair has already built most of the split. The load pair's weight depends on how much of the split the input pair has built when the head turns on. With the head of 1.0 µm and the foot of 0.42/0.5 µm of the first sizing it was 0.22 to 0.41, and with the head of 2.0 µm 0.37 to 0.53. The wiring slows the enable chain, so the head turns on later again, and the input pair's weight rises by up to 0.13 while the load's falls by up to 0.09.
+
+The wiring also moves the nominal offset at the slow hot corner: +15.5 mV with 100 ps edges and +44.3 mV with 500 ps edges, and +21.0 mV at `fs_125C_2v97`, where the read of a one misses the delay row. The sizing sets those three conditions aside (`offset_set_aside`), so the hand figure of 24.68 mV (mean plus 3 hand sigma) is the worst of the other conditions, at `ff_n40C_3v63` with 500 ps edges. The extracted netlist gives a mean of +26.9 and +72.7 mV at `ss_125C_2v97` (sa_cross layout study, Symmetry), so the lumped wiring shows the same cause at about half the size.
 
 The hand sigma takes each corner's own fit at `tt_025C_3v30` and the slow corners, and the fit over all three corners at the other corners, where no deck was run.
 
 ## Choice
+
+This section and the next give the sizing of commit 6b742c5, made on the schematic before the step saw the wiring, which chose the drawn pairs and foot. The pair step and its candidates are unchanged, but for its constraints: the read energy is now what the step minimises and no bound, and the height left for the pairs is that of the drawn cell's own periphery when the step sizes the drawn cell on its extraction.
 
 The step enumerates finger widths from 0.42 to 2.0 µm, lengths from 0.5 to 1.2 µm and 4 or 8 fingers for both pairs. It keeps the candidates whose cells, drawn by the layout generator, fit the 14.0 µm width. The pairs may stand at most 21.7 µm high together, which is the 35.7 µm that the area row leaves at 14.0 µm width less 14 µm that we reserve for two rows of the other devices. The read energy grows with the gate area of either pair, so a trial whose pairs are both at least as large as one over the energy row is not run.
 
@@ -124,29 +272,27 @@ The delay falls as the foot gets weaker. A weak foot lets the head pull both lat
 
 The disabled current does not depend on the foot, which is off with SAE low, and is highest at the crossing `sf_125C_3v63`.
 
-The figures of this table are those that `make design` wrote after the read bench's step went from 5 to 10 ps (sa_cross layout study, Simulation and CI time). With the 5 ps step of commit 6b742c5 they differed by at most 0.12 points of glitch (42.35 against 42.23 % at 0.42/1.0 µm) and 0.001 pJ, the delays were the same to 1 ps, and the step chose the same foot and pairs.
-
-![Delay and read energy of the foot sweep](sa_cross-foot-sweep.png)
-
-The plot is written by `birsa plot-foot` from the sweep in `design/sa_cross.toml`.
+The figures of this table are those that `make design` wrote at commit 17ccc2f, after the read bench's step went from 5 to 10 ps (sa_cross layout study, Simulation and CI time). With the 5 ps step of commit 6b742c5 they differed by at most 0.12 points of glitch (42.35 against 42.23 % at 0.42/1.0 µm) and 0.001 pJ, the delays were the same to 1 ps, and the step chose the same foot and pairs. The step's present rule, with the wiring, is in Sizing every role above, and the foot sweep of the named variant is plotted in Circuit variants.
 
 ## Sense-enable delay
 
-The sense-enable delay is the time from the start of the read current until Q minus QB holds the required swing, through the column device and the transmission gate. The required swing is the mean plus 3 hand sigma (23.90 mV) and at least 100 mV, so 100 mV. The ramp bench runs at every corner of the configuration with 50 µA of read current on 0.3 pF, without mismatch, and the step keeps the largest time.
+The sense-enable delay is the time from the start of the read current until Q minus QB holds the required swing, through the column device and the transmission gate. The required swing is the mean plus 3 hand sigma (24.68 mV) and at least 100 mV, so 100 mV. The ramp bench runs at every corner of the configuration with 50 µA of read current on 0.3 pF, without mismatch, and the step keeps the largest time. The drawn cell with its extracted wiring, from `design/sa_cross.toml`, beside its schematic at commit 6b742c5:
 
-| Corner | Bitline to 100 mV (ns) | Lag of Q - QB (ns) | Sense-enable delay (ns) |
-|---|---|---|---|
-| tt_025C_3v30 | 0.635 | 0.153 | 0.787 |
-| ss_125C_2v97 | 0.629 | 0.277 | 0.906 |
-| ss_n40C_2v97 | 0.631 | 0.223 | 0.855 |
-| ff_n40C_3v63 | 0.639 | 0.091 | 0.730 |
-| ff_125C_3v63 | 0.636 | 0.150 | 0.786 |
-| sf_n40C_3v63 | 0.638 | 0.093 | 0.731 |
-| sf_125C_3v63 | 0.636 | 0.155 | 0.791 |
-| fs_125C_3v63 | 0.633 | 0.184 | 0.818 |
-| fs_125C_2v97 | 0.629 | 0.279 | 0.908 |
+| Corner | Bitline to 100 mV, with the wiring (ns) | Lag of Q - QB, with the wiring (ns) | Sense-enable delay, with the wiring (ns) | Sense-enable delay, schematic (ns) |
+|---|---|---|---|---|
+| tt_025C_3v30 | 0.657 | 0.424 | 1.082 | 0.787 |
+| ss_125C_2v97 | 0.641 | 0.690 | 1.331 | 0.906 |
+| ss_n40C_2v97 | 0.646 | 0.569 | 1.215 | 0.855 |
+| ff_n40C_3v63 | 0.674 | 0.262 | 0.936 | 0.730 |
+| ff_125C_3v63 | 0.660 | 0.407 | 1.067 | 0.786 |
+| sf_n40C_3v63 | 0.672 | 0.271 | 0.943 | 0.731 |
+| sf_125C_3v63 | 0.658 | 0.422 | 1.080 | 0.791 |
+| fs_125C_3v63 | 0.652 | 0.499 | 1.151 | 0.818 |
+| fs_125C_2v97 | 0.641 | 0.685 | 1.325 | 0.908 |
 
-The sense-enable delay of the design is 0.908 ns, at the crossing `fs_125C_2v97`, which the layout study kept as a corner (0.906 ns at `ss_125C_2v97`), in `design/sa_cross.toml` (`[sense_enable]`) for the datasheet and the Verilog model. These are schematic figures: the ramp bench is Birsa's own, and the extracted netlist was not run on it. C·ΔV/I gives 0.600 ns for the bitline. The bench's 0.629 to 0.639 ns also charges the latch node and device capacitance through the transmission gate. The lag of the RC into the latch node adds 0.091 to 0.279 ns, most at the hot corners of the slow nMOS. `test_sense_enable_delay_against_the_hand_figure` compares the bench with C·ΔV/I plus R·C on a stand-in of 20 kΩ into 10 fF (0.800 ns by hand, 0.854 ns on the bench, within the test's 10 %).
+The sense-enable delay of the drawn cell is 1.331 ns, at `ss_125C_2v97`, in `design/sa_cross.toml` (`[sense_enable]`) for the datasheet and the Verilog model. The 23 fF of wiring on each latch node, behind the transmission gate, more than doubles the lag of Q minus QB behind the bitlines, from 0.28 to 0.69 ns. C·ΔV/I gives 0.600 ns for the bitline. The bench's 0.641 to 0.674 ns also charges the latch node and device capacitance through the transmission gate. `test_sense_enable_delay_against_the_hand_figure` compares the bench with C·ΔV/I plus R·C on a stand-in of 20 kΩ into 10 fF (0.800 ns by hand, 0.854 ns on the bench, within the test's 10 %).
+
+The ramp bench's window is now twice C·ΔV/I plus 3 ns, so any bitline load and read current that a user gives is timed. With 0.6 pF and 20 µA, C·ΔV/I is 3 ns, and `birsa size sa_cross --bitline-cap 0.6p --precharge 0.5 --yield-sigma 3 --read-current 20u`, run outside CI on the same tree as the design file, gives a sense-enable delay of 4.076 ns at `ss_125C_2v97` (bitline 3.193 ns and a lag of 0.883 ns). The same command at the first ramp bench's fixed 3 ns window stopped with an ngspice error. `test_the_ramp_window_follows_a_larger_load_and_a_weaker_cell` runs those inputs on every CI run.
 
 ## Crossings
 
@@ -217,7 +363,7 @@ The table was written by `birsa study` from the values of `signoff run build/sa_
 
 Every binding row and every project row is met on the schematic at every corner. The read energy now leaves little: 12 % at 100 ps edges and 3 % at 500 ps edges, against 26 % and 19 % with the first sizing, because the head and the enable inverters doubled. The least offset margin is 37.9 % and 36.0 % at 100 and 500 ps edges (37.5 % and 33.7 % with the first sizing), and the least delay margin 45.2 % and 42.7 % (39.6 % and 36.8 % before). The glitch at `ff_125C_3v63` rose from 0.8 % to 2.2 % of VDD with the stronger head.
 
-The stretch row is met, with a sigma of at most 7.4 mV against 10 mV. The hand mean plus 6 sigma, the required bitline swing, is 41.6 to 45.0 mV at 100 ps edges against 60 mV (`hand_swing_6sigma_mv` in `design/sa_cross.toml`).
+The stretch row is met, with a sigma of at most 7.4 mV against 10 mV. The hand mean plus 6 sigma, the required bitline swing, was 41.6 to 45.0 mV at 100 ps edges against 60 mV. With the extracted wiring `design/sa_cross.toml` (`hand_swing_6sigma_mv`) gives 42.6 to 45.6 mV, and 60.2 mV at `ss_125C_2v97`, where the wiring's mean offset is +15.5 mV. The yield study with the mean is open as `birsa:report:yield`.
 
 These are the schematic's figures. On the netlist extracted from the drawn cell, the energy rows are missed at every corner, and the offset and delay rows at `ss_125C_2v97`; the sa_cross layout study gives each.
 
@@ -225,5 +371,8 @@ These are the schematic's figures. On the netlist extracted from the drawn cell,
 
 - The crossings were run at 100 ps SAE edges only.
 - Own runs use the nominal resistors and capacitors of each process section. The cells hold no kit resistor or capacitor, so the R and C corners of the locked table do not change them.
-- The sizing step does not see the wiring of the drawn cell: its energy, delay and offset figures are of the schematic.
+- The sections from Choice to Crossings and Rows on the sized schematic are of the sizing of commit 6b742c5, on the schematic without wiring.
 - The sense-enable delay is timed with a read current of 50 µA, an input until the bitcell is drawn.
+- The variants were sized on estimates of their wiring, with no coupling between signal nets, and without mismatch; none was drawn or run with 40 samples. No 200-sample Monte Carlo was run on a variant.
+- The step sizes the roles one at a time, so a design that needs two roles moved together can be missed; the variants' sizes are the step's choice, not the least energy that the circuit can reach.
+- `birsa size sa_cross` with 0.6 pF and 20 µA was run with the default start file, which sizes no role; the sizing of every role was run at 0.3 pF and 50 µA only.
