@@ -56,7 +56,7 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
    * - Load weight from a DC point sizes the input pair past the energy row, and makes the hand sigma 1.5 times the Monte Carlo one
      - high
      - Each pair's offset sensitivity is measured by an offset search with a known shift in series with one device, and the pair step holds energy at ``ff_125C_3v63`` with 500 ps edges as a constraint
-     - ``birsa size sa_cross`` in ``make`` measures both sensitivities at every corner and edge rate of the offset rows, again on the chosen foot (input pair 0.51 to 0.77, load pair 0.37 to 0.53), and ``birsa check offset sa_cross`` in the CI run holds the hand sigma within 1.5 of signoff's (1.01 to 1.12 on the schematic, in the sa_cross sizing report, and 0.79 to 1.10 on the extracted netlist), ``test_hand_sigma_is_the_root_sum_of_both_pairs``, ``test_the_smallest_pair_that_meets_the_target_is_chosen``. The read energy at ``ff_125C_3v63`` with 500 ps edges keeps 3 % of margin on the schematic and misses its row on the extracted netlist (see the layout review below)
+     - ``birsa size sa_cross`` in ``make`` measures both sensitivities at every corner and edge rate of the offset rows, again on the chosen foot (input pair 0.51 to 0.77, load pair 0.37 to 0.53), and ``birsa check offset sa_cross`` in the CI run holds the hand sigma within 1.5 of signoff's (1.01 to 1.12 on the schematic, in the sa_cross sizing report, and 0.70 to 1.10 on the extracted netlist with the sensitivities measured on the extracted wiring), ``test_hand_sigma_is_the_root_sum_of_both_pairs``, ``test_the_smallest_pair_that_meets_the_target_is_chosen``. The read energy at ``ff_125C_3v63`` with 500 ps edges keeps 3 % of margin on the schematic and misses its row on the extracted netlist (see the layout review below)
    * - Offset margin rests on one 40-sample draw, which a fresh draw misses in about 5 % of cases
      - medium
      - The 75 % target is held by the hand sigma, and a 200-sample Monte Carlo at the worst corner and both edge rates confirms it outside CI

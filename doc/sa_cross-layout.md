@@ -51,7 +51,7 @@ The extracted mean offset (the middle of mean - 3 sigma and mean + 3 sigma in th
 | ff_125C_3v63 | -0.30 | -2.39 | -0.13 | -3.02 |
 | sf_n40C_3v63 | -0.39 | -1.59 | | |
 
-The aim of 2 mV holds at `tt_025C_3v30`, `ss_n40C_2v97` (100 ps), `ff_n40C_3v63` and `sf_n40C_3v63`. It is missed by 0.4 to 1.1 mV at `ff_125C_3v63` and at `ss_n40C_2v97` with 500 ps edges, and widely at `ss_125C_2v97`, where the mean is not a coupling: there the latch resolves a small input only after the offset bench decides, at the end of the read window, so the search finds the input that resolves within it. The extracted sigma is 6.8 to 9.8 mV against 6.7 to 7.4 mV on the schematic, and `birsa check offset sa_cross` on the extracted values gives a hand sigma 0.79 to 1.10 times signoff's, within its factor of 1.5.
+The aim of 2 mV holds at `tt_025C_3v30`, `ss_n40C_2v97` (100 ps), `ff_n40C_3v63` and `sf_n40C_3v63`. It is missed by 0.4 to 1.1 mV at `ff_125C_3v63` and at `ss_n40C_2v97` with 500 ps edges, and widely at `ss_125C_2v97`, where the mean is not a coupling: there the latch resolves a small input only after the offset bench decides, at the end of the read window, so the search finds the input that resolves within it. The extracted sigma is 6.8 to 9.8 mV against 6.7 to 7.4 mV on the schematic, and `birsa check offset sa_cross` on the extracted values gave a hand sigma 0.79 to 1.10 times signoff's with the sensitivities of the schematic, and gives 0.70 to 1.10 with those of the extracted wiring (sa_cross sizing report), within its factor of 1.5.
 
 ## Sizes after extraction
 

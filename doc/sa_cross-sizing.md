@@ -328,7 +328,19 @@ The kept crossings and the passives against the transistors are run on the extra
 | ff_125C_3v63 | 7.29 | 7.031 | 1.037 | 7.7 | 7.424 | 1.037 |
 | sf_n40C_3v63 | 7.45 | 6.683 | 1.115 | | | |
 
-The hand sigma is 1.01 to 1.12 times signoff's on the schematic. In CI the check reads the extracted netlist's samples, where the ratio is 0.79 to 1.10 (sa_cross layout study).
+The hand sigma is 1.01 to 1.12 times signoff's on the schematic. In CI the check reads the extracted netlist's samples. With the sensitivities of the schematic the ratio was 0.79 to 1.10 there (sa_cross layout study). With those measured on the extracted wiring it is, in the CI run of commit d4ae3f2:
+
+| Corner | Hand, 100 ps (mV) | Extracted, 100 ps (mV) | Ratio | Hand, 500 ps (mV) | Extracted, 500 ps (mV) | Ratio |
+|---|---|---|---|---|---|---|
+| tt_025C_3v30 | 7.09 | 7.792 | 0.910 | 7.25 | 7.876 | 0.921 |
+| ss_125C_2v97 | 7.46 | 6.793 | 1.098 | 6.89 | 9.846 | 0.700 |
+| ss_n40C_2v97 | 7.52 | 7.691 | 0.978 | 7.53 | 7.164 | 1.051 |
+| ff_n40C_3v63 | 7.48 | 7.800 | 0.959 | 7.78 | 8.276 | 0.940 |
+| ff_125C_3v63 | 7.44 | 7.674 | 0.970 | 7.57 | 7.798 | 0.971 |
+| sf_n40C_3v63 | 7.52 | 7.914 | 0.950 | | | |
+| fs_125C_2v97 | | | | 7.12 | 7.157 | 0.995 |
+
+The ratio is 0.91 to 1.10 wherever the read resolves within the delay row. The outlier, 0.700 at `ss_125C_2v97` with 500 ps edges, is a condition that the sizing sets aside: there the latch resolves a small input only at the end of the window, so the 40 samples' spread is not the pairs' mismatch alone, and the check passes with 5 % of its factor to spare.
 
 The fixed 40 samples scatter by about 11 % in sigma. The step's 75 % target was therefore also held against a 200-sample Monte Carlo of the sized schematic at `ff_n40C_3v63`, the corner of the largest hand sigma, with seeds 1001 to 1200, which signoff's fixed samples do not use. The command was `birsa montecarlo sa_cross --corner ff_n40C_3v63 --samples 200 --first-seed 1001`, run outside CI at commit 6b742c5. Its runs hold the same model section and instance order as signoff's decks, and `test_a_sample_equals_signoffs_sample_of_the_same_seed` shows that a seed gives signoff's offset exactly.
 
