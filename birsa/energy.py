@@ -5,7 +5,7 @@ from pathlib import Path
 
 from birsa import design, netlist, spice, wiring
 from birsa.design_error import DesignError
-from birsa.sizing import Settings, bench_body, cells_text, parse_value
+from birsa.sizing import Settings, cells_text, parse_value, read_body
 from birsa.toml_file import read_toml
 
 RUNS = Path("build/birsa")
@@ -67,33 +67,6 @@ class Split:
 
 
 # NETLIST
-def _subcircuit(text, cell):
-    """The header match and the end of one subcircuit's body."""
-    headers = [match for match in wiring.SUBCKT.finditer(text) if match.group(1) == cell]
-    if not headers:
-        raise DesignError(f"the netlist holds no subcircuit {cell}")
-    if len(headers) > 1:
-        raise DesignError(f"the netlist holds subcircuit {cell} twice")
-    header = headers[0]
-    end = text.find("\n.ends", header.end())
-    if end < 0:
-        raise DesignError(f"subcircuit {cell} has no .ends")
-    return header, end
-
-
-def terminals(words):
-    """Positions of the nets of one element line."""
-    kind = words[0][0].upper()
-    if kind == "X":
-        plain = [index for index, word in enumerate(words) if "=" not in word]
-        return plain[1:-1]
-    if kind == "M":
-        return [1, 2, 3, 4]
-    if kind in "CRLD":
-        return [1, 2]
-    raise DesignError(f"element {words[0]} is of a kind that can't be split")
-
-
 def _matches(entry, name):
     if "*" in entry:
         return fnmatch.fnmatchcase(name.upper(), entry.upper())
@@ -109,7 +82,7 @@ def split(text, cell, groups):
     for group in groups:
         if not GROUP_NAME.fullmatch(group):
             raise DesignError(f"group name {group!r} is not lower case letters, digits and _")
-    header, end = _subcircuit(text, cell)
+    header, end = wiring.subcircuit(text, cell)
     ports = header.group(2).split()
     if "VDD" not in [port.upper() for port in ports]:
         raise DesignError(f"subcircuit {cell} has no VDD port")
@@ -125,7 +98,7 @@ def split(text, cell, groups):
         if words[0].startswith("+"):
             raise DesignError(f"subcircuit {cell} has a continuation line, which the split can't follow: {line.strip()}")
         names.add(words[0].upper())
-        positions = terminals(words) if words[0][0].upper() in "XMCRLD" else []
+        positions = wiring.terminals(words) if words[0][0].upper() in wiring.ELEMENTS else []
         nets.update(words[position].upper() for position in positions)
         for group, entries in groups.items():
             for entry in entries:
@@ -137,7 +110,7 @@ def split(text, cell, groups):
         group = owner.get(words[0])
         if group is None:
             continue
-        for position in terminals(words):
+        for position in wiring.terminals(words):
             if words[position].upper() == "VDD":
                 words[position] = f"VDD_{group.upper()}"
                 moved[group] += 1
@@ -161,7 +134,7 @@ def split(text, cell, groups):
 # BENCH
 def deck_body(text, cell, groups, settings, tedge):
     """The read bench on the split netlist, with each group's charge and the SAE driver's charge in both reads."""
-    body = bench_body("read", settings, tedge)
+    body = read_body(settings, tedge)
     if not DUT.search(body):
         raise DesignError("benches/read.sp no longer instantiates sa_cross as Xdut BL BLB SAE DOUT VDD VSS")
     body = DUT.sub(rf"\1 {cell}", body)
@@ -169,18 +142,15 @@ def deck_body(text, cell, groups, settings, tedge):
     if sorted(windows) != ["1", "2"]:
         raise DesignError("benches/read.sp no longer measures charge1 and charge2 as i(Vdd) over a window")
 
-    lines = ["", "* CHARGE OF EACH SUPPLY GROUP AND OF THE SAE DRIVER, BOTH READS"]
+    lines = ["", "* CHARGE OF EACH SUPPLY GROUP, BOTH READS"]
     for read, window in sorted(windows.items()):
         lines += [f".meas tran q_{group}_{read} integ i(v.xdut.v{group}) {window}" for group in groups]
-        # Only the current that Vsae delivers is counted, because the array's
-        # driver pays for each rising edge and takes nothing back on the fall.
-        lines.append(f".meas tran sae_delivered{read} integ par('i(Vsae) < 0 ? -i(Vsae) : 0') {window}")
     lines.append(".meas tran supply_v param='vdd'")
     return split(text, cell, groups) + body + "\n".join(lines) + "\n"
 
 
 def figure_names(groups):
-    names = ["charge1", "charge2", "energy_pj", "supply_v", "sae_delivered1", "sae_delivered2"]
+    names = ["charge1", "charge2", "energy_pj", "supply_v", "sae_charge1", "sae_charge2"]
     return tuple(names + [f"q_{group}_{read}" for read in READS for group in groups])
 
 
@@ -209,7 +179,7 @@ def evaluate(figures, groups):
         raise DesignError(f"energy_pj = {energy_pj:.6g} pJ is not the charge of read {read} ({drawn:.6g} pJ); "
                           "benches/read.sp picks its read in another way")
     result = Split(read, vdd, {group: figures[f"q_{group}_{read}"] * vdd * 1e12 for group in groups},
-                   energy_pj, figures[f"sae_delivered{read}"])
+                   energy_pj, figures[f"sae_charge{read}"])
     check_sum(result.total, energy_pj)
     return result
 
@@ -244,14 +214,14 @@ def report(cell, corner, tedge, design_path, wiring_path, bitline_cap, precharge
     settings = Settings(parse_value(bitline_cap), parse_value(precharge), yield_sigma=0.0)
     circuit = read_toml(design_path, "design file").get("circuit", cell)
     devices = design.load(design_path, netlist.roles(cell, circuit))
-    text = cells_text(devices, circuit=circuit)
     groups = groups_of(circuit)
     if wiring_path is None:
+        text = cells_text(devices, circuit=circuit)
         del groups["wiring"]
         kind, source = "schematic", "no wiring"
     else:
         layer = wiring.load(wiring_path, cell)
-        text = wiring.annotate(text, layer, cell)
+        text = cells_text(devices, wiring=layer, circuit=circuit)
         if not any("VDD" in nets for nets in layer.capacitance):
             del groups["wiring"]
         kind, source = layer.kind, f"{layer.kind} wiring of {wiring_path}"

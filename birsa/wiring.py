@@ -132,25 +132,44 @@ def load(path, cell=None):
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.I | re.M)
 
 
-def schematic_nets(text, cell):
-    """Every net of one subcircuit of a netlist: its ports and each terminal of its lines."""
-    start = None
-    for match in SUBCKT.finditer(text):
-        if match.group(1) == cell:
-            start = match
-    if start is None:
+def subcircuit(text, cell):
+    """The header match of one subcircuit in a netlist's text, and where its .ends starts."""
+    headers = [match for match in SUBCKT.finditer(text) if match.group(1) == cell]
+    if not headers:
         raise DesignError(f"the netlist holds no subcircuit {cell}")
-    end = text.find("\n.ends", start.end())
+    if len(headers) > 1:
+        raise DesignError(f"the netlist holds subcircuit {cell} twice")
+    header = headers[0]
+    end = text.find("\n.ends", header.end())
     if end < 0:
         raise DesignError(f"subcircuit {cell} has no .ends")
-    nets = set(start.group(2).split())
-    for line in text[start.end():end].splitlines():
-        words = [word for word in line.split() if "=" not in word]
-        kind = words[0][0].upper() if words else ""
-        if kind == "X" and len(words) > 2:
-            nets.update(words[1:-1])
-        elif kind == "C" and len(words) > 3:
-            nets.update(words[1:3])
+    return header, end
+
+
+ELEMENTS = "XMCRLD"     # the element lines whose nets are read
+
+
+def terminals(words):
+    """Positions of the nets of one element line."""
+    kind = words[0][0].upper()
+    if kind == "X":
+        plain = [index for index, word in enumerate(words) if "=" not in word]
+        return plain[1:-1]
+    if kind == "M":
+        return [1, 2, 3, 4]
+    if kind in "CRLD":
+        return [1, 2]
+    raise DesignError(f"element {words[0]} is of a kind whose nets can't be read")
+
+
+def schematic_nets(text, cell):
+    """Every net of one subcircuit of a netlist: its ports and each terminal of its element lines."""
+    header, end = subcircuit(text, cell)
+    nets = set(header.group(2).split())
+    for line in text[header.end():end].splitlines():
+        words = line.split()
+        if words and words[0][0].upper() in ELEMENTS:
+            nets.update(words[position] for position in terminals(words))
     return nets, end
 
 
