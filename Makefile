@@ -4,7 +4,9 @@ INSTALLED = $(VENV)/installed
 BIRSA = $(PYTHON) -m birsa.cli
 DESIGN = design/sa_cross.toml
 SIZING = --bitline-cap 0.3p --precharge 0.5 --yield-sigma 3 --read-current 50u
+CIRCUIT = short_enable
 SIZED = build/design/mismatch.toml build/design/sa_cross.toml
+CHOSEN = design/sa_cross.chosen.toml
 CELLS = sa_cross sa_cross_pair sa_cross_load
 
 NETLISTS = $(CELLS:%=cells/%.spice)
@@ -12,7 +14,7 @@ LAYOUTS = $(CELLS:%=build/gds/%.gds)
 SOURCES = $(wildcard birsa/*.py birsa/layout/*.py birsa/sizing/*.py)
 VARIANTS = sa_cross late_enable nor_output short_enable bitline_input
 
-.PHONY: all views netlists layout sizing design wiring variants test check-layout extract study layout-study clean
+.PHONY: all views netlists layout sizing search design wiring variants test check-layout extract study layout-study clean
 
 all: sizing views
 
@@ -28,11 +30,24 @@ sizing: $(SIZED)
 build/design/mismatch.toml: birsa/mismatch.py birsa/spice.py signoff/sa_cross.toml signoff/sa_cross.limits.toml | $(INSTALLED)
 	$(BIRSA) mismatch --out $@
 
-build/design/sa_cross.toml: build/design/mismatch.toml design/sa_cross.start.toml design/sa_cross.wiring.toml \
+# The build measures the sizes that the last search chose again: it sizes
+# no role, so it takes minutes and CI can run it on every commit
+build/design/sa_cross.toml: build/design/mismatch.toml $(CHOSEN) design/sa_cross.wiring.toml \
   $(wildcard benches/*.sp) signoff/sa_cross.toml $(SOURCES) | $(INSTALLED)
-	$(BIRSA) size sa_cross $(SIZING) --mismatch build/design/mismatch.toml --out $@
+	$(BIRSA) size sa_cross $(SIZING) --circuit $(CIRCUIT) --start $(CHOSEN) --mismatch build/design/mismatch.toml --out $@
 
-# Takes a new sizing into the committed design files
+# The search, outside CI: every role that design/sa_cross.start.toml lists
+# in sized, on the committed wiring file. It evaluates some 130 to 350
+# designs of 21 runs each, 16 to 22 minutes on 8 cores. Its record and its
+# choice, a start file that sizes no role, go to build/design/; a choice
+# is taken into $(CHOSEN) with any size that differs from it named in
+# that file's header (sa_cross layout study, Closing the loop).
+search: build/design/mismatch.toml | $(INSTALLED)
+	$(BIRSA) size sa_cross $(SIZING) --circuit $(CIRCUIT) --start design/sa_cross.start.toml \
+	  --mismatch build/design/mismatch.toml --out build/design/sa_cross.search.toml \
+	  --chosen build/design/sa_cross.chosen.toml
+
+# Takes the build's measurement of $(CHOSEN) into the committed design files
 design: $(SIZED)
 	cp build/design/mismatch.toml design/mismatch.toml
 	cp build/design/sa_cross.toml design/sa_cross.toml
@@ -76,6 +91,7 @@ test: all | $(INSTALLED)
 	signoff run signoff/sa_cross.toml || status=1; \
 	$(BIRSA) check offset sa_cross || status=1; \
 	$(MAKE) --no-print-directory extract || status=1; \
+	$(BIRSA) check wiring sa_cross || status=1; \
 	exit $$status
 
 # Guard ring, dummies and common centroid of the latch cells, read from the GDS

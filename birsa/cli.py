@@ -14,12 +14,18 @@ def _cell(name):
     return name
 
 
+def _circuit(cell, design_path):
+    """The amplifier's circuit, which its design file names; the latch cells have but one."""
+    return design.circuit(design_path, cell) if cell == "sa_cross" else None
+
+
 def _netlist(args):
     cell = _cell(args.cell)
     design_path = args.design or DESIGN[cell]
-    devices = design.load(design_path, netlist.roles(cell))
+    circuit = _circuit(cell, design_path)
+    devices = design.load(design_path, netlist.roles(cell, circuit))
     out = args.out or Path("cells") / f"{cell}.spice"
-    netlist.write(cell, devices, design_path, out, args.name)
+    netlist.write(cell, devices, design_path, out, args.name, circuit)
     print(out)
 
 
@@ -28,9 +34,10 @@ def _layout(args):
 
     cell = _cell(args.cell)
     design_path = args.design or DESIGN[cell]
-    devices = design.load(design_path, netlist.roles(cell))
+    circuit = _circuit(cell, design_path)
+    devices = design.load(design_path, netlist.roles(cell, circuit))
     out = Path(args.out or Path("build") / "gds" / f"{cell}.gds")
-    library = cells.build(cell, devices)
+    library = cells.build(cell, devices, circuit)
     out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(out))
     print(out)
@@ -71,6 +78,11 @@ def _size(args):
     out.write_text(sizing.design_text(result, command, args.start))
     print(sizing.summary(result))
     print(out)
+    if args.chosen:
+        chosen = Path(args.chosen)
+        chosen.parent.mkdir(parents=True, exist_ok=True)
+        chosen.write_text(sizing.chosen_text(result, command, args.start, args.out))
+        print(chosen)
 
 
 def _montecarlo(args):
@@ -81,7 +93,8 @@ def _montecarlo(args):
         raise DesignError(f"birsa montecarlo has no offset bench for {args.cell}")
     settings = sizing.Settings(*(sizing.parse_value(value) for value in (args.bitline_cap, args.precharge, "3")))
     print(montecarlo.offset_report(Path(args.design), args.corner, args.samples, args.first_seed, settings,
-                                   wiring_path=Path(args.wiring) if args.wiring else None))
+                                   wiring_path=Path(args.wiring) if args.wiring else None,
+                                   netlist_path=Path(args.netlist) if args.netlist else None))
 
 
 def _plot_layout(args):
@@ -121,6 +134,14 @@ def _check_offset(args):
     print(offset.check(args.cell, Path(args.design), Path(args.config), Path(args.values)))
 
 
+def _check_wiring(args):
+    from birsa import wiring
+    from birsa.checks import wiring as check
+
+    cell = _cell(args.cell)
+    print(check.check(cell, Path(args.netlist or wiring.default_netlist(cell)), Path(args.wiring or wiring.default_out(cell))))
+
+
 def _wiring(args):
     from birsa import wiring
 
@@ -148,6 +169,16 @@ def _variants(args):
     from birsa import variants
 
     print(variants.command([Path(path) for path in args.designs], Path(args.out), Path(args.config), args.workers))
+
+
+def _passives(args):
+    from birsa import passives
+
+    if _cell(args.cell) != "sa_cross":
+        raise DesignError(f"birsa passives scales the wiring of sa_cross, not of {args.cell}")
+    gds = args.gds or Path("build") / "gds" / f"{args.cell}.gds"
+    Path(args.out_dir).mkdir(parents=True, exist_ok=True)
+    print(passives.command(args.cell, args.netlist, gds, args.out_dir, args.config))
 
 
 def main(argv=None):
@@ -192,6 +223,7 @@ def main(argv=None):
     command.add_argument("--wiring", default="design/sa_cross.wiring.toml", help="wiring file laid over the schematic")
     command.add_argument("--circuit", default="sa_cross", help="the amplifier or a variant of its enable and output path")
     command.add_argument("--out", default="design/sa_cross.toml", help="output design file")
+    command.add_argument("--chosen", help="also write a start file that holds the chosen sizes and sizes no role")
     command.set_defaults(handler=_size)
 
     command = commands.add_parser("montecarlo", help="offset Monte Carlo of a design file at one corner, outside CI")
@@ -203,6 +235,7 @@ def main(argv=None):
     command.add_argument("--bitline-cap", default="0.3p")
     command.add_argument("--precharge", default="0.5")
     command.add_argument("--wiring", help="wiring file laid over the schematic (default: none)")
+    command.add_argument("--netlist", help="a netlist from signoff extract, run in place of the schematic")
     command.set_defaults(handler=_montecarlo)
 
     command = commands.add_parser("plot-foot", help="plot the foot sweep of a design file")
@@ -242,6 +275,14 @@ def main(argv=None):
     command.add_argument("--workers", type=int, help="ngspice runs at once (default: one a core)")
     command.set_defaults(handler=_variants)
 
+    command = commands.add_parser("passives", help="the extracted wiring at the kit's minimum and maximum figures, outside CI")
+    command.add_argument("cell")
+    command.add_argument("--netlist", required=True, help="netlist from signoff extract, such as build/extracted/sa_cross.spice")
+    command.add_argument("--out-dir", required=True, help="folder for the scaled netlists, signoff configurations and Magic's runs")
+    command.add_argument("--gds", help="the layout that was extracted, by default build/gds/CELL.gds")
+    command.add_argument("--config", default="signoff/sa_cross.toml", help="signoff configuration to copy for each netlist")
+    command.set_defaults(handler=_passives)
+
     checks = commands.add_parser("check", help="own checks").add_subparsers(dest="check", required=True)
     command = checks.add_parser("mismatch", help="fitted coefficients against the kit's card")
     command.add_argument("--mismatch", default="design/mismatch.toml", help="file written by birsa mismatch")
@@ -257,6 +298,12 @@ def main(argv=None):
     command.add_argument("--config", default="signoff/sa_cross.toml", help="signoff configuration")
     command.add_argument("--values", default="build/signoff/sa_cross/spec/values.csv", help="spec/values.csv of a signoff run")
     command.set_defaults(handler=_check_offset)
+
+    command = checks.add_parser("wiring", help="a fresh extraction against the committed wiring file, and the latch's balance")
+    command.add_argument("cell")
+    command.add_argument("--netlist", help="netlist from signoff extract, by default build/extracted/CELL.spice")
+    command.add_argument("--wiring", help="committed wiring file, by default design/CELL.wiring.toml")
+    command.set_defaults(handler=_check_wiring)
 
     args = parser.parse_args(argv)
     try:

@@ -54,6 +54,15 @@ def load(path, roles=("pair", "load")):
     return devices
 
 
+def circuit(path, cell="sa_cross"):
+    """The circuit that a design file sizes: the cell's own or a variant of it."""
+    path = Path(path)
+    name = read_toml(path, "design file").get("circuit", cell)
+    if not isinstance(name, str):
+        raise DesignError(f"design file {path}: circuit is not a name")
+    return name
+
+
 def _device(table, role, where):
     try:
         model = table["device"]

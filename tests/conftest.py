@@ -10,6 +10,7 @@ from birsa.toml_file import read_toml
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 DESIGN = ROOT / "design" / "sa_cross.toml"
+CIRCUIT = design.circuit(DESIGN)
 
 
 def layered(case, out_dir):

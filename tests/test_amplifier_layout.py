@@ -6,7 +6,7 @@ import pytest
 from birsa import design, kit, netlist
 from birsa.design_error import DesignError
 from birsa.layout import amplifier, cells
-from conftest import CASES, DESIGN, layered
+from conftest import CASES, CIRCUIT, DESIGN, layered
 from birsa.layout.nets import Nets, boxes
 
 WIDTH_UM = 14.0
@@ -17,12 +17,12 @@ LABELS = {kit.LABELS[layer]: layer for layer in METALS}
 
 @pytest.fixture(scope="module")
 def full_devices():
-    return design.load(DESIGN, netlist.roles("sa_cross"))
+    return design.load(DESIGN, netlist.roles("sa_cross", CIRCUIT))
 
 
 @pytest.fixture(scope="module")
 def library(full_devices):
-    return cells.build("sa_cross", full_devices)
+    return cells.build("sa_cross", full_devices, CIRCUIT)
 
 
 @pytest.fixture(scope="module")
@@ -71,11 +71,11 @@ def test_drawn_devices_are_those_of_the_schematic_outside_the_latch_cells(top, f
         (x0, y0), (x1, y1) = gate.bounding_box()
         drawn[round(x1 - x0, 4), round(y1 - y0, 4)] += 1
     wanted = Counter()
-    for _, _, _, _, _, role in netlist.CELLS["sa_cross"]["devices"]:
+    for _, _, _, _, _, role in netlist.circuit_spec("sa_cross", CIRCUIT)["devices"]:
         size = full_devices[role]
         wanted[round(size.length, 4), round(size.finger_width, 4)] += size.fingers
     assert drawn == wanted
-    assert sum(wanted.values()) == 24
+    assert sum(wanted.values()) == 22
 
 
 def test_every_port_is_labelled_on_metal_at_its_edge(top):
@@ -128,15 +128,22 @@ def test_latch_lanes_have_mirrored_neighbours(top):
         return found
 
     q, qb = neighbours("Q"), neighbours("QB")
-    assert len(q) >= 2
+    assert q
     assert {mirror(("met3", box))[1] for box in q} == qb
 
 
-def test_no_enable_lane_runs_beside_a_latch_lane():
-    offsets = {net: offsets for net, offsets in amplifier.LANES.items()}
-    enable = [x for net in ("SAE", "SAEB", "SAED", "SAEDB") for x in offsets[net]]
-    for latch in offsets["Q"] + offsets["QB"]:
-        assert all(abs(x - latch) > amplifier.LANE_PITCH for x in enable)
+def test_no_lane_runs_beside_a_latch_lane_within_a_pitch():
+    latch = amplifier.LANES["Q"] + amplifier.LANES["QB"]
+    others = [x for net, offsets in amplifier.LANES.items() if net not in ("Q", "QB") for x in offsets]
+    for x in latch:
+        assert all(abs(x - other) > amplifier.LANE_PITCH for other in others)
+
+
+def test_only_the_bitlines_latch_nodes_f_and_h_pass_a_latch_cell(top):
+    nets = metal_nets(top)
+    cells_bottom = min(reference.bounding_box()[0][1] for reference in top.references)
+    passing = {nets.net_at("met3", box) for box in boxes(top, "met3") if box[3] > cells_bottom + 0.5}
+    assert passing == {"BL", "BLB", "Q", "QB", "F", "H", "VDD"}
 
 
 # THE GENERATOR'S CHECKS
@@ -165,20 +172,31 @@ def test_latch_track_is_last_with_a_supply_before_it():
 
 
 @pytest.mark.parametrize("case, message", [
-    ("amplifier_output_wider.toml", r"share one diffusion, so \[nand_n\] and \[output_n\] must have the same size"),
+    ("amplifier_foot_one_finger.toml", r"NF is drawn with 2 gates, so \[foot\] must have 2 fingers"),
     ("amplifier_enable_long.toml", "does not fit the 14 um width"),
-    ("amplifier_enable_crowded.toml", "overlaps its neighbour"),
+    ("amplifier_enable_crowded.toml", "row row_n does not fit the 14 um width"),
 ])
 def test_a_design_that_the_floorplan_cannot_take_fails(tmp_path, case, message):
-    devices = design.load(layered(CASES / case, tmp_path), netlist.roles("sa_cross"))
+    devices = design.load(layered(CASES / case, tmp_path), netlist.roles("sa_cross", CIRCUIT))
     with pytest.raises(DesignError, match=message):
-        cells.build("sa_cross", devices)
+        cells.build("sa_cross", devices, CIRCUIT)
 
 
 def test_a_wider_input_pair_still_fits_under_the_gates_row(tmp_path):
-    devices = design.load(layered(CASES / "amplifier_pair_long.toml", tmp_path), netlist.roles("sa_cross"))
-    (x0, _), (x1, y1) = cells.build("sa_cross", devices).top_level()[0].bounding_box()
+    devices = design.load(layered(CASES / "amplifier_pair_long.toml", tmp_path), netlist.roles("sa_cross", CIRCUIT))
+    (x0, _), (x1, y1) = cells.build("sa_cross", devices, CIRCUIT).top_level()[0].bounding_box()
     assert x1 - x0 == pytest.approx(WIDTH_UM)
+
+
+def test_a_long_foot_moves_the_transmission_gates_outward_as_mirror_images(tmp_path, full_devices):
+    long = design.load(layered(CASES / "amplifier_foot_long.toml", tmp_path), netlist.roles("sa_cross", CIRCUIT))
+    rows = {devices["foot"]: amplifier.Amplifier(devices, None, None).rows["row_gate"][2]
+            for devices in (full_devices, long)}
+    gates = {foot: [placed for placed in row if placed.role == "gate_n"] for foot, row in rows.items()}
+    sized, shrunk = gates[full_devices["foot"]], gates[long["foot"]]
+    assert shrunk[0].left < sized[0].left
+    assert shrunk[0].left + shrunk[1].left == sized[0].left + sized[1].left
+    cells.build("sa_cross", long, CIRCUIT)
 
 
 def test_a_latch_cell_without_its_port_track_fails(full_devices):

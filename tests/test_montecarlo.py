@@ -7,7 +7,7 @@ import pytest
 from birsa import design, montecarlo, netlist, sizing
 from birsa.cli import main
 from birsa.design_error import DesignError
-from conftest import ROOT
+from conftest import CIRCUIT, ROOT
 
 
 def test_statistics_of_known_samples():
@@ -45,6 +45,30 @@ def test_a_sample_equals_signoffs_sample_of_the_same_seed():
     log = ROOT / "build" / "signoff" / "sa_cross.sim.offset" / "spec" / "offset" / "tt_025C_3v30_sample_2" / "run.log"
     assert log.exists(), result.stdout + result.stderr
     theirs = float(re.search(r"^offset_mv = (\S+)$", log.read_text(), re.M).group(1))
-    devices = design.load(ROOT / "design" / "sa_cross.toml", netlist.roles("sa_cross"))
-    ours = montecarlo.offset_samples(devices, sizing.Settings(0.3e-12, 0.5, 3.0), "tt_025C_3v30", "100p", [2])
+    devices = design.load(ROOT / "design" / "sa_cross.toml", netlist.roles("sa_cross", CIRCUIT))
+    cells = sizing.cells_text(devices, circuit=CIRCUIT)
+    ours = montecarlo.offset_samples(cells, sizing.Settings(0.3e-12, 0.5, 3.0), "tt_025C_3v30", "100p", [2])
     assert ours == [theirs]
+
+
+def test_an_extracted_netlist_must_hold_the_cell(tmp_path):
+    with pytest.raises(DesignError, match="not found"):
+        montecarlo.extracted_cells(tmp_path / "none.spice")
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt sa_mirror BL BLB SAE DOUT VDD VSS\n.ends\n")
+    with pytest.raises(DesignError, match="no subcircuit sa_cross"):
+        montecarlo.extracted_cells(other)
+    cut = tmp_path / "cut.spice"
+    cut.write_text(".subckt sa_cross BL BLB SAE DOUT VDD VSS\nC1 BL VSS 1f\n")
+    with pytest.raises(DesignError, match="no .ends"):
+        montecarlo.extracted_cells(cut)
+    whole = tmp_path / "whole.spice"
+    whole.write_text(cut.read_text() + ".ends\n")
+    assert montecarlo.extracted_cells(whole) == whole.read_text()
+
+
+def test_a_wiring_file_and_an_extracted_netlist_are_not_taken_together(capsys):
+    status = main(["montecarlo", "sa_cross", "--corner", "tt_025C_3v30", "--samples", "2", "--first-seed", "1",
+                   "--wiring", "design/sa_cross.wiring.toml", "--netlist", "build/extracted/sa_cross.spice"])
+    assert status != 0
+    assert "takes no wiring file" in capsys.readouterr().err

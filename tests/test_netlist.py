@@ -4,7 +4,7 @@ import pytest
 
 from birsa import design, netlist
 from birsa.toml_file import read_toml
-from conftest import ROOT
+from conftest import CIRCUIT, ROOT
 
 DESIGN = ROOT / "design" / "sa_cross.toml"
 
@@ -54,22 +54,27 @@ def test_sizes_equal_the_design_file(devices):
 
 
 def test_amplifier_ports_subcells_and_devices(every_device):
-    header, rows, _ = subckt(netlist.spice("sa_cross", every_device, "design/sa_cross.toml"))
+    header, rows, _ = subckt(netlist.spice("sa_cross", every_device, "design/sa_cross.toml", circuit=CIRCUIT))
     assert header == [".subckt", "sa_cross", "BL", "BLB", "SAE", "DOUT", "VDD", "VSS"]
     instances = {row[0]: row[1:] for row in rows}
     assert instances["XPAIR"] == ["Q", "QB", "F", "VSS", "sa_cross_pair"]
     assert instances["XLOAD"] == ["Q", "QB", "H", "VDD", "sa_cross_load"]
     models = {row[5] for row in rows if len(row) > 6}
     assert models == {"sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"}
-    # transmission gates on while SAE is low, foot after them, head after the foot
+    # transmission gates on while SAE is low, the foot on SAE and the head on its inverse
     assert instances["XTN1"][:3] == ["BL", "SAEB", "Q"] and instances["XTP1"][:3] == ["BL", "SAE", "Q"]
     assert instances["XTN2"][:3] == ["BLB", "SAEB", "QB"] and instances["XTP2"][:3] == ["BLB", "SAE", "QB"]
-    assert instances["XNF"][:3] == ["F", "SAED", "VSS"] and instances["XND"][:2] == ["SAED", "SAEB"]
-    assert instances["XPH"][:3] == ["H", "SAEDB", "VDD"] and instances["XNDB"][:2] == ["SAEDB", "SAED"]
+    assert instances["XNE"][:3] == ["SAEB", "SAE", "VSS"] and instances["XPE"][:3] == ["SAEB", "SAE", "VDD"]
+    feet = [name for name in instances if name.startswith("XNF")]
+    heads = [name for name in instances if name.startswith("XPH")]
+    assert len(feet) == every_device["foot"].fingers and len(heads) == every_device["head"].fingers
+    assert all(instances[name][:3] == ["F", "SAE", "VSS"] for name in feet)
+    assert all(instances[name][:3] == ["H", "SAEB", "VDD"] for name in heads)
+    assert not any(net.startswith("SAED") for row in rows for net in row[1:5])
 
 
 def test_output_gates_are_matched_on_both_latch_nodes(every_device):
-    _, rows, _ = subckt(netlist.spice("sa_cross", every_device, "design/sa_cross.toml"))
+    _, rows, _ = subckt(netlist.spice("sa_cross", every_device, "design/sa_cross.toml", circuit=CIRCUIT))
     by_name = {row[0]: row for row in rows}
     pairs = [("XNA1", "XNB1"), ("XNA2", "XNB2"), ("XPA1", "XPB1"), ("XPA2", "XPB2"), ("XNO", "XNOB"), ("XPO", "XPOB")]
     for q_side, qb_side in pairs:
@@ -92,6 +97,7 @@ def test_header_says_generated_and_by_which_command(devices):
 
 def test_committed_netlists_are_current():
     for cell in netlist.CELLS:
-        devices = design.load(DESIGN, netlist.roles(cell))
+        circuit = CIRCUIT if cell == "sa_cross" else None
+        devices = design.load(DESIGN, netlist.roles(cell, circuit))
         committed = (ROOT / "cells" / f"{cell}.spice").read_text()
-        assert committed == netlist.spice(cell, devices, "design/sa_cross.toml")
+        assert committed == netlist.spice(cell, devices, "design/sa_cross.toml", circuit=circuit)

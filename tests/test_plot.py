@@ -27,8 +27,11 @@ def test_a_foot_without_a_delay_is_left_out_and_a_text_value_fails(tmp_path):
 
 
 def test_a_design_file_without_the_sweep_fails(tmp_path):
+    text = SWEPT.read_text()
+    bare = tmp_path / "bare.toml"
+    bare.write_text(text[:text.index("[[foot_sweep]]")])
     with pytest.raises(DesignError, match="has no \\[\\[foot_sweep\\]\\]"):
-        plot.foot_sweep(ROOT / "design" / "sa_cross.toml", tmp_path / "sweep.png")
+        plot.foot_sweep(bare, tmp_path / "sweep.png")
 
 
 def test_a_chosen_foot_outside_the_sweep_fails(tmp_path):

@@ -7,7 +7,8 @@ from birsa.cli import main
 from birsa.design import Device
 from birsa.design_error import DesignError
 from birsa.sizing import decks, offset, pairs, sense, settings as sizing_settings
-from conftest import CASES, ROOT
+from birsa.layout import cells
+from conftest import CASES, CIRCUIT, DESIGN, ROOT
 
 START = CASES / "sizing_start.toml"
 COEFFICIENTS = {"n": {"all": 11.6}, "p": {"all": 17.0}}
@@ -99,9 +100,9 @@ def test_a_condition_set_aside_does_not_size_the_pairs(devices):
 
 
 def test_the_target_gives_way_when_only_the_row_can_hold(devices):
-    # 26.25 mV needs more than the 13 um of height left here, 35 mV does not
+    # 26.25 mV needs more than the 11 um of height left here, 35 mV does not
     log = []
-    pair, load, found, gave_way = choose(devices, measured(pair=1.5), log=log, height=13.0)
+    pair, load, found, gave_way = choose(devices, measured(pair=1.5), log=log, height=11.0)
     assert gave_way == "offset target" and 0.75 * 35.0 < found <= 35.0
     assert any(loss.kind == "target" for loss in log)
 
@@ -125,9 +126,16 @@ def test_candidates_fit_the_width_row(devices):
 
 
 def test_the_drawn_periphery_leaves_the_pairs_their_height(devices):
-    # the drawn cell of commit 17ccc2f: 34.84 um high, its latch cells 6.27 and 7.17 um
-    committed = design.load(ROOT / "design" / "sa_cross.toml", netlist.roles("sa_cross"))
-    assert pairs.periphery_height(committed) == pytest.approx(34.84 - 6.27 - 7.17, abs=0.02)
+    committed = design.load(DESIGN, netlist.roles("sa_cross", CIRCUIT))
+    library = cells.build("sa_cross", committed, CIRCUIT)
+    heights = {}
+    for cell in library.cells:
+        (_, y0), (_, y1) = cell.bounding_box()
+        heights[cell.name] = y1 - y0
+    periphery = pairs.periphery_height(committed, CIRCUIT)
+    assert periphery == pytest.approx(heights["sa_cross"] - heights["sa_cross_pair"] - heights["sa_cross_load"], abs=0.001)
+    # four device rows, their channels, the well tap and the rails
+    assert 10.0 < periphery < heights["sa_cross"] - 10.0
 
 
 # NETLISTS AND DECKS

@@ -179,8 +179,9 @@ class Stub:
 def test_each_role_takes_the_least_energy_that_meets_the_rows(devices, found):
     log = []
     sized, sweeps = roles.size_roles(Stub(found), devices, ["head", "foot"], log)
-    # a foot delay of 1 / W must stay within 1.5 ns, so the narrowest foot that meets it is 0.7 um
-    assert sized["foot"].finger_width == 0.7 and sized["head"].finger_width == 0.7
+    # a foot delay of 1 / W must stay within 1.5 ns, so the narrowest foot that meets it is 0.7 um;
+    # nothing holds the head, so it takes the narrowest candidate
+    assert sized["foot"].finger_width == 0.7 and sized["head"].finger_width == 0.42
     assert [entry["role"] for entry in log] == ["foot", "head", "foot", "head"] and set(sweeps) == {"foot", "head"}
 
 
@@ -188,6 +189,12 @@ def test_each_role_takes_the_least_energy_that_meets_the_rows(devices, found):
 def test_a_role_that_can_not_be_swept_fails(devices, found, sized, message):
     with pytest.raises(DesignError, match=message):
         roles.size_roles(Stub(found), devices, sized, [])
+
+
+def test_candidates_keep_the_finger_count(devices):
+    two = Device(devices["foot"].model, 0.42, 1.0, 2)
+    found = roles.candidates("foot", two)
+    assert two in found and {device.fingers for device in found} == {2}
 
 
 def test_candidates_hold_the_present_size(devices):
@@ -210,7 +217,7 @@ def test_a_start_file_that_can_not_be_sized_fails(case, circuit, message):
 
 
 def test_the_start_files_name_roles_of_their_circuit():
-    assert step.sized_roles(ROOT / "design" / "sa_cross.start.toml", "sa_cross") == []
+    assert "output_p" in step.sized_roles(ROOT / "design" / "sa_cross.start.toml", "short_enable")
     assert "nor_p" in step.sized_roles(ROOT / "design" / "variants" / "nor_output.start.toml", "nor_output")
 
 
@@ -269,6 +276,16 @@ def test_the_design_file_loads_and_holds_its_tables(devices, found, tmp_path):
     assert data["sense_enable"]["delay_ns"] == 0.81 and "ff_125C_3v63" in path.read_text().split("delay_ns = 0.81")[1]
     assert [entry["delay_ns"] for entry in data["foot_sweep"]] == ["none", 1.7]
     assert data["foot_sweep"][1]["energy_sae_pj"] == 1.08
+
+
+def test_the_chosen_start_file_holds_every_size_and_sizes_no_role(devices, found, tmp_path):
+    result = a_result(devices, found)
+    path = tmp_path / "sa_cross.chosen.toml"
+    path.write_text(report.chosen_text(result, "birsa size sa_cross", "design/sa_cross.start.toml",
+                                       "design/sa_cross.search.toml"))
+    assert design.load(path, netlist.roles("sa_cross")) == devices
+    assert step.sized_roles(path, "sa_cross") == []
+    assert "design/sa_cross.search.toml" in path.read_text().splitlines()[1]
 
 
 def test_the_summary_names_each_role_and_what_is_unmet(devices, found):

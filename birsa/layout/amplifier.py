@@ -1,21 +1,19 @@
 """The whole sa_cross amplifier.
 
-The input pair sits at the VSS rail, the load pair at the VDD rail, and
-the logic in between: two rows of nMOS devices (the transmission gates,
-the second delay stage and the foot; then the NAND gates with the output
-inverters, the SAE inverter and the first delay stage) and two rows of
-pMOS devices (the NAND gates, the output inverters, the SAE inverter and
-the first delay stage; then the transmission gates, the second delay
-stage and the head), all pMOS devices in one n-well with the load pair.
-Every device of the Q side has its mirror image on the QB side about the
-vertical centre line, and Q and QB run on mirrored wires of the same
-length, layers and neighbours; in each channel their track lies farthest
-from the row that feeds it, beside a supply track where there is one.
+The latch cells stand at the top, the load pair directly above the input
+pair and on the VDD rail, so Q and QB are short straps. Under them lie
+the transmission gates' nMOS with the foot, the transmission gates' pMOS
+with the head, and the logic: the NAND gates, the output inverters and
+the SAE inverter in a pMOS row and an nMOS row whose channels meet, over
+the VSS rail. The pMOS rows have a well of their own with a tap strip
+between them. Every device of the Q side has its mirror image on the QB
+side about the vertical centre line, the foot and the head are two
+fingers about it, and only the bitlines, the latch nodes, F, H and VDD
+pass a latch cell.
 
 Layers: met1 for device stubs, the rails and the straps at the sides;
-met2 for horizontal tracks in the channel above each row, which that row
-feeds; met3 for the vertical lanes between channels, which also cross
-over the latch cells.
+met2 for horizontal tracks in the channel beside each row, which that row
+feeds; met3 for the vertical lanes between channels.
 """
 
 from dataclasses import dataclass
@@ -28,12 +26,14 @@ from birsa.layout import device
 from birsa.layout.canvas import Canvas, nm
 from birsa.layout.device import M1_SPACE, M2_SPACE, WIRE, via
 
+CIRCUIT = "short_enable"       # the enable and output path that the floorplan draws
 WIDTH = nm(14.0)               # two columns of the 7.0 um bitcell pitch
 CENTRE = WIDTH // 2
 COLUMN = nm(7.0)
 EDGE = 600                     # row diffusion from the cell's sides, clear of the straps
 STRAP = WIRE                   # met1 straps at the sides, from the rails to the supply tracks
-RAIL = 650                     # met1 rails, on which the latch cells' rings rest
+RAIL = 650                     # met1 rails
+RAIL_CLEAR = 200               # from a rail to the nearest row's poly
 FEED = 200                     # first track from the row that feeds the channel
 CLEAR = M1_SPACE + WIRE // 2   # last track centre from the far side of the channel
 TRACK_PITCH = WIRE + M2_SPACE
@@ -50,36 +50,32 @@ HVNTM = nm(kit.HVNTM_ENCLOSURE)
 MIRROR = {"BL": "BLB", "Q": "QB", "X": "XB", "XM": "XBM", "DOUT": "DOUTB"}
 MIRROR.update({value: key for key, value in list(MIRROR.items())})
 
-# Vertical met3 lanes, at a pitch from the bitlines, which sit at the
-# centres of the two bitcell columns; a lane at -d from the centre line
-# has its mirror image at +d. Q and QB land on the latch cells' tracks.
-# Beside each runs a lane that F (under the logic), X or XB (in it) and H
-# (over it) share, as their spans do not meet, so each latch lane has the
-# mirror image of its neighbours along its whole length.
-#
-# The enable nets switch while Q and QB float, when a femtofarad more of
-# coupling to one of them than to the other moves it by tens of
-# millivolts. So each runs on the centre line or on a lane and its mirror
-# image, and its tracks reach both: SAEDB on the centre line, SAED
-# beside the centre, SAEB and SAE (with its pin) at the cell's sides.
-# DOUT swings the whole supply while the bitlines float, so its lane runs
-# at the side too, beyond SAEB's, far from the bitline's.
-SIDE_LANE = nm(kit.M3_SPACE) // 2 + LANE // 2   # half a spacing from the cell's side
+# Vertical met3 lanes, as offsets from the centre line, each beside its
+# mirror image or on the centre line. Only BL, Q, F and H and their
+# images pass a latch cell, and each spans the cell whole. The logic
+# rows' nets stay below the latch cells: X between the two logic
+# channels, SAE and SAEB on to the channels of the gates, and DOUT from
+# the pMOS row to its pin, under BL's lane. VDD reaches the pMOS rows and
+# their well by lanes at the sides, as the straps there carry VSS.
+SIDE_LANE = 700 - CENTRE       # clear of the straps
+SIDE_PITCH = 900               # wider than the lane pitch, to keep the side lanes apart
 BITLINE = COLUMN // 2 - CENTRE
-SHARED = (BITLINE + 3 * LANE_PITCH, -BITLINE - 3 * LANE_PITCH)
+LATCH_LANE = -2250
 LANES = {
     "BL": (BITLINE,), "BLB": (-BITLINE,),
-    "DOUT": (SIDE_LANE + 2 * LANE_PITCH - CENTRE,), "DOUTB": (CENTRE - SIDE_LANE - 2 * LANE_PITCH,),
-    "Q": (BITLINE + 2 * LANE_PITCH,), "QB": (-BITLINE - 2 * LANE_PITCH,),
-    "F": SHARED, "H": SHARED, "X": SHARED[:1], "XB": SHARED[1:],
-    "SAED": (BITLINE + 4 * LANE_PITCH, -BITLINE - 4 * LANE_PITCH),
-    "SAEDB": (0,),
-    "SAE": (SIDE_LANE - CENTRE, CENTRE - SIDE_LANE),
-    "SAEB": (SIDE_LANE + LANE_PITCH - CENTRE, CENTRE - SIDE_LANE - LANE_PITCH),
+    "DOUT": (BITLINE,), "DOUTB": (-BITLINE,),
+    "Q": (LATCH_LANE,), "QB": (-LATCH_LANE,),
+    "VDD": (SIDE_LANE, -SIDE_LANE),
+    "SAE": (SIDE_LANE + SIDE_PITCH, -SIDE_LANE - SIDE_PITCH),
+    "X": (SIDE_LANE + 2 * SIDE_PITCH,), "XB": (-SIDE_LANE - 2 * SIDE_PITCH,),
+    "SAEB": (-2 * LANE_PITCH, 2 * LANE_PITCH),
+    "F": (-LANE_PITCH, LANE_PITCH), "H": (0,),
 }
 LATCH_NETS = {"Q", "QB"}
 SUPPLIES = {"VDD", "VSS"}
 INNER_NETS = {"XM", "XBM"}     # NAND series nodes, joined in the diffusion
+TAP_SPACE = 400               # from a pMOS row to the well tap, implants apart
+TAP_EDGE = STRAP + M1_SPACE    # the well tap's met1 from the cell's sides, clear of the straps
 
 
 def mirror(net):
@@ -90,14 +86,14 @@ def mirror(net):
 class Placed:
     """A device of a row: its schematic names, the role that sizes it, the
     nets of its sources and drains and of its gates, left to right, and
-    the x of its diffusion's left edge. Devices that share a diffusion are
-    one entry, and `same` names the roles that must be sized alike."""
+    the x of its diffusion's left edge, which moves outward where the
+    centre group needs the room. Devices of one role that share a
+    diffusion are one entry, named NAME+NAME."""
     name: str
     role: str
     regions: tuple
     gates: tuple
     left: int = None
-    same: tuple = ()
 
 
 def _width(size, gates):
@@ -111,57 +107,55 @@ def mirrored(placed, size):
         placed.name, placed.role,
         tuple(mirror(net) for net in reversed(placed.regions)),
         tuple(mirror(net) for net in reversed(placed.gates)),
-        WIDTH - placed.left - _width(size, len(placed.gates)), placed.same,
+        WIDTH - placed.left - _width(size, len(placed.gates)),
     )
 
 
-# ROWS, bottom to top: (polarity, gap, the Q side's devices from the
-# outside in, the centre's devices from left to right). The QB side is the
-# mirror image of the Q side, and the centre's devices are packed about
-# the centre line with the gap between diffusions: nMOS diffusions either
-# share their high-voltage implant (0.31 to 0.37 um apart) or stand
-# 1.07 um apart. Every row feeds the channel above it. The centre's
-# devices carry the enable nets, which have no mirror image, so each
-# centre group ends in a supply region on both sides, and its switching
-# regions stand a micrometre or more from the Q and QB lanes.
+# ROWS: (polarity, gap, the side of the channel that the row feeds, the
+# Q side's devices from the outside in, the centre's devices from left to
+# right). The QB side is the mirror image of the Q side, and the centre's
+# devices are packed about the centre line with the gap between
+# diffusions: nMOS diffusions either share their high-voltage implant
+# (0.31 to 0.37 um apart) or stand 1.07 um apart.
 ROWS = {
-    # over the input pair: the transmission gates' nMOS, the second delay
-    # stage and the foot
-    "row_gate": ("n", 350, [Placed("TN1", "gate_n", ("BL", "Q"), ("SAEB",), 1900)], [
-        Placed("NDB", "enable_n", ("VSS", "SAEDB"), ("SAED",)),
-        Placed("NF", "foot", ("F", "VSS"), ("SAED",)),
-    ]),
-    # the output inverter and the NAND in one diffusion, the SAE inverter
-    # and the first delay stage
-    "row_n": ("n", 350, [
-        Placed("NO+NA2+NA1", "nand_n", ("DOUT", "VSS", "XM", "X"), ("X", "SAE", "Q"), 650, same=("output_n",)),
+    # the output inverter, the NAND and the SAE inverter
+    "row_n": ("n", 350, "up", [
+        Placed("NO", "output_n", ("DOUT", "VSS"), ("X",), 650),
+        Placed("NA2+NA1", "nand_n", ("VSS", "XM", "X"), ("SAE", "Q"), 2340),
     ], [
         Placed("NE", "enable_n", ("VSS", "SAEB"), ("SAE",)),
-        Placed("ND", "enable_n", ("SAED", "VSS"), ("SAEB",)),
     ]),
-    # the output inverter and the NAND, the SAE inverter and the first delay stage
-    "row_p": ("p", 300, [
-        Placed("PO", "output_p", ("DOUT", "VDD"), ("X",), 850),
-        Placed("PA2+PA1", "nand_p", ("VDD", "X", "VDD"), ("SAE", "Q"), 2490),
+    # the same in pMOS
+    "row_p": ("p", 300, "down", [
+        Placed("PO", "output_p", ("DOUT", "VDD"), ("X",), 650),
+        Placed("PA2+PA1", "nand_p", ("VDD", "X", "VDD"), ("SAE", "Q"), 2340),
     ], [
         Placed("PE", "enable_p", ("VDD", "SAEB"), ("SAE",)),
-        Placed("PD", "enable_p", ("SAED", "VDD"), ("SAEB",)),
     ]),
-    # the transmission gates' pMOS, the second delay stage and the head,
-    # under the load pair
-    "row_head": ("p", 300, [Placed("TP1", "gate_p", ("BL", "Q"), ("SAE",), 3000)], [
-        Placed("PDB", "enable_p", ("VDD", "SAEDB"), ("SAED",)),
-        Placed("PH", "head", ("H", "VDD"), ("SAEDB",)),
+    # the transmission gates' pMOS and the head
+    "row_head": ("p", 300, "up", [Placed("TP1", "gate_p", ("BL", "Q"), ("SAE",), 3600)], [
+        Placed("PH", "head", ("VDD", "H", "VDD"), ("SAEB", "SAEB")),
+    ]),
+    # the transmission gates' nMOS and the foot, under the input pair
+    "row_gate": ("n", 350, "up", [Placed("TN1", "gate_n", ("BL", "Q"), ("SAEB",), 3600)], [
+        Placed("NF", "foot", ("VSS", "F", "VSS"), ("SAE", "SAE")),
     ]),
 }
+# Each row and the channel that it feeds, bottom to top, and the supply
+# that reaches each channel by the straps at the cell's sides
+FEEDS = {"row_n": "A", "row_p": "D", "row_head": "C", "row_gate": "B"}
+STRAPPED = {"A": {"VSS"}, "B": {"VSS"}, "C": set(), "D": set()}
 
 
 class Channel:
-    """Horizontal met2 tracks above a row, fed by met1 stubs from that row
-    and by met3 lanes landing on them."""
+    """Horizontal met2 tracks beside a row, fed by met1 stubs from that row
+    and by met3 lanes landing on them. The first track lies next to the
+    row, and `side` says whether the channel lies above it or below it."""
 
-    def __init__(self, name):
+    def __init__(self, name, side="up", strapped=("VDD", "VSS")):
         self.name = name
+        self.side = side
+        self.strapped = set(strapped)
         self.points = {}          # net: [(x, kind)]
         self.pin = None
 
@@ -186,6 +180,18 @@ class Channel:
             left, right = min(ends), max(ends)
             if net == self.pin:
                 left = 0
+            found[net] = (left, right)
+        # A net without a mirror image whose track passes a stub or lane of
+        # one latch node reaches on to the mirror image of that point, so
+        # that it crosses Q and QB alike
+        latch = [x for net in LATCH_NETS for x, _ in self.points.get(net, [])]
+        for net, (left, right) in found.items():
+            if net in SUPPLIES or mirror(net) != net:
+                continue
+            for x in latch:
+                if left < x < right:
+                    image = WIDTH - x
+                    left, right = min(left, image - M2_AROUND_VIA2), max(right, image + M2_AROUND_VIA2)
             found[net] = (left, right)
         return found
 
@@ -220,6 +226,9 @@ class Channel:
             else:
                 tracks.append(list(group))
         last.sort(key=lambda group: bool(set(group) & LATCH_NETS))
+        # SAE next to the row, so that it never runs beside a supply track,
+        # and SAEB apart from it
+        tracks.sort(key=lambda track: 0 if "SAE" in track else 2 if "SAEB" in track else 1)
         self.order = tracks + last
         self.spans = spans
         return len(self.order)
@@ -227,12 +236,14 @@ class Channel:
     def height(self):
         return FEED + WIRE // 2 + max(len(self.order) - 1, 0) * TRACK_PITCH + CLEAR
 
-    def draw(self, canvas, bottom, edges):
-        """Draw the tracks with the channel's lower edge at `bottom`;
-        `edges` gives the top of each stub by (net, x)."""
+    def draw(self, canvas, row_edge, edges):
+        """Draw the tracks with the channel's edge at the feeding row at
+        `row_edge`; `edges` gives the y span of each stub by (net, x).
+        Returns the channel's other edge."""
+        sign = 1 if self.side == "up" else -1
         self.y = {}
         for index, nets in enumerate(self.order):
-            y = bottom + FEED + WIRE // 2 + index * TRACK_PITCH
+            y = row_edge + sign * (FEED + WIRE // 2 + index * TRACK_PITCH)
             for net in nets:
                 self.y[net] = y
                 x0, x1 = self.spans[net]
@@ -243,17 +254,43 @@ class Channel:
                 if kind == "via":
                     if (net, x) not in edges:
                         raise DesignError(f"channel {self.name}: no {net} stub drawn at x = {x / 1000} um")
-                    canvas.rect("met1", x - WIRE // 2, edges[net, x], x + WIRE // 2, y + WIRE // 2)
+                    y0, y1 = edges[net, x]
+                    canvas.rect("met1", x - WIRE // 2, min(y0, y - WIRE // 2), x + WIRE // 2, max(y1, y + WIRE // 2))
                     via(canvas, x, y)
                 else:
                     via2(canvas, x, y)
-            if net in SUPPLIES:
+            if net in self.strapped:
                 for x in (STRAP // 2, WIDTH - STRAP // 2):
                     via(canvas, x, y)
         if self.pin:
             y = self.y[self.pin]
             canvas.pin("met2", self.pin, 0, y - WIRE // 2, WIRE, y + WIRE // 2)
-        return bottom + self.height()
+        return row_edge + sign * self.height()
+
+
+def tap_strip(canvas, x0, x1, bottom, polarity):
+    """A tap strip contacted up to met1: n+ ties a well, p+ the substrate. Returns its met1 box."""
+    top = bottom + device.TAP
+    canvas.rect("tap", x0, bottom, x1, top)
+    implant = "nsdm" if polarity == "n" else "psdm"
+    canvas.rect(implant, x0 - SDM, bottom - SDM, x1 + SDM, top + SDM)
+    corner = nm(kit.TAP_LICON_ENCLOSURE_END)
+    middle = (bottom + top) // 2
+    canvas.squares("licon", device.LICON, device.RING_CUT_SPACE, x0 + corner, bottom + device.DIFF_ENCLOSURE,
+                   x1 - corner, top - device.DIFF_ENCLOSURE)
+    canvas.rect("li1", x0, middle - device.RING_LI // 2, x1, middle + device.RING_LI // 2)
+    canvas.squares("mcon", device.MCON, device.RING_CUT_SPACE, x0 + corner, middle - device.MCON // 2,
+                   x1 - corner, middle + device.MCON // 2)
+    box = (x0, middle - device.RING_M1 // 2, x1, middle + device.RING_M1 // 2)
+    canvas.rect("met1", *box)
+    return box
+
+
+def via_stack(canvas, x, y):
+    """met1 up to met3 at one point, through a met2 pad."""
+    via(canvas, x, y)
+    canvas.rect("met2", x - M2_AROUND_VIA2, y - M2_AROUND_VIA2, x + M2_AROUND_VIA2, y + M2_AROUND_VIA2)
+    via2(canvas, x, y)
 
 
 def _apart(a, b):
@@ -303,30 +340,30 @@ class Amplifier:
         self.canvas = Canvas("sa_cross")
         self.rows = {name: self._arrange(name, *row) for name, row in ROWS.items()}
 
-    def _arrange(self, name, polarity, gap, side, centre):
+    def _arrange(self, name, polarity, gap, side_of_channel, side, centre):
         side = [Placed(**vars(p)) for p in side]
         centre = [Placed(**vars(p)) for p in centre]
         for placed in side + centre:
             size = self.devices[placed.role]
-            for role in placed.same:
-                if self.devices[role] != size:
-                    raise DesignError(f"{placed.name} share one diffusion, so [{placed.role}] and [{role}] "
-                                      f"must have the same size")
             if kit.DEVICES[size.model].polarity != polarity:
                 raise DesignError(f"{placed.name} is drawn in the {polarity}MOS row {name}")
             if len(placed.regions) != len(placed.gates) + 1:
                 raise DesignError(f"{placed.name}: regions and gates do not alternate")
+            if len(placed.gates) != size.fingers * len(placed.name.split("+")):
+                raise DesignError(f"{placed.name} is drawn with {len(placed.gates)} gates, so [{placed.role}] "
+                                  f"must have {len(placed.gates) // len(placed.name.split('+'))} fingers")
         width = {id(p): _width(self.devices[p.role], len(p.gates)) for p in side + centre}
         total = sum(width[id(p)] for p in centre) + gap * (len(centre) - 1)
         x = (WIDTH - total) // 2
         for placed in centre:
             placed.left = x
             x += width[id(placed)] + gap
-        # side devices without an x are packed outward from the centre group
+        # side devices without an x are packed outward from the centre group,
+        # and one with an x moves outward where the centre group needs the room
         x = centre[0].left - gap if centre else CENTRE - gap // 2
         for placed in reversed(side):
-            if placed.left is None:
-                placed.left = x - width[id(placed)]
+            packed = x - width[id(placed)]
+            placed.left = packed if placed.left is None else min(placed.left, packed)
             x = placed.left - gap
         placed = side + centre + [mirrored(p, self.devices[p.role]) for p in side]
         placed.sort(key=lambda p: p.left)
@@ -336,12 +373,12 @@ class Amplifier:
         for (item, (left, _)), (_, right) in zip(list(zip(placed, ends))[1:], ends):
             if left - right < nm(kit.HV_DIFF_SPACE):
                 raise DesignError(f"row {name}: {item.name} overlaps its neighbour")
-        return polarity, placed
+        return polarity, side_of_channel, placed
 
     def terminals(self, name):
         """(net, x) of every source, drain and gate contact of a row."""
         found = []
-        for placed in self.rows[name][1]:
+        for placed in self.rows[name][2]:
             size = self.devices[placed.role]
             length = nm(size.length)
             space = device.region_width(length)
@@ -353,44 +390,50 @@ class Amplifier:
                 found.append((net, gate_left + device.down((length - device.LICON) // 2) + device.LICON // 2))
         return found
 
-    def row_height(self, name):
-        tallest = max(nm(self.devices[p.role].finger_width) for p in self.rows[name][1])
-        return ENDCAP + tallest + HEAD
-
     def draw_row(self, name, low):
-        """Draw a row, gate contacts up, whose lowest shape is at `low`;
-        returns the top of each stub by (net, x) and the diffusion box."""
-        polarity, placed_list = self.rows[name]
+        """Draw a row, gate contacts towards its channel, whose lowest
+        shape is at `low`; returns the y span of each stub by (net, x),
+        the diffusion box and the edge of the row at its channel."""
+        polarity, towards, placed_list = self.rows[name]
         tallest = max(nm(self.devices[p.role].finger_width) for p in placed_list)
         edges, diffs = {}, []
         for placed in placed_list:
             size = self.devices[placed.role]
             width = nm(size.finger_width)
-            bottom = low + ENDCAP + tallest - width   # gate contacts level along the row
-            info = device.row(self.canvas, placed.left, bottom, width, nm(size.length), len(placed.gates), "top")
+            # gate contacts level along the row
+            if towards == "up":
+                bottom = low + ENDCAP + tallest - width
+                gate_side = "top"
+            else:
+                bottom = low + HEAD
+                gate_side = "bottom"
+            info = device.row(self.canvas, placed.left, bottom, width, nm(size.length), len(placed.gates), gate_side)
             diffs.append((info.left, info.bottom, info.right, info.top))
             for net, (x0, y0, x1, y1) in zip(placed.regions, info.stubs):
-                edges[net, (x0 + x1) // 2] = y1
+                edges[net, (x0 + x1) // 2] = (y0, y1)
             for net, (x0, y0, x1, y1) in zip(placed.gates, info.pads):
-                edges[net, (x0 + x1) // 2] = y1
+                edges[net, (x0 + x1) // 2] = (y0, y1)
         box = (min(d[0] for d in diffs), min(d[1] for d in diffs), max(d[2] for d in diffs), max(d[3] for d in diffs))
         implant = "nsdm" if polarity == "n" else "psdm"
         self.canvas.rect(implant, box[0] - SDM, box[1] - SDM, box[2] + SDM, box[3] + SDM)
         if polarity == "n":
             self.canvas.rect("hvntm", box[0] - HVNTM, box[1] - HVNTM, box[2] + HVNTM, box[3] + HVNTM)
-        return edges, box
+        if towards == "up":
+            return edges, box, box[3] + HEAD, box[3] + HEAD
+        return edges, box, box[1] - HEAD, box[3] + ENDCAP
 
     def build(self):
         canvas = self.canvas
         pair, load = self.pair, self.load
         pair_tap = layer_box(pair, "tap")
         load_tap = layer_box(load, "tap")
+        load_well = layer_box(load, "nwell")
 
-        # CHANNELS, planned from x alone: each is fed by the row under it
-        feeds = {"row_gate": "A", "row_n": "B", "row_p": "C", "row_head": "D"}
-        channels = {letter: Channel(f"{letter}, above {row}") for row, letter in feeds.items()}
-        channels["B"].pin = "SAE"
-        for row, letter in feeds.items():
+        # CHANNELS, planned from x alone: each is fed by the row beside it
+        channels = {letter: Channel(f"{letter}, beside {row}", ROWS[row][2], STRAPPED[letter])
+                    for row, letter in FEEDS.items()}
+        channels["A"].pin = "SAE"
+        for row, letter in FEEDS.items():
             for net, x in self.terminals(row):
                 if net not in INNER_NETS:
                     channels[letter].stub(net, x)
@@ -401,49 +444,57 @@ class Amplifier:
                     channel.land(net, x)
             channel.plan()
 
-        # VSS RAIL, THE INPUT PAIR, AND OVER IT THE TRANSMISSION GATES' nMOS AND THE FOOT
-        # the ring's met1 rests on the rail
-        pair_origin = (CENTRE - (pair_tap[0] + pair_tap[2]) // 2, RAIL - pair_tap[1])
+        # VSS RAIL AND THE LOGIC: the nMOS row, its channel and the pMOS
+        # row's channel back to back, then the pMOS row under its well tap
+        edges, _, edge, _ = self.draw_row("row_n", RAIL + RAIL_CLEAR)
+        y = channels["A"].draw(canvas, edge, edges)
+        well_bottom = y
+        channel_d_top = y + channels["D"].height()
+        edges, row_p, edge, _ = self.draw_row("row_p", channel_d_top)
+        if channels["D"].draw(canvas, edge, edges) != y:
+            raise DesignError("channel D does not meet channel A")
+        tap_bottom = row_p[3] + TAP_SPACE
+        tap = tap_strip(canvas, TAP_EDGE, WIDTH - TAP_EDGE, tap_bottom, "n")
+
+        # THE GATES' pMOS AND THE HEAD, THEN THE GATES' nMOS AND THE FOOT
+        edges, row_head, edge, _ = self.draw_row("row_head", tap_bottom + device.TAP + TAP_SPACE - ENDCAP)
+        y = channels["C"].draw(canvas, edge, edges)
+        well_top = row_head[3] + HEAD + nm(kit.NWELL_PDIFF_ENCLOSURE)
+        canvas.rect("nwell", 0, well_bottom, WIDTH, well_top)
+        edges, row_gate, edge, _ = self.draw_row("row_gate", y)
+        if row_gate[1] - well_top < nm(kit.NWELL_NDIFF_SPACE):
+            raise DesignError("the logic's n-well comes too close to the gates' nMOS row")
+        y = channels["B"].draw(canvas, edge, edges)
+
+        # INPUT PAIR, THEN THE LOAD PAIR, WHOSE WELL KEEPS CLEAR OF THE INPUT
+        # PAIR'S RING, AND THE VDD RAIL ON THE LOAD PAIR'S RING
+        pair_origin = (CENTRE - (pair_tap[0] + pair_tap[2]) // 2, y - pair_tap[1])
         pair_ring = _shift(pair_tap, pair_origin)
         canvas.cell.add(gdstk.Reference(pair, (pair_origin[0] / 1000, pair_origin[1] / 1000)))
-        # the row's n-diffusions keep clear of the ring's p-tap and of the
-        # high-voltage implant that Magic grows from the pair's diffusions
-        pair_diff = _shift(layer_box(pair, "diff"), pair_origin)
-        low = max(pair_ring[3] + nm(kit.HV_NDIFF_PTAP_SPACE), pair_diff[3] + nm(kit.HV_NDIODE_SPACE)) - ENDCAP
-        edges, row_gate = self.draw_row("row_gate", low + CLEAR)
-        y = channels["A"].draw(canvas, row_gate[3] + HEAD, edges)
-
-        # LOGIC ROWS
-        edges, row_n = self.draw_row("row_n", y)
-        y = channels["B"].draw(canvas, row_n[3] + HEAD, edges)
-        edges, row_p = self.draw_row("row_p", y)
-        well_bottom = row_p[1] - nm(kit.NWELL_PDIFF_ENCLOSURE)
-        if well_bottom - row_n[3] < nm(kit.NWELL_NDIFF_SPACE):
-            raise DesignError("the n-well comes too close to the nMOS row")
-        y = channels["C"].draw(canvas, row_p[3] + HEAD, edges)
-        edges, row_head = self.draw_row("row_head", y)
-        y = channels["D"].draw(canvas, row_head[3] + HEAD, edges)
-
-        # LOAD PAIR AND VDD RAIL
-        load_origin = (CENTRE - (load_tap[0] + load_tap[2]) // 2, y - load_tap[1])
+        load_well_bottom = pair_ring[3] + nm(kit.NWELL_PTAP_SPACE)
+        load_origin = (CENTRE - (load_tap[0] + load_tap[2]) // 2, load_well_bottom - load_well[1])
         load_ring = _shift(load_tap, load_origin)
         canvas.cell.add(gdstk.Reference(load, (load_origin[0] / 1000, load_origin[1] / 1000)))
+        if load_well_bottom - well_top < nm(kit.HV_NWELL_SPACE):
+            raise DesignError("the load pair's well comes too close to the logic's well")
         height = -(-(load_ring[3] + RAIL) // 10) * 10
         self.height = height
         canvas.rect("met1", 0, 0, WIDTH, RAIL)
-        canvas.rect("met1", 0, height - RAIL, WIDTH, height)
+        # the substrate tie under the VSS rail keeps the logic's nMOS row
+        # within latch-up distance of a p+ tap
+        tap_strip(canvas, SDM, WIDTH - SDM, (RAIL - device.TAP) // 2, "p")
+        canvas.rect("met1", 0, load_ring[3] - device.TAP, WIDTH, height)
         canvas.pin("met1", "VSS", 0, 0, WIRE, RAIL)
         canvas.pin("met1", "VDD", 0, height - RAIL, WIRE, height)
-        canvas.rect("nwell", 0, well_bottom, WIDTH, height)
         canvas.rect("hvi", 0, 0, WIDTH, height)
 
-        # SUPPLY TRACKS TO THE RAILS BY STRAPS; the latch cells' rings rest
-        # on the rails and tie the well and the substrate
-        vss = channels["B"].y["VSS"]
-        vdd = min(channels[letter].y["VDD"] for letter in "CD")
+        # VSS STRAPS AT BOTH SIDES, from the rail to the supply tracks and
+        # on to the input pair's ring at its middle
+        pair_middle = (pair_ring[1] + pair_ring[3]) // 2
         for x0, x1 in ((0, STRAP), (WIDTH - STRAP, WIDTH)):
-            canvas.rect("met1", x0, RAIL // 2, x1, vss + WIRE // 2)
-            canvas.rect("met1", x0, vdd - WIRE // 2, x1, height - RAIL // 2)
+            canvas.rect("met1", x0, RAIL // 2, x1, pair_middle + WIRE // 2)
+        canvas.rect("met1", STRAP // 2, pair_middle - WIRE // 2, pair_ring[0] + device.TAP, pair_middle + WIRE // 2)
+        canvas.rect("met1", pair_ring[2] - device.TAP, pair_middle - WIRE // 2, WIDTH - STRAP // 2, pair_middle + WIRE // 2)
 
         # LANES
         landings = {}
@@ -460,19 +511,29 @@ class Amplifier:
                         raise DesignError(f"lane {net} misses the track of {cell.name}")
                     via2(canvas, x, y_track)
                 landings.setdefault(net, []).append(y_track)
+        # VDD's lanes land on the well tap and on the rail
+        for y_stack in ((tap[1] + tap[3]) // 2, height - RAIL // 2):
+            for x in lanes["VDD"]:
+                via_stack(canvas, x, y_stack)
+            landings["VDD"].append(y_stack)
         reach = VIA2 // 2 + nm(kit.M3_VIA2_ENCLOSURE_END)
         drawn = []
         for net, ys in landings.items():
-            # a lane and its mirror image span the same height, though the
-            # latch cells' tracks of Q and QB lie at different heights
+            # a lane and its mirror image span the same height, and F and H
+            # span their latch cells whole, so that each passes Q and QB alike
             ys = ys + landings.get(mirror(net), [])
             y0, y1 = min(ys) - reach, max(ys) + reach
+            if net == "F":
+                y1 = pair_ring[3]
+            if net == "H":
+                y1 = load_ring[3]
+            if net in ("DOUT", "DOUTB"):
+                y0 = 0
             for x in lanes[net]:
                 if net in ("BL", "BLB"):
                     y1 = height
                     canvas.pin("met3", net, x - LANE // 2, height - LANE, x + LANE // 2, height)
                 if net == "DOUT":
-                    y0 = 0
                     canvas.pin("met3", net, x - LANE // 2, 0, x + LANE // 2, LANE)
                 for other, x_other, y0_other, y1_other in drawn:
                     if x_other == x and y0 < y1_other + nm(kit.M3_SPACE) and y0_other < y1 + nm(kit.M3_SPACE):

@@ -13,6 +13,9 @@ LATCHES = {
     "sa_cross_load": {"role": "load", "drains": ("Q", "QB"), "source": "H", "bulk": "VDD"},
 }
 CHANNEL_MARGIN = 120
+# Gate contacts face the channel, so that no gate line runs along a finger
+# beside a drain stub of the other latch node
+GATE_SIDE = {"top": "bottom", "bottom": "top"}
 DUMMY_SPACE = nm(kit.DUMMY_DIFF_SPACE)
 
 
@@ -54,8 +57,8 @@ def latch_pair(name, design_device):
     channel = tracks * WIRE + (tracks - 1) * M2_SPACE + 2 * CHANNEL_MARGIN
     bottom_row_y = 0
     top_row_y = width + channel
-    top = device.row(canvas, 0, top_row_y, width, length, len(top_pattern), "top")
-    bottom = device.row(canvas, 0, bottom_row_y, width, length, len(bottom_pattern), "bottom")
+    top = device.row(canvas, 0, top_row_y, width, length, len(top_pattern), GATE_SIDE["top"])
+    bottom = device.row(canvas, 0, bottom_row_y, width, length, len(bottom_pattern), GATE_SIDE["bottom"])
     track_y = [top_row_y - CHANNEL_MARGIN - WIRE // 2 - k * (WIRE + M2_SPACE) for k in range(tracks)]
     track_of = {
         ("top", drains[0]): 0, ("top", drains[1]): 1, source: 2,
@@ -79,14 +82,11 @@ def latch_pair(name, design_device):
                 canvas.rect("met1", x0, y0, x1, y + WIRE // 2)
             via(canvas, centre, y)
 
-        # GATE LINES OVER THE FINGERS
+        # GATE CONTACTS TO THEIR TRACKS
         for pad, net in zip(info.pads, gate_nets(pattern, drains)):
             x0, y0, x1, y1 = pad
             y = track_y[track_of[(side, net)]]
-            if side == "top":
-                canvas.rect("met1", x0, y - WIRE // 2, x1, y1)
-            else:
-                canvas.rect("met1", x0, y0, x1, y + WIRE // 2)
+            canvas.rect("met1", x0, min(y0, y - WIRE // 2), x1, max(y1, y + WIRE // 2))
             via(canvas, (x0 + x1) // 2, y)
 
     # JUMPERS JOINING THE DRAIN TRACKS OF BOTH ROWS
@@ -112,15 +112,15 @@ def latch_pair(name, design_device):
     dummies = []
     for side, info in (("top", top), ("bottom", bottom)):
         for left in (info.left - DUMMY_SPACE - dummy_span, info.right + DUMMY_SPACE):
-            dummies.append((side, device.row(canvas, left, info.bottom, width, length, 1, side, metal=False)))
+            dummies.append((side, device.row(canvas, left, info.bottom, width, length, 1, GATE_SIDE[side], metal=False)))
     devices_box = (dummies[0][1].left, bottom.bottom, dummies[1][1].right, top.top)
 
     # RING, WELLS AND DUMMY TIES
     inner = (
         devices_box[0] - device.RING_DIFF,
-        bottom.head[0] - device.RING_POLY,
+        bottom.bottom - device.ENDCAP - device.RING_POLY,
         devices_box[2] + device.RING_DIFF,
-        top.head[1] + device.RING_POLY,
+        top.top + device.ENDCAP + device.RING_POLY,
     )
     ring_polarity = "p" if polarity == "n" else "n"
     outer = device.ring(canvas, inner, ring_polarity, bulk)
@@ -137,10 +137,13 @@ def latch_pair(name, design_device):
     return canvas.cell
 
 
-def build(cell, devices):
+def build(cell, devices, circuit=None):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     if cell == "sa_cross":
         from birsa.layout import amplifier
+
+        if circuit not in (None, amplifier.CIRCUIT):
+            raise DesignError(f"the floorplan of sa_cross draws circuit {amplifier.CIRCUIT}, not {circuit}")
 
         pair = latch_pair("sa_cross_pair", devices["pair"])
         load = latch_pair("sa_cross_load", devices["load"])

@@ -31,9 +31,9 @@ def outline(role, device, devices):
     return round(x1 - x0, 3), round(y1 - y0, 3)
 
 
-def periphery_height(devices):
+def periphery_height(devices, circuit):
     """Height of the drawn amplifier less its two latch cells, in um."""
-    (_, y0), (_, y1) = cells.build("sa_cross", devices).top_level()[0].bounding_box()
+    (_, y0), (_, y1) = cells.build("sa_cross", devices, circuit).top_level()[0].bounding_box()
     return round(y1 - y0 - outline("pair", devices["pair"], devices)[1] - outline("load", devices["load"], devices)[1], 3)
 
 

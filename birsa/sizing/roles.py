@@ -2,12 +2,13 @@ from birsa.design import Device
 from birsa.design_error import DesignError
 from birsa.sizing import rows
 
-# CANDIDATE SIZES OF EACH ROLE, ONE FINGER, W AND L IN UM ON THE 0.005 UM GRID
+# CANDIDATE SIZES OF EACH ROLE, W OF ONE FINGER AND L IN UM ON THE 0.005 UM
+# GRID; A ROLE KEEPS THE FINGER COUNT OF THE START FILE
 FOOT_WIDTHS = (0.42, 0.7, 1.0, 1.5, 2.0, 3.0)
-FOOT_LENGTHS = (0.5, 0.7, 1.0)
+FOOT_LENGTHS = (0.5, 0.7, 1.0, 1.5, 2.0)
 SIZES = {
     "foot": [(width, length) for width in FOOT_WIDTHS for length in FOOT_LENGTHS],
-    "head": [(width, 0.5) for width in (0.7, 1.0, 1.4, 2.0, 3.0, 4.0)],
+    "head": [(width, 0.5) for width in (0.42, 0.5, 0.7, 1.0, 1.4, 2.0, 3.0, 4.0)],
     "enable_n": [(width, 0.5) for width in (0.42, 0.7, 1.0, 1.4, 2.0)],
     "enable_p": [(width, 0.5) for width in (0.42, 0.7, 1.0, 1.4, 2.0, 2.8)],
     "gate_n": [(width, 0.5) for width in (0.42, 0.5, 0.7, 1.0, 1.4)],
@@ -29,7 +30,7 @@ PASSES = 4
 def candidates(role, present):
     if role not in SIZES:
         raise DesignError(f"the sizing step has no candidate sizes for role {role}")
-    found = [Device(present.model, width, length, 1) for width, length in SIZES[role]]
+    found = [Device(present.model, width, length, present.fingers) for width, length in SIZES[role]]
     return found if present in found else found + [present]
 
 

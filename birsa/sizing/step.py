@@ -1,5 +1,6 @@
 from birsa import design, mismatch, netlist, study, wiring as wiring_file
 from birsa.design_error import DesignError
+from birsa.layout import amplifier
 from birsa.sizing import pairs, roles, rows
 from birsa.sizing.offset import conditions, offset_rows, sensitivities, worst_offset
 from birsa.sizing.sense import sense_delays
@@ -64,8 +65,8 @@ def size(settings, mismatch_path, start=START, config=CONFIG, wiring_path=WIRING
     # The drawn cell, sized on its own extraction, leaves the pairs the
     # height of its own periphery; a circuit on an estimate of its wiring is
     # given the floorplan's two rows.
-    drawn = circuit == "sa_cross" and wiring.kind == "extracted"
-    periphery = pairs.periphery_height(devices) if drawn else pairs.PERIPHERY_HEIGHT_UM
+    drawn = circuit == amplifier.CIRCUIT and wiring.kind == "extracted"
+    periphery = pairs.periphery_height(devices, circuit) if drawn else pairs.PERIPHERY_HEIGHT_UM
     height_left = bounds["area_um2"] / bounds["width_um"] - periphery
 
     # Pairs on the present roles, then the other roles on the chosen pairs.

@@ -1,3 +1,4 @@
-# Enable inverters long enough to run into the NAND gates beside them
+# Enable inverters long enough to push the NAND gates and output inverters
+# beside them outward past the cell's edge
 [enable_n]
-length_um = 3.0
+length_um = 4.0
