@@ -16,11 +16,11 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
    * - Read energy over the limit at the fast corners: the gate-input pair conducts its tail current for the whole enable pulse (about 2 pJ at ``ff_125C_3v63``)
      - high
      - ``sa_cross`` is a latch with isolating transmission gates, which draws no current once resolved
-     - ``energy`` and ``energy_slow_sae`` rows in the CI run; ``test_energy_of_a_switched_resistor``. The extracted netlist misses the row for another reason, its wiring (see the layout review below), and it is open as ``sa_cross:spec:energy``
+     - ``energy`` and ``energy_slow_sae`` rows in the CI run; ``test_energy_of_a_switched_resistor``. The extracted netlist misses the row for another reason, the size of the latch and its wiring (see the layout review below), and it is open as ``sa_cross:spec:energy``
    * - Kickback over the limit: the drains and tail couple onto floating bitlines through the pair's gates (43 mV at ``ff_n40C_3v63``)
      - high
      - Transmission gates cut the latch from the bitlines from SAE rise on
-     - ``kickback`` and ``kickback_slow_sae`` rows in the CI run; ``test_kickback_through_a_known_capacitor``, ``test_reset_is_charge_sharing_with_the_bitline``. Met on the extracted netlist in the CI run (least margin 23 %)
+     - ``kickback`` and ``kickback_slow_sae`` rows in the CI run; ``test_kickback_through_a_known_capacitor``, ``test_reset_is_charge_sharing_with_the_bitline``. Met on the extracted netlist in the CI run (least margin 54 %, 9.15 mV at ``ff_n40C_3v63`` with 500 ps edges)
    * - No output edge in the read of a zero, so a delay there times nothing
      - medium
      - The project's ``glitch`` row holds DOUT under 10 % of VDD in the read of a zero. The delay case below replaces the first fix, a delay timed in the read of a one alone
@@ -28,7 +28,7 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
    * - Offset search clips at its range, so a halved input device gives equal samples and no catch
      - high
      - The search doubles its range from ±50 mV up to ±VDD/2 and prints nothing when it can't bracket
-     - ``test_offset_with_150_mv_in_series_with_bl``, ``test_offset_with_150_mv_in_series_with_blb``, ``test_offset_search_that_never_flips_gives_no_figure``; the ``input_width_halved`` fault in the CI run, which signoff's faults check counts as caught by ``offset_at_crossing`` (-104.4 mV at 3 sigma at ``sf_n40C_3v63`` in the CI run of commit cee1bb9, sa_cross layout study, Simulation and CI time), because the ``offset`` row that the plan names already misses at ``ss_125C_2v97`` on the extracted netlist and can count no catch
+     - ``test_offset_with_150_mv_in_series_with_bl``, ``test_offset_with_150_mv_in_series_with_blb``, ``test_offset_search_that_never_flips_gives_no_figure``; the ``input_width_halved`` fault in the CI run, which signoff's faults check counts as caught by ``offset`` (sa_cross layout study, Planted faults), because the ``offset`` row that the plan names already misses at ``ss_125C_2v97`` on the extracted netlist and can count no catch
    * - CI ran sign-off twice, and own checks before their input existed
      - low
      - ``make test`` runs the tests, ``signoff run`` and the checks that read its report once each and in that order, and ``.ci/run`` calls ``make`` and ``make test`` once
@@ -52,7 +52,7 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
    * - Output NAND gate on Q alone couples SAE into Q (a systematic offset of about 65 mV)
      - high
      - A matched NAND gate and inverter on QB
-     - ``test_output_gates_are_matched_on_both_latch_nodes``; the ``offset`` row, whose mean stays within 0.6 mV of zero on the schematic (sa_cross sizing report) and within 2.4 mV on the extracted netlist in the CI run at every corner but ``ss_125C_2v97`` (sa_cross layout study)
+     - ``test_output_gates_are_matched_on_both_latch_nodes``; the ``offset`` row, whose mean stays within 0.6 mV of zero on the schematic (sa_cross sizing report) and within 2.0 mV on the extracted netlist at every corner and edge rate (sa_cross layout study, Offset)
    * - Load weight from a DC point sizes the input pair past the energy row, and makes the hand sigma 1.5 times the Monte Carlo one
      - high
      - Each pair's offset sensitivity is measured by an offset search with a known shift in series with one device, and the pair step holds energy at ``ff_125C_3v63`` with 500 ps edges as a constraint
@@ -72,7 +72,7 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
    * - Both spec faults break when the sizer changes its output, and a halved finger can fall below the kit's minimum width
      - medium
      - The patches are written against the code that reads the design file, with dummies for half the input fingers and the foot at the kit's minimum W
-     - ``input_width_halved`` and ``tail_shrunk`` are ``[[fault]]`` entries built with ``make views``, whose patches change the netlist writer, the layout generator and the design file's reader; signoff's faults check catches them by ``offset_at_crossing`` and ``glitch_slow_sae_at_crossing`` in the CI run, since the ``offset`` and ``delay`` rows that the plan names already miss on the extracted netlist. ``tail_shrunk`` survives every delay row, listed as ``birsa:miss:fault_tail_shrunk_delay`` (see the planted-fault case below). The four faults of the layout (``output_bitline_short``, ``poly_spacing_cut``, ``guard_ring_missing``, ``dummies_missing``) are ``[[fault]]`` entries whose patches change the generators, not the sized file, and signoff's faults check catches each in the CI run
+     - ``input_width_halved`` and ``tail_shrunk`` are ``[[fault]]`` entries built with ``make views``, whose patches change the netlist writer, the layout generator and the design file's reader; signoff's faults check catches them by the ``offset`` and ``delay`` rows that the plan names, in the CI run (sa_cross layout study, Planted faults); before the drawn cell met those rows, by ``offset_at_crossing`` and ``glitch_slow_sae_at_crossing``, since the ``offset`` and ``delay`` rows that the plan names then missed on the extracted netlist. ``tail_shrunk`` survives every delay row, listed as ``birsa:miss:fault_tail_shrunk_delay`` (see the planted-fault case below). The four faults of the layout (``output_bitline_short``, ``poly_spacing_cut``, ``guard_ring_missing``, ``dummies_missing``) are ``[[fault]]`` entries whose patches change the generators, not the sized file, and signoff's faults check catches each in the CI run
    * - Second review: the sense-enable delay is timed to the bitline swing, but the latch nodes lag behind it (56 mV of latch split at a 100 mV bitline split, 0.29 ns behind, at ``ss_125C_2v97``)
      - high
      - The sense-enable delay is the time until Q minus QB reaches the required swing, from the ramp bench at the slowest corner
@@ -95,27 +95,27 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
      - The ``kickback`` rows in the CI run
    * - Layout review: with the first sizing, the wiring of the drawn cell slowed the enable inverters and the output stage so far that the read of a one at ``ss_125C_2v97`` did not reach 90 % of VDD within the read window (38 of 40 runs in a signoff run of an earlier drawn cell, not committed; no delay in the nominal run of attempt 1 of the sa_cross layout study), and the offset there went far over its row (131.7 mV at 3 sigma in that run, 172.5 mV nominal in attempt 1)
      - high
-     - The head and the three enable inverters are twice the hand sizes, and the pairs and the foot are sized again with them. The NAND gates and output inverters keep their sizes, because doubling them as well put the schematic's read energy over its row. The delay at ``ss_125C_2v97`` stays over its row
-     - The ``delay`` rows in the CI run; open as ``sa_cross:spec:delay`` and ``sa_cross:spec:delay_slow_sae`` with the extracted figure
+     - The head and the three enable inverters are twice the hand sizes, and the pairs and the foot are sized again with them. The NAND gates and output inverters keep their sizes, because doubling them as well put the schematic's read energy over its row. The delay at ``ss_125C_2v97`` stayed over its row until the compact floorplan and the sizing on its own extraction
+     - The ``delay`` rows in the CI run, met on the extracted netlist (1.792 and 1.853 ns at ``ss_125C_2v97``); the crossing ``fs_125C_2v97`` is open as ``sa_cross:spec:delay_at_crossing``
    * - Layout review: the wiring of the drawn cell adds about a picojoule to the read energy (the extracted netlist draws 1.7 to 2.3 pJ at the typical and fast corners against the 1 pJ row), while the schematic keeps 4 % of margin
      - high
-     - None yet. Every switching net of the cell carries wiring, and the schematic leaves too little of the row for it; a sizing that counts the extracted wiring is the next step
-     - The ``energy`` rows in the CI run; open as ``sa_cross:spec:energy`` and ``sa_cross:spec:energy_slow_sae`` with the extracted figure
+     - A compact floorplan (1.677 pJ against 2.36 pJ extracted) and a sizing that counts the extracted wiring. Three attempts, each sized, drawn and extracted, still miss the row: the schematic alone of the design draws 0.998 pJ at ``ff_125C_3v63`` with 500 ps edges, and the wiring adds 0.63 pJ (sa_cross layout study, Read energy)
+     - The ``energy`` rows in the CI run; open as ``sa_cross:spec:energy`` and ``sa_cross:spec:energy_slow_sae`` with the extracted figure and the three attempts
    * - Layout review: extraction with wire resistance made each offset search about 20 times slower than on the schematic (2,361 resistors, most of them in the supply meshes of tap strips and densely contacted rings), too slow for CI
      - low
      - No tap strips under the rails, where the latch cells' rings tie the well and the substrate, and ring contacts at three times the minimum pitch
      - The CI time, given in the sa_cross layout study
    * - Planted-fault review: the rows that the plan names for ``input_width_halved`` (``offset``) and ``tail_shrunk`` (``delay``) already miss at ``ss_125C_2v97`` on the extracted netlist, and signoff counts a fault only where it turns a passing item into a failing one, so no catch could be counted on them
      - medium
-     - Each fault is aimed at a row of the same bench that passes, at a crossing kept in the configuration: ``offset_at_crossing`` at ``sf_n40C_3v63`` and ``glitch_slow_sae_at_crossing`` at ``sf_125C_3v63``. The plan's rows come back once ``sa_cross:spec:offset`` and ``sa_cross:spec:delay`` are met
-     - signoff's faults check in the CI run, 6 of 6 caught in the CI run of commit cee1bb9 (sa_cross layout study, Simulation and CI time)
+     - Each fault was aimed at a row of the same bench that passed, at a crossing kept in the configuration, until ``sa_cross:spec:offset`` and ``sa_cross:spec:delay`` were met on the compact floorplan; both are now aimed at the plan's rows
+     - signoff's faults check in the CI run (sa_cross layout study, Planted faults)
    * - Planted-fault review: the foot of ``tail_shrunk`` (0.42 / 0.5 µm, the kit's minimum W with the sized L, since the sized foot of 0.7 / 0.5 µm is not at minimum W) reads faster than the sized foot on the extracted netlist (2.39 to 2.45 ns against 2.58 ns at ``ss_125C_2v97``), so no delay row can catch it, while DOUT rises to 13.4 % of VDD in the read of a zero at ``sf_125C_3v63`` with 500 ps edges
      - medium
-     - None within the fault's description, which allows a longer L only where the sized foot is at minimum W already; the entry is aimed at ``glitch_slow_sae_at_crossing``, which catches it
-     - signoff's faults check in the CI run; the survival on the delay rows is listed as ``birsa:miss:fault_tail_shrunk_delay``
+     - Superseded by finding E1: the fault now puts the foot at the kit's minimum W and four times the design's L
+     - signoff's faults check in the CI run, by the ``delay`` row
    * - Planted-fault review: at ``ss_125C_2v97`` the halved N1 pulls against the drawn cell's own systematic offset (mean +26.9 mV), and four samples gave -1.4 to 14.3 mV there with 100 ps edges, inside the offset row, while ``sf_n40C_3v63`` gave -70 to -94 mV and ``tt_025C_3v30`` -46 to -69 mV
      - medium
-     - None: the other corners of the offset rows catch it. The slow hot corner's offset is open as ``sa_cross:spec:offset``
+     - None: the other corners of the offset rows catch it. The slow hot corner's offset is now met, with a mean of -1.6 mV (sa_cross layout study, Offset)
      - ``signoff sim`` of the offset bench with the fault, four samples a corner (sa_cross layout study, Planted faults); ``offset_at_crossing`` in the faults check of the CI run
    * - Planted-fault review: with the two spec faults, a CI run on 2 cores was estimated over the plan's 45 minutes, most of it in read transients and offset searches on the extracted netlist
      - low
@@ -123,16 +123,16 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
      - The CI time and the comparison of both steps in the sa_cross layout study (Simulation and CI time); signoff's ``rebuilt`` check holds the design file that ``make design`` writes with the 10 ps step to the committed one
    * - E1: ``tail_shrunk`` can't fail the delay row, because its foot of 0.42 / 0.5 µm reads faster than the sized foot of 0.7 / 0.5 µm (1.036 against 1.066 ns in the foot sweep of the schematic)
      - medium
-     - The plan now puts the fault's foot at the kit's minimum W and four times the design's L (0.42 / 2.0 µm). The patch is not changed yet: the fault is aimed at the delay row once that row passes, which needs the chosen variant drawn
-     - Open as ``birsa:miss:fault_tail_shrunk_delay``; until then signoff's faults check in the CI run catches the fault by ``glitch_slow_sae_at_crossing``
+     - The patch puts every finger of the foot at the kit's minimum W and four times the design's L (2 × 0.42 / 2.0 µm for the foot of 2 × 0.42 / 0.5 µm), and the layout generator moves the transmission gates outward so that the longer foot can be drawn. A probe of four samples at three corners on the extracted netlist gave delays up to 3.255 ns at ``ss_125C_2v97``, 8 of 12 over the 2 ns row
+     - signoff's faults check in the CI run, with the entry aimed at ``delay`` (sa_cross layout study, Planted faults)
    * - E2: a check of net totals misses a lopsided latch; 0.1 fF more from an enable net on one latch node moves it by about 12 mV while it floats
      - high
-     - ``birsa check wiring`` will compare every pair of nets of a fresh extraction with ``design/sa_cross.wiring.toml``, which ``birsa wiring`` writes with one entry for each pair of nets, and hold each net's coupling to Q and QB within 0.05 fF and the two totals within 0.1 fF
-     - ``test_pieces_are_summed_into_nets`` and ``test_round_trip_gives_the_hand_sum`` for the pairs of nets; the check itself is open as ``birsa:check:wiring``
+     - ``birsa check wiring`` compares every pair of nets of a fresh extraction with ``design/sa_cross.wiring.toml``, which ``birsa wiring`` writes with one entry for each pair of nets, and holds each net's coupling to Q against its mirror image's to QB within 0.05 fF and the two totals within 0.1 fF
+     - ``tests/test_check_wiring.py`` (an entry just inside and just past each limit, the lopsided case with Q and with QB larger, a net in only one file, a missing and a garbled netlist); ``birsa check wiring sa_cross`` in the CI run, which passes on the drawn cell (VDD 0.030 fF apart, the totals 0.014 fF apart)
    * - E3: the circuit variants would be ranked on the extracted wiring of the drawn circuit, which credits a variant with fewer enable stages about 0.49 pJ and counts a new net as free
      - high
      - Each variant is sized and ranked on its own estimate file (``birsa wiring sa_cross --estimate --circuit NAME``), which lists every net of that variant at its wiring budget. The back-annotation refuses a wiring file that names a net the circuit does not hold
-     - ``test_a_variant_takes_its_own_wiring_and_refuses_another``, ``test_annotation_refuses_a_net_that_the_subcircuit_lacks``; the variant study of the sa_cross sizing report (``make variants``, outside CI). The ranking after the first extraction of the chosen variant is open as ``birsa:sizing:wiring``
+     - ``test_a_variant_takes_its_own_wiring_and_refuses_another``, ``test_annotation_refuses_a_net_that_the_subcircuit_lacks``; the variant study of the sa_cross sizing report (``make variants``, outside CI). The ranking after the first extraction of the chosen variant was not run again and is open as ``birsa:sizing:wiring``
    * - E4: a late output enable made by delaying SAE turns off late, so DOUT can rise after SAE falls when the transmission gates reconnect the latch
      - high
      - The late enable of the ``late_enable`` variant is SAE AND its delayed copy SAED, in a three-input NAND gate, so it turns off with SAE. ``birsa variants`` reports DOUT and the supply current in the nanosecond after SAE falls for every variant
@@ -144,7 +144,7 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
    * - Wiring sizing: with the drawn cell's wiring, the nominal offset at ``ss_125C_2v97`` is +15.5 mV with 100 ps edges and +44.3 mV with 500 ps edges on the back-annotated schematic, because the latch there resolves a small input only at the end of the read window. No pair can hold the offset row there, and a pair step that tried would grow the pairs past the area row
      - high
      - The pair step sets aside every offset condition whose read of a one misses the delay row, and names it in the design file (``offset_set_aside``); the delay row is the one that must be met there
-     - ``test_offset_conditions_whose_read_is_late_are_set_aside``, ``test_a_condition_set_aside_does_not_size_the_pairs``; ``make`` writes the conditions set aside into ``design/sa_cross.toml``. The rows stay open as ``sa_cross:spec:offset`` and ``sa_cross:spec:delay``
+     - ``test_offset_conditions_whose_read_is_late_are_set_aside``, ``test_a_condition_set_aside_does_not_size_the_pairs``; ``make`` writes the conditions set aside into ``design/sa_cross.toml``. The drawn cell's design file sets none aside, and both rows are met on the extracted netlist
    * - Wiring sizing: in a first sizing of the ``nor_output`` variant, one output size met the delay row at one crossing only by missing the glitch rows, so no candidate met every row that some candidate met, and the step took the nearest candidate and let the glitch rows slip
      - medium
      - Where no candidate meets every row, the rows that the fewest candidates meet give way one at a time, until some candidate meets the rest
@@ -159,9 +159,37 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
      - ``test_the_ramp_window_follows_a_larger_load_and_a_weaker_cell``, ``test_the_ramp_deck_takes_the_bitline_capacitance``; ``birsa size sa_cross --bitline-cap 0.6p --precharge 0.5 --yield-sigma 3 --read-current 20u`` outside CI (sa_cross sizing report)
    * - The symmetry rule of finding E2, applied to the drawn cell's wiring file: the rails couple to Q and QB 0.07 fF (VDD) and 0.12 fF (VSS) apart, DOUT couples 0.18 fF to Q against 0.01 fF from DOUTB to QB, and every net with a mirror image (BL, X, XM, DOUT) couples to one latch node by design
      - medium
-     - None in this issue. The check must compare a net's coupling to Q with its mirror's coupling to QB, and the plan does not say whether the static rails count; the drawn cell is redrawn by the next issue
-     - Open as ``birsa:check:wiring``; the figures are from ``design/sa_cross.wiring.toml``
+     - The check compares a net's coupling to Q with its mirror image's coupling to QB, and counts the rails. The compact floorplan mirrors every device and lane of the Q side on the QB side and draws the foot and head in two fingers about the centre line
+     - ``birsa check wiring sa_cross`` in the CI run (worst lopsided net VDD, 0.030 fF apart; sa_cross layout study, Wiring against the budget)
    * - The back-annotated schematic carries no junction areas (the sizing's device lines give W and L only), so it reads fast and low against the extracted netlist
      - low
      - None needed while the difference stays within 10 %: at ``ff_125C_3v63`` with 500 ps edges it reads the energy 3.3 % low and the delay 5.8 % short, at ``ss_125C_2v97`` 3.5 % and 8.8 %
      - The comparison of the sa_cross sizing report (Wiring seen by the sizing)
+   * - Closing the loop: the previous design file's sizes, chosen on the wiring of an earlier drawing (71.4 fF) and drawn in the compact floorplan, read the zero that follows a one wrongly on its own extraction, in all 40 samples at ``ss_125C_2v97`` and 8 of 40 at ``ss_n40C_2v97`` (DOUT to 99.8 % of VDD, a delay of 3.55 ns). 0.1 ns before the second read, Q and QB still stood at 1.527 and 1.457 V against bitlines of 1.436 and 1.534 V: after SAE fell, SAEB rose so slowly (0.83 V 0.4 ns after SAE's fall) that the head stayed on while the transmission gates joined the latch nodes to the bitlines again, and the latch nodes, the load pair and H had not given their charge back through the gates when SAE rose again
+     - high
+     - The sizing searches every role again on the extraction of the cell's own drawing, and the back-annotated schematic of the earlier sizes shows the same wrong read (glitch 99.8 % at ``ss_125C_2v97``), so the search sees it
+     - The ``glitch`` and ``delay`` rows in the CI run; ``birsa check wiring sa_cross`` in the CI run holds the fresh extraction to the wiring that the sizing saw (sa_cross layout study, Closing the loop)
+   * - Closing the loop: the search judges nominal runs, and chose an SAE inverter pMOS of 0.42 µm, with which one sample of 40 at ``ss_125C_2v97`` read the zero after a one wrongly on the extracted netlist (glitch 14.2 %) and two more came within 1.5 points of the row, for the reason of the case above
+     - high
+     - ``enable_p`` is not sized and stands at 1.0 µm in the start file; the same three samples gave 2.7 to 2.9 % with it on a copy of the extracted netlist. The search does not hold rows over mismatch samples; a sizing over samples would cost some 40 times the runs
+     - The ``glitch`` rows in the CI run, 40 samples a corner
+   * - Closing the loop: when the delay's 25 % margin can't be met, the rows that give way keep only the sizes within 5 % of the best delay, so a search that starts from its own choice can move on to larger devices and more energy; from the design's sizes with ``enable_p`` at 1.0 µm it went to pairs of 4 × 0.7/0.8 and 8 × 2.0/0.7 µm and 1.73 pJ, whose drawing missed the wiring file by 1.15 fF between H and Q, and a search on the extraction of another such drawing went to an input pair of 8 × 0.8/0.6 µm
+     - medium
+     - None in this issue. The design is the choice of the search from the previous design's sizes, with ``enable_p`` held; the loop is closed in that the design's extraction agrees with the wiring that sized it, not at a fixed point of the search (sa_cross layout study, Closing the loop)
+     - ``birsa check wiring sa_cross`` in the CI run; the search record ``design/sa_cross.search.toml``; open as ``birsa:sizing:wiring``
+   * - The search of every role evaluates some 350 designs of 21 runs each, 22 minutes on 8 cores, too long for CI on 2
+     - low
+     - ``make search`` runs it outside CI and writes its choice to ``design/sa_cross.chosen.toml``, a start file that sizes no role; ``make`` measures those sizes again in about a minute, and signoff's ``rebuilt`` check holds the result to ``design/sa_cross.toml``
+     - signoff's ``rebuilt`` check in the CI run. CI does not run the search again
+   * - Wiring budget: the drawn cell keeps Q and QB at about 25 fF against the plan's 14 fF with the latch cells, SAE at 17.6 fF, SAEB at 11.7 fF, H at 12.3 fF, F at 7.0 fF, X and XB at 5.0 fF and DOUT at 4.4 fF against 3 fF each
+     - medium
+     - None in this issue. The latch cells alone hold most of Q's wiring (the load pair's eight fingers), and SAE reaches the foot, the transmission gates' pMOS, both NAND gates and the SAE inverter on lanes at both sides
+     - Open in ``birsa:sizing:wiring`` with the figures of ``birsa wiring``
+   * - Passives against transistors: with a line of the kit's Magic tech file changed by 2 % or by 0.5 %, Magic merges the nodes of the VSS mesh otherwise, so a resistor can't be found again by its place in the list, and the probe stopped
+     - medium
+     - Each resistor is found again by its two nodes; one that some run lacks, or that joins the same two nodes as another, takes the bound whole
+     - ``test_a_resistor_is_found_by_its_nodes_in_either_order_and_a_doubled_pair_is_dropped``; the probe of the sa_cross layout study (Passives against transistors), outside CI
+   * - Crossing ``fs_125C_2v97`` (fast nMOS, slow pMOS, hot, low supply): on the extracted netlist 5 of 40 samples let DOUT rise to 16 to 41 % of VDD in the read of the zero that follows a one, 4 of them past 2 ns, for the reason of the slow SAEB above; no glitch row is run at that crossing, and the delay row there catches it
+     - high
+     - None in this issue. A wider SAE inverter pMOS or an equalizing device between Q and QB while SAE is low would shorten the reset; neither was sized or drawn here
+     - Open as ``sa_cross:spec:delay_at_crossing`` and ``sa_cross:spec:delay_slow_sae_at_crossing``, whose reasons name the wrong reads

@@ -2,11 +2,11 @@
 
 Birsa sizes, draws and characterises the sense amplifiers of a small 3.3 V register SRAM for an always-on domain, on SKY130 thick-oxide devices (`sky130_fd_pr__nfet_g5v0d10v5`, `sky130_fd_pr__pfet_g5v0d10v5`) at 3.3 V ± 10 % from -40 to 125 °C. The read path is the one of CMOS Design, chapter Memories, A 64 Bit Static RAM (sections Precharge Circuit, Column Selection Circuit and Analog Amplifier): bitlines precharged to VDD/2 with 0.3 pF each, nMOS column pass devices, and a sense amplifier. The central amplifier is `sa_cross`, a latch-type amplifier with cross-coupled positive feedback. Birsa is a Python package with a command line that writes the SPICE netlists and draws the layouts with gdstk.
 
-So far the thick-oxide device generators, the schematic of the whole amplifier, its sizing and its whole layout are built, and `signoff run` judges every row of `sa_cross` on its netlist extracted with wire resistance. It ends in SIGNOFF OPEN, not a sign-off: the extracted netlist misses rows that the schematic meets (the read energy at every corner, and the offset and the delay at the slow hot corner), `signoff/pending` lists each with its figure, and the sa_cross layout study gives the figures and the reasons. The sizing now lays the extracted wiring over the schematic in every run, splits the read energy by supply group, and can size every role; the sa_cross sizing report compares variants of the enable and output path on estimates of their own wiring and names the one to draw next.
+So far the thick-oxide device generators, the schematic of the whole amplifier, its sizing and its whole layout are built, and `signoff run` judges every row of `sa_cross` on its netlist extracted with wire resistance. It ends in SIGNOFF OPEN, not a sign-off: the extracted netlist misses the read energy at the fast and typical corners and the delay at the crossing `fs_125C_2v97`, and `signoff/pending` lists each with its figure; the sa_cross layout study gives the figures, the three attempts at the read energy and the reasons. The drawn circuit is the one that the sizing report's variant study chose, in a compact floorplan, sized in every role on the wiring of its own extraction, and `birsa check wiring` holds each fresh extraction to that wiring.
 
 | Cell | Devices | Ports |
 |---|---|---|
-| `sa_cross` | The input and load pairs as subcircuits, transmission gates from BL to Q and BLB to QB (on while SAE is low), the nMOS foot and pMOS head timed by three enable inverters, and matched NAND gates and inverters on Q (to DOUT) and QB. Drawn 14.0 um wide with the input pair at the VSS rail, the load pair at the VDD rail, the logic between them in one n-well, and Q and QB wired as mirror images | `BL BLB SAE DOUT VDD VSS` |
+| `sa_cross` | The input and load pairs as subcircuits, transmission gates from BL to Q and BLB to QB (on while SAE is low), the nMOS foot on SAE and the pMOS head on SAEB, the output of the one SAE inverter (the circuit variant `short_enable` of the sizing report), and matched NAND gates and inverters on Q (to DOUT) and QB. Drawn 14.0 um wide with the logic over the VSS rail, the gates, foot and head above it, the input pair and directly above it the load pair on the VDD rail, and every device of the Q side mirrored on the QB side | `BL BLB SAE DOUT VDD VSS` |
 | `sa_cross_pair` | N1 (drain Q, gate QB, source F) and N2 (drain QB, gate Q, source F), common centroid ABBA over BAAB, dummies and a p+ guard ring on VSS | `Q QB F VSS` |
 | `sa_cross_load` | P1 (drain Q, gate QB, source H) and P2 (drain QB, gate Q, source H), common centroid, dummies on VDD, one n-well with an n+ ring on VDD | `Q QB H VDD` |
 
@@ -21,25 +21,29 @@ Birsa needs the `chip` machine's tools on PATH (`signoff`, Magic, Netgen, KLayou
 With those in place, two commands build and test everything:
 
 ```
-make        # creates .venv when needed, sizes into build/design/, builds every netlist and layout
-make test   # tests, birsa check mismatch, the layout check, the energy split, signoff run, birsa check offset, then the extracted netlists
+make        # creates .venv when needed, measures the chosen sizes into build/design/, builds every netlist and layout
+make test   # tests, birsa check mismatch, the layout check, the energy split, signoff run, birsa check offset, then the extracted netlists and birsa check wiring
 ```
 
 `make` creates `.venv` and installs the package into it with pip when the environment is missing or older than `pyproject.toml`. pip fetches gdstk, matplotlib, NumPy and pytest from PyPI, and setuptools as the build backend. `make test` fails when a test or an own check fails, or when signoff ends in SIGNOFF FAIL. The single commands are `birsa netlist CELL` (writes `cells/CELL.spice`) and `birsa layout CELL` (writes `build/gds/CELL.gds`, for `sa_cross` with both latch cells in it), run as `.venv/bin/birsa`. `.ci/run` installs its apt packages, removes `.venv`, runs `make` and `make test`, and prints the pending list.
 
 ## Sizing
 
-Birsa runs its own ngspice decks for the sizing, with the sections of the kit's combined model library that signoff's decks hold, one thread a run and one folder a run under `build/birsa/`. `make` runs both steps into `build/design/`, and signoff's `rebuilt` check compares those files with the committed ones in `design/`. `make design` copies a new sizing into `design/` for a commit.
+Birsa runs its own ngspice decks for the sizing, with the sections of the kit's combined model library that signoff's decks hold, one thread a run and one folder a run under `build/birsa/`.
+
+The sizing is in two steps, because a search of every role evaluates some 120 to 360 designs of 21 runs each, 16 to 22 minutes on 8 cores (sa_cross layout study, Closing the loop), too long for CI on 2. `make search`, outside CI, sizes every role that `design/sa_cross.start.toml` lists in `sized`, on the committed wiring file, and writes its record, with the sweeps of its last pass, and its choice, a start file that sizes no role, into `build/design/`. The committed `design/sa_cross.search.toml` is such a record, and `design/sa_cross.chosen.toml` the choice that the design takes, whose header names any size that differs from the search's. `make` then runs `birsa mismatch` and `birsa size` from `design/sa_cross.chosen.toml` into `build/design/`: that measures the chosen sizes again (the offset sensitivities, the rows and the sense-enable delay, with the wiring) in about a minute, and signoff's `rebuilt` check compares those files with the committed ones in `design/`. CI therefore shows that the committed design file follows from the committed sizes and wiring; it does not run the search again. `make design` copies the build's measurement into `design/` for a commit.
 
 | Command | Writes | What it does |
 |---|---|---|
 | `birsa mismatch` | `design/mismatch.toml` | 100 diode-connected pairs a deck, 8 geometries of each device type at `tt_025C_3v30` and both slow corners, each deck with its own seed, and the Pelgrom coefficient of the pair fitted through the origin |
-| `birsa size sa_cross --bitline-cap 0.3p --precharge 0.5 --yield-sigma 3 --read-current 50u` | `design/sa_cross.toml` | Sizes the roles that the start file lists in `sized`, with the capacitors of the wiring file (`--wiring`, by default `design/sa_cross.wiring.toml`) in every deck. The pairs: it measures the offset sensitivity of each pair with a 20 mV source on one device's gates, and keeps the smallest input pair, and the smallest load from the start file's up, whose mean plus 3 hand sigma stays within 75 % of the offset row and whose cells fit the height left under the area row; an offset condition whose read misses the delay row is set aside and named. Every other role: one role at a time, it keeps the size of least read energy at `ff_125C_3v63` (the larger of 100 and 500 ps SAE edges, with the charge drawn from the SAE source) among the sizes whose nominal reads and operating points meet every row of the read and idle benches with 25 % of margin, until a pass changes no size. It times the sense enable on the ramp bench until Q minus QB holds the required swing, and writes the rows' nominal figures beside the sizes. `design/sa_cross.start.toml` sizes no role, so the drawn cell keeps its sizes; `--circuit` sizes a variant of the enable and output path |
+| `birsa size sa_cross --bitline-cap 0.3p --precharge 0.5 --yield-sigma 3 --read-current 50u` | `design/sa_cross.toml` | Sizes the roles that the start file lists in `sized`, with the capacitors of the wiring file (`--wiring`, by default `design/sa_cross.wiring.toml`) in every deck. The pairs: it measures the offset sensitivity of each pair with a 20 mV source on one device's gates, and keeps the smallest input pair, and the smallest load from the start file's up, whose mean plus 3 hand sigma stays within 75 % of the offset row and whose cells fit the height left under the area row; an offset condition whose read misses the delay row is set aside and named. Every other role: one role at a time, it keeps the size of least read energy at `ff_125C_3v63` (the larger of 100 and 500 ps SAE edges, with the charge drawn from the SAE source) among the sizes whose nominal reads and operating points meet every row of the read and idle benches with 25 % of margin, until a pass changes no size. It times the sense enable on the ramp bench until Q minus QB holds the required swing, and writes the rows' nominal figures beside the sizes. `--circuit` sizes a variant of the enable and output path, and `--chosen FILE` also writes a start file with the chosen sizes that sizes no role |
 | `birsa plot-foot` | `doc/sa_cross-foot-sweep.png` | The foot sweep of `design/sa_cross.toml` as a plot |
 | `birsa check mismatch` | | Fails when a fitted coefficient is more than 15 % from sqrt(2) times the kit's card value |
 | `birsa check offset sa_cross` | | Fails when the hand sigma and signoff's Monte Carlo sigma differ by more than a factor of 1.5 at any corner. It runs after `signoff run` in `make test` |
 | `birsa check layout sa_cross` | | Reads the GDS that `make layout` wrote and fails when the input pair's p+ guard ring is missing or not closed around its gates, when a row of either latch cell does not end in a dummy (a gate on the ring's net) at each end, or when the input pair's gates are not ABBA over BAAB by net. `make check-layout` runs it, and `make test` before `signoff run` |
-| `birsa montecarlo sa_cross --corner C --samples N --first-seed S` | | The offset bench with mismatch at one corner, outside CI, one seed a sample, with a wiring file's capacitors when `--wiring` is given |
+| `birsa montecarlo sa_cross --corner C --samples N --first-seed S` | | The offset bench with mismatch at one corner, outside CI, one seed a sample, with a wiring file's capacitors when `--wiring` is given, or on an extracted netlist in place of the schematic when `--netlist` is given |
+| `birsa check wiring sa_cross` | | Compares the netlist that `signoff extract` wrote (`build/extracted/sa_cross.spice`) with `design/sa_cross.wiring.toml`, the wiring that the sizing saw, and fails when an entry is off by more than 20 % or 1 fF, whichever is larger, when a net is in only one of the two, when a net's coupling to Q and to QB differs by more than 0.05 fF, or when Q's and QB's totals differ by more than 0.1 fF. `make test` runs it after `make extract` |
+| `birsa passives sa_cross --netlist N --out-dir D` | | Outside CI: two copies of an extracted netlist with each layer's wiring at the kit's minimum and at its maximum figures (the sheet and cut resistances of the minimum and maximum technology LEF, the capacitances of the minimum and maximum extraction rules), found by extracting the cell again with Magic with a changed copy of the kit's tech file, and a signoff configuration for each, for the slow corners with low R and C and the fast corners with high R and C |
 | `birsa wiring sa_cross` | `design/sa_cross.wiring.toml` | The capacitance between each pair of nets of the netlist that `signoff extract` wrote, with the pieces of a net summed, the rails' pieces merged and the capacitance between the rails left out. `make wiring` extracts and writes it, outside CI, after a change of the layout |
 | `birsa wiring sa_cross --estimate --circuit NAME --out FILE` | `design/variants/NAME.wiring.toml` | An estimate for a circuit with no extraction: every signal net at its wiring budget (Q and QB 14 fF, the series nodes of a gate 0.2 fF, every other net 3 fF), all of it to VSS |
 | `birsa energy sa_cross --corner C [--tedge T]` | | The read energy of the larger read split by supply group (enable inverters, head and latch, transmission gates, output gates, output inverters, wiring to VDD) through a 0 V source in each group's supply, in a copy of the schematic with the wiring file's capacitors, and the charge drawn from the SAE source times VDD. It fails when the groups do not add up to the bench's `energy_pj` within 1 %. `make test` runs it at `ff_125C_3v63` with 500 ps edges |
@@ -53,7 +57,7 @@ The variants of the enable and output path are in `birsa/netlist.py` (`VARIANTS`
 
 ## Layout
 
-`birsa layout sa_cross` draws the whole amplifier with Birsa's own generators: `sa_cross_pair` and `sa_cross_load` placed whole and centred, the transmission gates' nMOS beside the input pair, a row of nMOS devices (each NAND gate with its output inverter in one diffusion, the SAE inverter, its delay stages and the foot) and two rows of pMOS devices above it, all pMOS devices in one n-well with the load pair. Each row feeds a channel of horizontal met2 tracks above it; vertical met3 lanes join the channels and land on the latch cells' tracks. BL and BLB are met3 pins on the top edge, 7.0 um apart at the centres of the two bitcell columns, DOUT a met3 pin on the bottom edge, SAE a met2 pin on the left side, and VDD and VSS met1 rails along the top and bottom edges. signoff extracts it with `parasitics = "rc"`.
+`birsa layout sa_cross` draws the whole amplifier with Birsa's own generators, in the floorplan of `birsa/layout/amplifier.py`. From the bottom: the VSS rail; an nMOS row with the output inverters, the NAND gates and the SAE inverter, and a pMOS row with the same in pMOS, whose two channels meet between them; a tap strip for the pMOS rows' well; a pMOS row with the transmission gates' TP1 and TP2 and the head in two fingers about the centre line; an nMOS row with TN1 and TN2 and the foot in two fingers; the input pair, `sa_cross_pair`, and directly above it the load pair, `sa_cross_load`, on the VDD rail, so that Q and QB are short straps between the two. Every device of the Q side has its mirror image on the QB side about the vertical centre line. Each row feeds a channel of horizontal met2 tracks beside it; vertical met3 lanes join the channels and land on the latch cells' tracks, and only BL, Q, F, H and VDD and their images pass a latch cell. BL and BLB are met3 pins on the top edge, 7.0 um apart at the centres of the two bitcell columns, DOUT a met3 pin on the bottom edge, SAE a met2 pin on the left side, and VDD and VSS met1 rails along the top and bottom edges. signoff extracts it with `parasitics = "rc"`.
 
 | Command | Writes | What it does |
 |---|---|---|
@@ -64,7 +68,7 @@ The variants of the enable and output path are in `birsa/netlist.py` (`VARIANTS`
 
 ## Planted faults
 
-`signoff/sa_cross.toml` lists six `[[fault]]` entries, each a patch in `tests/faults/` whose first lines say that it is a deliberate test bug, which signoff's faults check plants in a copy of the project and rebuilds. Four change the layout generators and are rebuilt with `make layout`: `output_bitline_short` (a met1 bridge from DOUT to BL, which LVS must catch), `poly_spacing_cut` (a dummy gate 0.1 um from the input pair's first gate, which DRC must catch), and `guard_ring_missing` and `dummies_missing`, which `make check-layout` must catch. Two are rebuilt with `make views`, and their patches change the code that reads the design file or draws from it, not `design/sa_cross.toml`, so that they still apply after `birsa size` writes new sizes: `input_width_halved` (the two fingers of input device N1 in the pair's top row get their gate on the common source, in the netlist and the layout, so N1 keeps half its W) and `tail_shrunk` (the foot at the kit's minimum W). The plan aims them at the `offset` and `delay` rows; both rows miss at `ss_125C_2v97` on the extracted netlist without a fault, so signoff can count no catch there, and the entries are aimed at `offset_at_crossing` and `glitch_slow_sae_at_crossing`, rows of the same benches that pass. The weak foot reads faster than the sized one, so it survives every delay row; `signoff/pending` lists that as a miss.
+`signoff/sa_cross.toml` lists six `[[fault]]` entries, each a patch in `tests/faults/` whose first lines say that it is a deliberate test bug, which signoff's faults check plants in a copy of the project and rebuilds. Four change the layout generators and are rebuilt with `make layout`: `output_bitline_short` (a met3 piece from DOUT's lane to BL's, which LVS must catch), `poly_spacing_cut` (a dummy gate 0.1 um from the input pair's first gate, which DRC must catch), and `guard_ring_missing` and `dummies_missing`, which `make check-layout` must catch. Two are rebuilt with `make views`, and their patches change the code that reads the design file or draws from it, not `design/sa_cross.toml`, so that they still apply after `birsa size` writes new sizes: `input_width_halved` (the two fingers of input device N1 in the pair's top row get their gate on the common source, in the netlist and the layout, so N1 keeps half its W), aimed at the `offset` row, and `tail_shrunk` (every finger of the foot at the kit's minimum W and four times the design's L), aimed at the `delay` row, as the plan names them.
 
 ## Benches
 
@@ -83,6 +87,6 @@ Each measurement is tested against a hand value through `signoff sim --schematic
 
 ## Documents
 
-The documents are in `doc/`. `doc/design_review.rst` is the design review's table: each failing case with its severity, its fix or the reason for none, and the test or run that covers it, or the pending row that keeps it open. `doc/sa_cross-schematic.md` is the schematic study of `sa_cross`, `doc/sa_cross-sizing.md` its sizing report, with the wiring that the sizing sees, the energy split and the study of circuit variants, and `doc/sa_cross-layout.md` its layout study.
+The documents are in `doc/`. `doc/design_review.rst` is the design review's table: each failing case with its severity, its fix or the reason for none, and the test or run that covers it, or the pending row that keeps it open. `doc/sa_cross-schematic.md` is the schematic study of `sa_cross`, `doc/sa_cross-sizing.md` its sizing report, with the wiring that the sizing sees, the energy split and the study of circuit variants, and `doc/sa_cross-layout.md` its layout study, with the floorplan, the wiring of each net against its budget, the closing of the loop between sizing and extraction, the rows on the extracted netlist and the planted faults.
 
 The committed netlists in `cells/` are generated by `birsa netlist` and must not be edited. GDS, extraction output and logs are never committed.

@@ -1,234 +1,257 @@
 # sa_cross layout study
 
-`birsa layout sa_cross` draws the whole amplifier, and signoff extracts it with wire resistance (`parasitics = "rc"`) and runs every row on the extracted netlist at the five locked corners and at the crossings kept in the configuration, with 40 fixed samples. This study gives the cell, the wiring that extraction finds, the rows on the schematic beside the extracted netlist, what the first drawn cell taught about symmetry and sizes, and the crossings of passives against transistors.
+`birsa layout sa_cross` draws the whole amplifier, the circuit variant `short_enable` of the sa_cross sizing report (Circuit variants), and signoff extracts it with wire resistance (`parasitics = "rc"`) and runs every row on the extracted netlist at the five locked corners and at the crossings kept in the configuration, with 40 fixed samples. This study gives the floorplan, the wiring of each signal net against its budget, how the sizes and the wiring were brought to agree, the rows on the schematic beside the extracted netlist, the offset, the read energy, the crossings of passives against transistors and the planted faults.
 
 Runs named below:
 
-- The extracted run: `signoff run signoff/sa_cross.toml` at commit 6b742c5, the commit that drew the cell, on this 8-core machine, with the three crossings kept then. The CI run of commit b55db8f gave the same figures for every row that both hold, and adds the rows at the crossing `fs_125C_2v97` that the Crossings section below kept.
-- The schematic run: `signoff run build/sa_cross_schematic.toml` at the same commit, a copy of `signoff/sa_cross.toml` whose only change sets the layout of `sa_cross` aside (`layout = ""`), so that every row runs on the schematic (sa_cross sizing report, Rows on the sized schematic).
-- The attempts and the crossings below, each run outside CI at the same commit, with the commands given there.
-- The planted faults' probes and the comparisons of time steps and solvers in the last two sections, run outside CI at commit 9982e48 or cee1bb9 as each names, and the CI runs of commit cee1bb9 and later, which those sections name.
+- The extracted run: `signoff run signoff/sa_cross.toml` on this 8-core machine, on the tree of commit bc20b77 before it was committed, which differed from it only in the `poly_spacing_cut` patch and `signoff/pending` (Planted faults). Its spec figures equal those of an earlier `signoff run signoff/sa_cross.toml --only drawn,spec` of the same design on the same tree.
+- The schematic run: `signoff run build/sa_cross_schematic.toml --only spec` on the same tree, a copy of `signoff/sa_cross.toml` whose only change sets the layout of `sa_cross` aside (`layout = ""` in its `[[cell]]` table), so that every row runs on the schematic.
+- The searches of Closing the loop: `birsa size sa_cross --bitline-cap 0.3p --precharge 0.5 --yield-sigma 3 --read-current 50u --circuit short_enable` with the start files named there, each into a scratch design file, and `signoff run signoff/sa_cross.toml --only drawn,spec` on the drawing of each of the three attempts, all outside CI on the trees that led to commit bc20b77.
+- The Monte Carlo, the passives probe and the faults' probe, each outside CI on the same tree, with the commands given in their sections.
 
 ## The cell
 
 ![Layout of sa_cross](sa_cross-layout.png)
 
-The picture is written by `birsa plot-layout sa_cross` from `build/gds/sa_cross.gds`, with the latch cells flattened into it. It shows diffusion (green), poly (red), li1, met1, met2 and met3, the n-well in pale yellow, and the port labels.
+The picture is written by `birsa plot-layout sa_cross` from `build/gds/sa_cross.gds`, with the latch cells flattened into it. It shows diffusion (green), poly (red), li1, met1, met2 and met3, the n-wells in pale yellow, and the port labels.
 
 | Figure | Value | Source |
 |---|---|---|
 | Width | 14.0 µm, two columns of the 7.0 µm bitcell pitch | signoff's `sa_cross.width_um`, the `width` row (met, at its limit) |
-| Height | 34.84 µm | the area over the width |
-| Area | 487.76 µm² against 500 µm² | signoff's `sa_cross.area_um2`, the `area` row (2.4 % of margin) |
-| Input pair cell | 61.007 µm², 9.73 µm wide | signoff's `sa_cross_pair` figures |
-| Load pair cell | 65.247 µm², 9.1 µm wide | signoff's `sa_cross_load` figures |
-| Wiring capacitance | 126.6 fF, with 934 resistors | signoff's `sa_cross.wiring_fF` and its pex item |
-| Wiring of the latch cells alone | 9.66 fF (input pair), 19.75 fF (load pair) | the same, for the listed cells, extracted without resistance |
-| n-wells | one | the load pair and every pMOS device share it |
+| Height | 32.09 µm | the area over the width |
+| Area | 449.26 µm² against 500 µm² | signoff's `sa_cross.area_um2`, the `area` row (10.1 % of margin) |
+| Input pair cell | 47.476 µm², 9.13 µm wide | signoff's `sa_cross_pair` figures |
+| Load pair cell | 100.45 µm², 12.78 µm wide | signoff's `sa_cross_load` figures |
+| Wiring between signal nets and to the rails | 84.0 fF | `birsa wiring sa_cross` of the extracted run's netlist, the rails' own capacitance between them left out |
+| n-wells | two: the load pair's, and the pMOS rows' | the picture |
 
-From the bottom: the VSS rail in met1; the input pair, whose p+ ring rests on the rail; a row of nMOS devices with the transmission gates' TN1 and TN2 at the sides and the second delay stage and the foot in the middle; a row with each NAND's nMOS and its output inverter's nMOS in one diffusion, and the SAE inverter and the first delay stage; a pMOS row with the output inverters, the NAND gates' pMOS and the SAE inverter and first delay stage; a pMOS row with TP1 and TP2 and the second delay stage and the head; the load pair, whose n+ ring rests on the VDD rail. From the row of the output inverters' pMOS up, everything stands in one n-well. Each row feeds a channel of horizontal met2 tracks above it, and vertical met3 lanes join the channels and land on the latch cells' Q, QB, F and H tracks. Straps at both sides join the supply tracks of the channels to the rails.
+From the bottom: the VSS rail in met1; an nMOS row with each output inverter's nMOS, each NAND gate's nMOS pair in one diffusion, and the SAE inverter's nMOS in the middle; the channels of that row and of the pMOS row above it, which meet; the pMOS row with the same devices in pMOS; a tap strip that ties the pMOS rows' well to VDD; a pMOS row with the transmission gates' TP1 and TP2 and the head, two fingers about the centre line; an nMOS row with TN1 and TN2 and the foot, two fingers about the centre line; the input pair in its p+ ring; and directly above it the load pair, whose n+ ring rests on the VDD rail. Q and QB are therefore short straps from the input pair's drains to the load pair's, the SAE inverter stands in the logic rows beside the NAND gates that SAE also drives, with SAEB taken up to the head and the gates' nMOS on lanes about the centre line, and each NAND gate stands under the lane of the latch node that it reads. Each row feeds a channel of horizontal met2 tracks beside it, and vertical met3 lanes join the channels and land on the latch cells' tracks. Only BL, Q, F, H and VDD and their mirror images pass a latch cell.
 
-BL and BLB are met3 pins on the top edge at x = 3.5 and 10.5 µm, the centres of the two bitcell columns, 7.0 µm apart. DOUT is a met3 pin on the bottom edge, SAE a met2 pin on the left side, and VDD and VSS run along the top and bottom edges in met1, the whole width, so that cells abut.
+BL and BLB are met3 pins on the top edge at x = 3.5 and 10.5 µm, 7.0 µm apart, DOUT a met3 pin on the bottom edge, SAE a met2 pin on the left side, and VDD and VSS run along the top and bottom edges in met1, the whole width, so that cells abut.
 
-## Symmetry
+Every device of the Q side has its mirror image on the QB side about the vertical centre line, in the same layer, and the foot and the head are each two fingers about it: `test_latch_nodes_and_bitlines_run_on_mirror_images`, `test_latch_lanes_have_mirrored_neighbours` and `test_no_enable_lane_runs_beside_a_latch_lane` hold the drawing. The generator now moves a transmission gate outward where the foot between the two gates needs the room, so that every foot that the sizing may try, among them the one of the `tail_shrunk` fault, can be drawn.
 
-Q and QB float from the moment the transmission gates open until the foot turns on, and the enable nets switch in that time. A net that couples a femtofarad more to one latch node than to the other moves it by tens of millivolts. The first drawn cell (not committed) ran the enable nets beside the Q lane and not beside the QB lane. Its extracted netlist gave a nominal offset of 44.6 mV at `tt_025C_3v30` (`signoff sim ... offset --corner tt_025C_3v30 --samples 0`), and 1.0 mV when its coupling capacitors were taken out of a copy of that netlist. The drawn cell therefore holds these rules, and the tests of `tests/test_amplifier_layout.py` hold the first three:
+## Wiring against the budget
 
-- Every wire of Q in the top cell is the mirror image of one of QB's about the centre line, in the same layer (`test_latch_nodes_and_bitlines_run_on_mirror_images`), and so are those of BL and BLB.
-- The lanes beside the Q lane are the mirror images of those beside the QB lane (`test_latch_lanes_have_mirrored_neighbours`): F, X and H share one lane beside Q, and F, XB and H its mirror beside QB.
-- No enable lane runs beside a latch lane (`test_no_enable_lane_runs_beside_a_latch_lane`). SAEDB runs on the centre line, and SAED, SAEB and SAE each on a lane and its mirror image, with tracks that reach both.
-- In each channel the track of Q and QB lies farthest from the row that feeds it, so that no other net's stub crosses it, with a supply track beside it where there is one.
-- Each group of enable devices in the middle of a row ends in a supply region on both sides.
+`birsa check wiring sa_cross` compared the extracted run's netlist with `design/sa_cross.wiring.toml`, the wiring that the sizing saw, and passed: 85 pairs of nets, none more than 20 % or 1 fF off, the largest relative change +52.7 % on QB to XBM (0.034 against 0.022 fF), the worst lopsided net VDD (3.868 fF to Q against 3.838 fF to QB, 0.030 fF apart against the 0.05 fF limit), and Q's and QB's totals 25.079 and 25.065 fF, 0.014 fF apart against 0.1 fF. The wiring file is the extraction of the earlier design's drawing in this floorplan (Closing the loop), written by `birsa wiring sa_cross` on the tree of commit ebf4486 with this issue's generators and design file uncommitted, as its header says.
 
-The extracted mean offset (the middle of mean - 3 sigma and mean + 3 sigma in the values of the extracted run) at every corner, against the schematic's:
+Each signal net's wiring, with every other net and the rails counted, against the plan's budget (architecture, Energy and wiring):
 
-| Corner | Schematic, 100 ps (mV) | Extracted, 100 ps (mV) | Schematic, 500 ps (mV) | Extracted, 500 ps (mV) |
+| Net | Wiring file (fF) | Extracted run (fF) | Budget (fF) | Over the budget |
 |---|---|---|---|---|
-| tt_025C_3v30 | -0.45 | -1.62 | -0.31 | -1.54 |
-| ss_125C_2v97 | -0.41 | +26.88 | -0.35 | +72.71 |
-| ss_n40C_2v97 | -0.58 | -0.39 | -0.53 | +3.08 |
-| ff_n40C_3v63 | -0.47 | -1.50 | -0.25 | -1.53 |
-| ff_125C_3v63 | -0.30 | -2.39 | -0.13 | -3.02 |
-| sf_n40C_3v63 | -0.39 | -1.59 | | |
+| Q | 24.39 | 25.08 | 14, with the latch cells | 1.79 times |
+| QB | 24.36 | 25.07 | 14, with the latch cells | 1.79 times |
+| SAE | 17.53 | 17.58 | 3 | 5.9 times |
+| SAEB | 11.40 | 11.69 | 3 | 3.9 times |
+| H | 11.24 | 12.29 | 3 | 4.1 times |
+| F | 6.94 | 7.03 | 3 | 2.3 times |
+| X | 4.91 | 5.00 | 3 | 1.7 times |
+| XB | 4.87 | 4.96 | 3 | 1.7 times |
+| DOUT | 4.39 | 4.39 | 3 | 1.5 times |
+| DOUTB | 4.32 | 4.33 | 3 | 1.4 times |
+| XM, XBM | 0.23 | 0.33 | 0.2, the series node of a gate | 1.7 times |
+| BL, BLB | 3.84 | 4.18 | none | |
 
-The aim of 2 mV holds at `tt_025C_3v30`, `ss_n40C_2v97` (100 ps), `ff_n40C_3v63` and `sf_n40C_3v63`. It is missed by 0.4 to 1.1 mV at `ff_125C_3v63` and at `ss_n40C_2v97` with 500 ps edges, and widely at `ss_125C_2v97`, where the mean is not a coupling: there the latch resolves a small input only after the offset bench decides, at the end of the read window, so the search finds the input that resolves within it. The extracted sigma is 6.8 to 9.8 mV against 6.7 to 7.4 mV on the schematic, and `birsa check offset sa_cross` on the extracted values gave a hand sigma 0.79 to 1.10 times signoff's with the sensitivities of the schematic, and gives 0.70 to 1.10 with those of the extracted wiring (sa_cross sizing report), within its factor of 1.5.
+The extracted figures are from the extracted run's netlist (`birsa wiring sa_cross --netlist build/extracted/sa_cross.spice --out FILE`, outside the repository). No signal net keeps within its budget. Q and QB carry most of their wiring inside the latch cells, whose eight load fingers of 1.6 µm and the input pair's drains and ring make up the larger part; the straps between the cells are short. SAE reaches the foot, both transmission gates' pMOS, both NAND gates and the SAE inverter on lanes at both sides of the cell, and H reaches the load pair's sources across its whole width. The misses stand in `signoff/pending` under `birsa:sizing:wiring`; the rows are judged on the extracted netlist, which carries all of it.
 
-## Sizes after extraction
+## Closing the loop
 
-The first sizing (commit 5c0ef4a) kept the head at 1.0 µm and the enable inverters at 0.7 µm, the hand sizes of the start file. The drawn cell's wiring loads the enable nets, X and DOUT, and slows the enable chain and the output stage most at `ss_125C_2v97`. Three attempts, each drawn by the generator of commit 6b742c5 and run on its extracted netlist without mismatch (`signoff sim signoff/sa_cross.toml read|offset --corner C --samples 0` on a copy holding the attempt's design file), and on the schematic at `ff_125C_3v63` with 500 ps edges (`--schematic --at tedge=500p`) for the energy that the sizing step holds:
+The sizing lays the capacitors of `design/sa_cross.wiring.toml` over the schematic in every deck, so a design is sized for the wiring that its own drawing must then have. Four searches were run on the committed wiring file, the extraction of the drawing of the previous design file (a search on the wiring of an earlier drawing, 71.4 fF in all). Each sized every role listed in its start file, from nominal runs at every corner of the rows:
 
-| Attempt | Sizes | Schematic read energy, ff_125C_3v63, 500 ps (pJ) | Extracted delay (ns): tt / ss_125C / ss_n40C / ff_n40C / ff_125C | Extracted offset, nominal (mV): tt / ss_125C / ss_n40C / ff_n40C / ff_125C | Area (µm²) |
+| Search | Start | Result | Read energy, ff_125C_3v63, 500 ps, with the wiring (pJ) | Nominal delay, worst corner (ns) | Designs evaluated, time on 8 cores |
 |---|---|---|---|---|---|
-| 1, the first sizing | head 1.0, enable inverters 0.7, NAND 0.5, output inverters 0.5 / 1.0; pairs 4 × 0.9/0.6 and 8 × 0.5/0.6, foot 0.42/0.5 | 0.798 | 1.912 / none / 2.093 / 1.359 / 1.908 | 1.61 / 172.5 / 12.35 / -0.73 / 0.54 | 445.76 |
-| 2, the design | head 2.0, enable inverters 1.4, sized again: pairs 4 × 0.6/0.8 and 4 × 0.9/0.6, foot 0.7/0.5 | 0.960 | 1.637 / 2.558 / 1.837 / 1.172 / 1.617 | -0.05 / 28.56 / 1.03 / 0.05 / -0.73 | 487.76 |
-| 3 | as 2, with NAND gates 1.0 and output inverters 1.0 / 2.0 | 1.151 | 1.335 / 2.006 / 1.478 / 0.969 / 1.355 | -1.12 / 3.66 / -0.63 / -0.63 / -1.71 | 496.16 |
+| A | the variant study's sizes, foot 2 × 0.42 / 0.5 µm | pair 4 × 0.42 / 0.7, load 8 × 1.6 / 0.6, foot 2 × 0.42 / 1.5, enable_p 0.42 | 1.529 | 2.012 | 355, 1,300 s |
+| B, the design's | the previous design's sizes | pair 4 × 0.42 / 0.7, load 8 × 1.6 / 0.6, foot 2 × 0.42 / 0.5, gate_n 1.0, enable_p 0.42 | 1.620 | 1.647 | 128, 1,037 s |
+| C | B's choice with enable_p held at 1.0 | pair 4 × 0.7 / 0.8, load 8 × 2.0 / 0.7 | 1.729 | 1.720 | 278, 1,002 s |
+| D | the previous design's sizes with enable_p held at 1.0 | as B, but load 8 × 2.0 / 0.6 and nand_p 0.7 | 1.692 | 1.759 | 118, 969 s |
 
-Sizes are finger widths in µm at L = 0.5 µm, unless a pair gives W/L. "None" means that DOUT did not reach 90 % of VDD within the read window, so the read gave no delay.
+Sizes in µm, W/L a finger, one finger where no count is given. In search A's foot sweep no foot met the 2 ns delay row nominally (2.012 to 3.695 ns), 25 of the 30 over 3 ns, where DOUT rose in the read of a zero and fell only after SAE; its choice is slower than B's. The previous design itself, on this wiring, read the zero that follows a one wrongly at `ss_125C_2v97`, both on the back-annotated schematic (glitch 99.8 %) and on its extracted netlist, in all 40 samples (a partial `signoff run --only drawn,spec` of its drawing, stopped after the read bench's five locked corners at 100 ps; 8 of 40 at `ss_n40C_2v97`). A probe of that netlist at `ss_125C_2v97` without mismatch (`signoff sim signoff/sa_cross.toml read --corner ss_125C_2v97 --samples 0`, with the latch nodes printed in a copy of its deck) showed why: 0.1 ns before the second read, Q and QB still stood at 1.527 and 1.457 V against bitlines of 1.436 and 1.534 V. After SAE fell, SAEB stood at 0.83 V 0.4 ns later, so the head stayed on while the transmission gates joined the latch nodes to the bitlines again, and the charge of Q, QB, H and the load pair went back through the gates too slowly for the next read.
 
-The second attempt is the design: the sizing step runs again with the head at 2.0 µm and the enable inverters at 1.4 µm in the start file and chooses new pairs and a new foot (sa_cross sizing report). Its read of a one now finishes at every corner, and its nominal offset is within 1.1 mV of zero everywhere but `ss_125C_2v97`. The third comes within 0.3 % of the delay row at `ss_125C_2v97` and brings the offset there to 3.7 mV, but its schematic draws 1.151 pJ, and `birsa size` with those start sizes finds no pair within the energy row, so it cannot be the design. The delay at `ss_125C_2v97` therefore stays open, with its figure, in `signoff/pending`.
+Search B's design, drawn and extracted, passed `birsa check wiring` against the same wiring file, and its extracted run (`--only drawn,spec`, stopped after the five locked corners at 100 ps) met every row there but the read energy, save one sample of 40 at `ss_125C_2v97`: it read the zero wrongly (glitch 14.2 %, delay 2.457 ns), and two more gave 9.9 and 8.6 %. With the width of the SAE inverter's pMOS set to 1.0 µm in a copy of those three samples' decks, they gave 2.72, 2.72 and 2.73 %: SAEB then rises before the gates join the bitlines. The search judges nominal runs, so it cannot see a tail of samples; `design/sa_cross.chosen.toml` therefore takes search B's choice with `enable_p` at 1.0 µm and says so in its header. That is the design, and its extracted run below meets every row but those listed in `signoff/pending`.
+
+Searches C and D, with `enable_p` held at 1.0 µm from the start, each went on to a larger load pair: the delay row's 25 % margin can't be met, so in each sweep the rows that give way keep only the sizes within 5 % of the best delay, and the search trades energy for a few picoseconds. Their drawings missed the wiring file by 1.15 fF between H and Q, over the 1 fF that `birsa check wiring` allows, and a fifth search (166 designs, 1,102 s), on the extraction of D's drawing, went on to an input pair of 8 × 0.8 / 0.6 µm and 1.743 pJ. The loop was closed at search B's design, with one size held, not at a fixed point of the search: the design's extraction agrees with the wiring that sized it, as the check holds on every CI run, but the search run again on that wiring does not return the same sizes. `signoff/pending` keeps that in `birsa:sizing:wiring`.
+
+CI does not run the search (`make search`), which takes 16 to 22 minutes on 8 cores. `make` measures the chosen sizes again from `design/sa_cross.chosen.toml` (the offset sensitivities, the rows and the sense-enable delay, in 51 s on 8 cores), and signoff's `rebuilt` check holds the result to `design/sa_cross.toml`.
 
 ## Rows on the schematic and on the extracted netlist
 
-The table below was written by `make layout-study` (`birsa study --compare`) from the values of the schematic run and the extracted run, and from the run logs of the extracted run where signoff wrote no value for a row, and copied here unchanged. Each line is one row at one corner, 40 samples.
+The table below was written by `make layout-study` (`birsa study --compare`) from the values of the schematic run and the extracted run, and copied here unchanged. Each line is one row at one corner, 40 samples.
 
-Generated by 'birsa study --compare'. Schematic: signoff run build/sa_cross_schematic.toml at commit 6b742c5. Extracted: signoff run signoff/sa_cross.toml at commit 6b742c5. Do not edit.
+Generated by 'birsa study --compare'. Schematic: signoff run build/sa_cross_schematic.toml --only spec on the tree of commit bc20b77. Extracted: signoff run signoff/sa_cross.toml on the tree of commit bc20b77, before its poly_spacing_cut patch. Do not edit.
 
 Each figure is the worst of its run at that corner, the one with the least margin. The change is the extracted figure less the schematic's, and for a row bounded on both sides the change of its magnitude.
 
 | Row | Limit | Unit | Corner | Schematic | Extracted | Change | Margin extracted |
 |---|---|---|---|---|---|---|---|
-| offset | at least -35, at most 35 | mV | tt_025C_3v30 | -21 | -24.99 | +3.996 | 28.59 % |
-| offset | at least -35, at most 35 | mV | ss_125C_2v97 | -21.73 | 47.26 | +25.54 | -35.03 % (missed) |
-| offset | at least -35, at most 35 | mV | ss_n40C_2v97 | -20.63 | -23.46 | +2.837 | 32.96 % |
-| offset | at least -35, at most 35 | mV | ff_n40C_3v63 | -20.64 | -24.9 | +4.263 | 28.86 % |
-| offset | at least -35, at most 35 | mV | ff_125C_3v63 | -21.39 | -25.41 | +4.012 | 27.41 % |
-| delay | at most 2 | ns | tt_025C_3v30 | 0.7464 | 1.67 | +0.9239 | 16.48 % |
-| delay | at most 2 | ns | ss_125C_2v97 | 1.097 | 2.581 | +1.484 | -29.03 % (missed) |
-| delay | at most 2 | ns | ss_n40C_2v97 | 0.8307 | 1.884 | +1.053 | 5.82 % |
-| delay | at most 2 | ns | ff_n40C_3v63 | 0.5397 | 1.192 | +0.6518 | 40.42 % |
-| delay | at most 2 | ns | ff_125C_3v63 | 0.7317 | 1.644 | +0.9122 | 17.80 % |
-| kickback | at most 20 | mV | tt_025C_3v30 | 2.138 | 12.16 | +10.02 | 39.19 % |
-| kickback | at most 20 | mV | ss_125C_2v97 | 1.805 | 7.525 | +5.72 | 62.38 % |
-| kickback | at most 20 | mV | ss_n40C_2v97 | 1.513 | 9.585 | +8.072 | 52.07 % |
-| kickback | at most 20 | mV | ff_n40C_3v63 | 2.565 | 15.08 | +12.51 | 24.61 % |
-| kickback | at most 20 | mV | ff_125C_3v63 | 2.713 | 13.99 | +11.28 | 30.05 % |
-| disabled_current | at most 10 | nA | tt_025C_3v30 | 0.0694 | 0.06933 | -7.41e-05 | 99.31 % |
-| disabled_current | at most 10 | nA | ss_125C_2v97 | 0.5919 | 0.6548 | +0.06287 | 93.45 % |
-| disabled_current | at most 10 | nA | ss_n40C_2v97 | 0.04875 | 0.04853 | -0.0002287 | 99.51 % |
-| disabled_current | at most 10 | nA | ff_n40C_3v63 | 0.06226 | 0.062 | -0.0002568 | 99.38 % |
-| disabled_current | at most 10 | nA | ff_125C_3v63 | 3.949 | 4.112 | +0.1628 | 58.88 % |
-| energy | at most 1 | pJ | tt_025C_3v30 | 0.637 | 1.735 | +1.098 | -73.49 % (missed) |
-| energy | at most 1 | pJ | ss_125C_2v97 | 0.5038 | 1.34 | +0.8357 | -33.95 % (missed) |
-| energy | at most 1 | pJ | ss_n40C_2v97 | 0.459 | 1.252 | +0.7933 | -25.23 % (missed) |
-| energy | at most 1 | pJ | ff_n40C_3v63 | 0.803 | 2.176 | +1.373 | -117.59 % (missed) |
-| energy | at most 1 | pJ | ff_125C_3v63 | 0.8799 | 2.36 | +1.48 | -135.99 % (missed) |
-| swing_6sigma (stretch) | at most 10 | mV | tt_025C_3v30 | 6.848 | 7.792 | +0.9432 | 22.08 % |
-| swing_6sigma (stretch) | at most 10 | mV | ss_125C_2v97 | 7.104 | 6.793 | -0.3115 | 32.07 % |
-| swing_6sigma (stretch) | at most 10 | mV | ss_n40C_2v97 | 6.681 | 7.691 | +1.009 | 23.09 % |
-| swing_6sigma (stretch) | at most 10 | mV | ff_n40C_3v63 | 6.723 | 7.8 | +1.077 | 22.00 % |
-| swing_6sigma (stretch) | at most 10 | mV | ff_125C_3v63 | 7.031 | 7.674 | +0.6423 | 23.26 % |
-| glitch | at most 10 | % | tt_025C_3v30 | 0.4569 | 4 | +3.543 | 60.00 % |
-| glitch | at most 10 | % | ss_125C_2v97 | 0.4541 | 4.189 | +3.735 | 58.11 % |
-| glitch | at most 10 | % | ss_n40C_2v97 | 0.3219 | 3.854 | +3.533 | 61.46 % |
-| glitch | at most 10 | % | ff_n40C_3v63 | 0.5039 | 3.792 | +3.288 | 62.08 % |
-| glitch | at most 10 | % | ff_125C_3v63 | 2.172 | 4.167 | +1.995 | 58.33 % |
-| offset_slow_sae | at least -35, at most 35 | mV | tt_025C_3v30 | -22.18 | -25.17 | +2.988 | 28.09 % |
-| offset_slow_sae | at least -35, at most 35 | mV | ss_125C_2v97 | -22.38 | 102.3 | +79.87 | -192.15 % (missed) |
-| offset_slow_sae | at least -35, at most 35 | mV | ss_n40C_2v97 | -21.19 | 24.57 | +3.381 | 29.79 % |
-| offset_slow_sae | at least -35, at most 35 | mV | ff_n40C_3v63 | -22.2 | -26.36 | +4.152 | 24.70 % |
-| offset_slow_sae | at least -35, at most 35 | mV | ff_125C_3v63 | -22.4 | -26.42 | +4.014 | 24.53 % |
-| delay_slow_sae | at most 2 | ns | tt_025C_3v30 | 0.7767 | 1.728 | +0.9508 | 13.62 % |
-| delay_slow_sae | at most 2 | ns | ss_125C_2v97 | 1.145 | 2.618 | +1.473 | -30.90 % (missed) |
-| delay_slow_sae | at most 2 | ns | ss_n40C_2v97 | 0.8728 | 1.953 | +1.08 | 2.36 % |
-| delay_slow_sae | at most 2 | ns | ff_n40C_3v63 | 0.5561 | 1.233 | +0.6765 | 38.37 % |
-| delay_slow_sae | at most 2 | ns | ff_125C_3v63 | 0.7574 | 1.692 | +0.9345 | 15.40 % |
-| kickback_slow_sae | at most 20 | mV | tt_025C_3v30 | 2.226 | 12.88 | +10.65 | 35.61 % |
-| kickback_slow_sae | at most 20 | mV | ss_125C_2v97 | 1.88 | 6.49 | +4.61 | 67.55 % |
-| kickback_slow_sae | at most 20 | mV | ss_n40C_2v97 | 1.586 | 10.19 | +8.601 | 49.07 % |
-| kickback_slow_sae | at most 20 | mV | ff_n40C_3v63 | 2.653 | 15.47 | +12.81 | 22.67 % |
-| kickback_slow_sae | at most 20 | mV | ff_125C_3v63 | 2.633 | 14.3 | +11.67 | 28.50 % |
-| energy_slow_sae | at most 1 | pJ | tt_025C_3v30 | 0.6729 | 1.739 | +1.066 | -73.93 % (missed) |
-| energy_slow_sae | at most 1 | pJ | ss_125C_2v97 | 0.5163 | 1.329 | +0.8129 | -32.93 % (missed) |
-| energy_slow_sae | at most 1 | pJ | ss_n40C_2v97 | 0.4646 | 1.244 | +0.7793 | -24.39 % (missed) |
-| energy_slow_sae | at most 1 | pJ | ff_n40C_3v63 | 0.891 | 2.22 | +1.329 | -121.98 % (missed) |
-| energy_slow_sae | at most 1 | pJ | ff_125C_3v63 | 0.9695 | 2.402 | +1.433 | -140.21 % (missed) |
-| glitch_slow_sae | at most 10 | % | tt_025C_3v30 | 0.4454 | 3.149 | +2.704 | 68.51 % |
-| glitch_slow_sae | at most 10 | % | ss_125C_2v97 | 0.3989 | 3.852 | +3.453 | 61.48 % |
-| glitch_slow_sae | at most 10 | % | ss_n40C_2v97 | 0.2284 | 3.262 | +3.034 | 67.38 % |
-| glitch_slow_sae | at most 10 | % | ff_n40C_3v63 | 0.4809 | 2.548 | +2.067 | 74.52 % |
-| glitch_slow_sae | at most 10 | % | ff_125C_3v63 | 2.135 | 4.329 | +2.194 | 56.71 % |
-| offset_at_crossing | at least -35, at most 35 | mV | sf_n40C_3v63 | -20.44 | -25.33 | +4.89 | 27.62 % |
-| kickback_at_crossing | at most 20 | mV | fs_125C_3v63 | 2.795 | 13.21 | +10.42 | 33.93 % |
-| disabled_current_at_crossing | at most 10 | nA | sf_125C_3v63 | 8.168 | 8.333 | +0.1649 | 16.67 % |
+| offset | at least -35, at most 35 | mV | tt_025C_3v30 | -22.66 | -23.7 | +1.037 | 32.29 % |
+| offset | at least -35, at most 35 | mV | ss_125C_2v97 | -22.22 | -24.32 | +2.096 | 30.51 % |
+| offset | at least -35, at most 35 | mV | ss_n40C_2v97 | -22.79 | -22.95 | +0.1639 | 34.42 % |
+| offset | at least -35, at most 35 | mV | ff_n40C_3v63 | -23.51 | -23.87 | +0.3643 | 31.80 % |
+| offset | at least -35, at most 35 | mV | ff_125C_3v63 | 22.7 | -24.51 | +1.81 | 29.96 % |
+| delay | at most 2 | ns | tt_025C_3v30 | 0.5536 | 1.164 | +0.6108 | 41.78 % |
+| delay | at most 2 | ns | ss_125C_2v97 | 0.8392 | 1.792 | +0.9532 | 10.38 % |
+| delay | at most 2 | ns | ss_n40C_2v97 | 0.6273 | 1.355 | +0.7277 | 32.25 % |
+| delay | at most 2 | ns | ff_n40C_3v63 | 0.3938 | 0.8181 | +0.4243 | 59.10 % |
+| delay | at most 2 | ns | ff_125C_3v63 | 0.5434 | 1.121 | +0.5778 | 43.94 % |
+| kickback | at most 20 | mV | tt_025C_3v30 | 3.54 | 6.569 | +3.029 | 67.16 % |
+| kickback | at most 20 | mV | ss_125C_2v97 | 3.004 | 5.733 | +2.729 | 71.34 % |
+| kickback | at most 20 | mV | ss_n40C_2v97 | 2.8 | 5.746 | +2.946 | 71.27 % |
+| kickback | at most 20 | mV | ff_n40C_3v63 | 4.575 | 7.321 | +2.746 | 63.39 % |
+| kickback | at most 20 | mV | ff_125C_3v63 | 4.614 | 7.227 | +2.613 | 63.86 % |
+| disabled_current | at most 10 | nA | tt_025C_3v30 | 0.08259 | 0.08291 | +0.0003261 | 99.17 % |
+| disabled_current | at most 10 | nA | ss_125C_2v97 | 0.4852 | 0.5607 | +0.07555 | 94.39 % |
+| disabled_current | at most 10 | nA | ss_n40C_2v97 | 0.06071 | 0.06031 | -0.0004075 | 99.40 % |
+| disabled_current | at most 10 | nA | ff_n40C_3v63 | 0.07849 | 0.07816 | -0.0003289 | 99.22 % |
+| disabled_current | at most 10 | nA | ff_125C_3v63 | 2.912 | 3.135 | +0.2231 | 68.65 % |
+| energy | at most 1 | pJ | tt_025C_3v30 | 0.6687 | 1.173 | +0.5044 | -17.30 % (missed) |
+| energy | at most 1 | pJ | ss_125C_2v97 | 0.4916 | 0.8395 | +0.3479 | 16.05 % |
+| energy | at most 1 | pJ | ss_n40C_2v97 | 0.4394 | 0.7926 | +0.3532 | 20.74 % |
+| energy | at most 1 | pJ | ff_n40C_3v63 | 0.8526 | 1.573 | +0.7201 | -57.27 % (missed) |
+| energy | at most 1 | pJ | ff_125C_3v63 | 0.9722 | 1.677 | +0.7043 | -67.65 % (missed) |
+| swing_6sigma (stretch) | at most 10 | mV | tt_025C_3v30 | 7.487 | 7.722 | +0.2351 | 22.78 % |
+| swing_6sigma (stretch) | at most 10 | mV | ss_125C_2v97 | 7.326 | 7.584 | +0.2576 | 24.16 % |
+| swing_6sigma (stretch) | at most 10 | mV | ss_n40C_2v97 | 7.486 | 7.563 | +0.0766 | 24.37 % |
+| swing_6sigma (stretch) | at most 10 | mV | ff_n40C_3v63 | 7.749 | 7.929 | +0.18 | 20.71 % |
+| swing_6sigma (stretch) | at most 10 | mV | ff_125C_3v63 | 7.565 | 7.945 | +0.3803 | 20.55 % |
+| glitch | at most 10 | % | tt_025C_3v30 | 0.585 | 2.211 | +1.626 | 77.89 % |
+| glitch | at most 10 | % | ss_125C_2v97 | 0.6358 | 2.845 | +2.209 | 71.55 % |
+| glitch | at most 10 | % | ss_n40C_2v97 | 0.3477 | 2.192 | +1.844 | 78.08 % |
+| glitch | at most 10 | % | ff_n40C_3v63 | 0.655 | 1.688 | +1.033 | 83.12 % |
+| glitch | at most 10 | % | ff_125C_3v63 | 5.372 | 3.338 | -2.035 | 66.62 % |
+| offset_slow_sae | at least -35, at most 35 | mV | tt_025C_3v30 | -25.36 | -25.27 | -0.09247 | 27.80 % |
+| offset_slow_sae | at least -35, at most 35 | mV | ss_125C_2v97 | -23.56 | 24.99 | +1.429 | 28.60 % |
+| offset_slow_sae | at least -35, at most 35 | mV | ss_n40C_2v97 | -23.71 | -23.02 | -0.6898 | 34.22 % |
+| offset_slow_sae | at least -35, at most 35 | mV | ff_n40C_3v63 | -28.57 | 27.04 | -1.533 | 22.74 % |
+| offset_slow_sae | at least -35, at most 35 | mV | ff_125C_3v63 | -26.6 | -27.16 | +0.5605 | 22.39 % |
+| delay_slow_sae | at most 2 | ns | tt_025C_3v30 | 0.5695 | 1.217 | +0.6472 | 39.16 % |
+| delay_slow_sae | at most 2 | ns | ss_125C_2v97 | 0.8731 | 1.853 | +0.9799 | 7.35 % |
+| delay_slow_sae | at most 2 | ns | ss_n40C_2v97 | 0.6552 | 1.415 | +0.7599 | 29.25 % |
+| delay_slow_sae | at most 2 | ns | ff_n40C_3v63 | 0.3976 | 0.8572 | +0.4595 | 57.14 % |
+| delay_slow_sae | at most 2 | ns | ff_125C_3v63 | 0.5557 | 1.163 | +0.6074 | 41.85 % |
+| kickback_slow_sae | at most 20 | mV | tt_025C_3v30 | 4.659 | 5.905 | +1.246 | 70.48 % |
+| kickback_slow_sae | at most 20 | mV | ss_125C_2v97 | 3.168 | 6.025 | +2.857 | 69.87 % |
+| kickback_slow_sae | at most 20 | mV | ss_n40C_2v97 | 2.769 | 6.408 | +3.64 | 67.96 % |
+| kickback_slow_sae | at most 20 | mV | ff_n40C_3v63 | 7.989 | 9.153 | +1.164 | 54.24 % |
+| kickback_slow_sae | at most 20 | mV | ff_125C_3v63 | 7.63 | 8.904 | +1.273 | 55.48 % |
+| energy_slow_sae | at most 1 | pJ | tt_025C_3v30 | 0.6932 | 1.185 | +0.4913 | -18.45 % (missed) |
+| energy_slow_sae | at most 1 | pJ | ss_125C_2v97 | 0.5023 | 0.8359 | +0.3336 | 16.41 % |
+| energy_slow_sae | at most 1 | pJ | ss_n40C_2v97 | 0.4501 | 0.7899 | +0.3399 | 21.01 % |
+| energy_slow_sae | at most 1 | pJ | ff_n40C_3v63 | 0.9077 | 1.615 | +0.7073 | -61.50 % (missed) |
+| energy_slow_sae | at most 1 | pJ | ff_125C_3v63 | 1.024 | 1.719 | +0.695 | -71.89 % (missed) |
+| glitch_slow_sae | at most 10 | % | tt_025C_3v30 | 0.4952 | 0.5825 | +0.0873 | 94.17 % |
+| glitch_slow_sae | at most 10 | % | ss_125C_2v97 | 0.5919 | 0.9389 | +0.347 | 90.61 % |
+| glitch_slow_sae | at most 10 | % | ss_n40C_2v97 | 0.2814 | 0.4904 | +0.209 | 95.10 % |
+| glitch_slow_sae | at most 10 | % | ff_n40C_3v63 | 0.4575 | 0.7279 | +0.2704 | 92.72 % |
+| glitch_slow_sae | at most 10 | % | ff_125C_3v63 | 3.502 | 2.967 | -0.5352 | 70.33 % |
+| offset_at_crossing | at least -35, at most 35 | mV | sf_n40C_3v63 | -24.21 | -24.51 | +0.2995 | 29.98 % |
+| kickback_at_crossing | at most 20 | mV | fs_125C_3v63 | 3.586 | 7.355 | +3.768 | 63.23 % |
+| disabled_current_at_crossing | at most 10 | nA | sf_125C_3v63 | 5.882 | 6.341 | +0.4592 | 36.59 % |
+| delay_at_crossing | at most 2 | ns | fs_125C_2v97 | 0.7457 | 2.915 | +2.169 | -45.75 % (missed) |
+| delay_slow_sae_at_crossing | at most 2 | ns | fs_125C_2v97 | 0.7903 | 2.835 | +2.045 | -41.75 % (missed) |
+| offset_slow_sae_at_crossing | at least -35, at most 35 | mV | fs_125C_2v97 | -21.35 | -23.74 | +2.386 | 32.17 % |
+| energy_at_crossing | at most 1 | pJ | fs_125C_2v97 | 0.5176 | 1.076 | +0.5586 | -7.63 % (missed) |
+| energy_at_crossing | at most 1 | pJ | fs_125C_3v63 | 0.9099 | 1.546 | +0.6366 | -54.65 % (missed) |
+| energy_at_crossing | at most 1 | pJ | sf_125C_3v63 | 0.934 | 1.611 | +0.6773 | -61.13 % (missed) |
+| energy_slow_sae_at_crossing | at most 1 | pJ | fs_125C_2v97 | 0.5326 | 1.042 | +0.509 | -4.17 % (missed) |
+| energy_slow_sae_at_crossing | at most 1 | pJ | sf_125C_3v63 | 0.9749 | 1.651 | +0.6761 | -65.10 % (missed) |
+| glitch_at_crossing | at most 10 | % | sf_125C_3v63 | 5.43 | 3.684 | -1.746 | 63.16 % |
+| glitch_slow_sae_at_crossing | at most 10 | % | sf_125C_3v63 | 3.833 | 3.644 | -0.1896 | 63.56 % |
 
-Met on the extracted netlist: kickback (least margin 23 %, at `ff_n40C_3v63` with 500 ps edges), disabled current (59 %, and 17 % at the crossing `sf_125C_3v63`), glitch (57 %), the offset at every corner but `ss_125C_2v97` (least 25 %), the delay at every corner but `ss_125C_2v97` (least 2.4 %, at `ss_n40C_2v97` with 500 ps edges), area and width.
+On the schematic every row is met but the read energy with 500 ps edges at `ff_125C_3v63` (1.024 pJ). Extraction adds 0.50 to 0.72 pJ of read energy at every corner, 0.4 to 0.65 ns of delay at the typical and fast corners and 0.7 to 1.0 ns at the slow ones, and 2.2 ns at the crossing `fs_125C_2v97`, where 4 of 40 samples read wrongly; the worst offset moves by at most 2.4 mV.
 
-Missed, each listed in `signoff/pending` with its figure:
+## Offset
 
-- Offset and delay at `ss_125C_2v97`, both edge rates: 47.3 mV and 102.3 mV at 3 sigma, 2.58 ns and 2.62 ns. The attempts above show the cost of more drive: the delay is met only with a schematic energy over its row.
-- Read energy at every corner: 1.24 to 2.40 pJ against 1 pJ. The schematic draws 0.46 to 0.97 pJ. The extracted netlist draws 0.8 to 1.5 pJ more: the charge of the wiring on every net that switches in a read (the enable nets, X, DOUT, H, F and the latch nodes), and the longer crowbar currents of slower edges. With the coupling capacitors of an earlier drawn cell taken out, its read energy at `ff_125C_3v63` fell from 1.78 pJ to 0.81 pJ, close to the schematic's. No sizing that the step accepts leaves the margin that this wiring needs, and the sizing step does not see the wiring. Re-sizing with the extracted wiring counted is the next step, and until then the rows stand open.
+The extracted mean offset (the middle of mean - 3 sigma and mean + 3 sigma in the values of the extracted run) and sigma at every corner:
 
-The stretch row `swing_6sigma` is met on the extracted netlist (sigma at most 7.8 mV).
-
-## Crossings
-
-The read and idle benches were run on the extracted netlist, outside CI, at the slow corners with low R and C and the fast corners with high R and C, and at the crossings that the sizing report names, with 40 samples: `signoff sim signoff/sa_cross_crossings.toml read|idle --corner C --samples 40` at commit 6b742c5, and the offset bench at `fs_125C_2v97` and `sf_n40C_3v63`. The worst of 40 samples, or mean ± 3 sigma for the offset:
-
-| Corner | Delay 100 / 500 ps (ns) | Kickback 100 / 500 ps (mV) | Energy 100 / 500 ps (pJ) | Glitch 100 / 500 ps (%) | Disabled current (nA) | Offset 100 / 500 ps (mV) |
-|---|---|---|---|---|---|---|
-| ss_125C_2v97_lowrc | 2.581 / 2.618 | 7.52 / 6.49 | 1.340 / 1.329 | 4.19 / 3.85 | 0.655 | |
-| ss_n40C_2v97_lowrc | 1.884 / 1.953 | 9.59 / 10.19 | 1.252 / 1.244 | 3.85 / 3.26 | 0.0485 | |
-| ff_n40C_3v63_highrc | 1.192 / 1.233 | 15.08 / 15.47 | 2.176 / 2.220 | 3.79 / 2.55 | 0.0620 | |
-| ff_125C_3v63_highrc | 1.644 / 1.692 | 13.99 / 14.30 | 2.360 / 2.402 | 4.17 / 4.33 | 4.112 | |
-| fs_125C_2v97 | 2.342 / 2.427 | 8.82 / 8.31 | 1.360 / 1.354 | 4.03 / 3.66 | 0.688 | 31.11 / 58.82 |
-| fs_125C_3v63 | 1.894 / 1.959 | 13.21 / 13.87 | 2.231 / 2.245 | 4.01 / 3.37 | 0.869 | |
-| sf_125C_3v63 | 1.743 / 1.775 | 13.43 / 13.35 | 2.318 / 2.354 | 5.71 / 6.46 | 8.333 | |
-| sf_n40C_3v63 | | | | | | -25.33 / -26.90 |
-
-The slow corners with low R and C and the fast ones with high R and C gave exactly the figures of `ss_125C_2v97`, `ss_n40C_2v97`, `ff_n40C_3v63` and `ff_125C_3v63` in the extracted run. signoff's res and cap corners choose the kit's resistor and capacitor model sections, while the wiring that it extracts keeps the same R and C at every corner: the extracted netlists of its `ss_125C_2v97` and `ff_n40C_3v63` runs are the same file. The crossing of passives against transistors therefore cannot be run through signoff for this cell, which holds no kit resistor or capacitor, and `signoff/pending` keeps it open with a reason that starts with 'tool:'. A probe stands in: the nominal read on the extracted netlist with every wiring resistance scaled by 1.2 or 0.8 and every wiring capacitance by 1.1 or 0.9, in a copy of the run's netlist outside the repository. These factors are assumed, not the kit's.
-
-| Corner | Wiring R, C | Delay (ns) | Kickback (mV) | Energy (pJ) |
+| Corner | Mean, 100 ps (mV) | Sigma, 100 ps (mV) | Mean, 500 ps (mV) | Sigma, 500 ps (mV) |
 |---|---|---|---|---|
-| ss_125C_2v97 | as extracted | 2.558 | 7.22 | 1.326 |
-| ss_125C_2v97 | × 0.8, × 0.9 | 2.353 | 7.22 | 1.258 |
-| ss_125C_2v97 | × 1.2, × 1.1 | 2.626 | 7.71 | 1.389 |
-| ff_n40C_3v63 | as extracted | 1.173 | 14.92 | 2.155 |
-| ff_n40C_3v63 | × 0.8, × 0.9 | 1.105 | 13.39 | 2.027 |
-| ff_n40C_3v63 | × 1.2, × 1.1 | 1.241 | 16.43 | 2.282 |
+| tt_025C_3v30 | -0.53 | 7.72 | -0.74 | 8.17 |
+| ss_125C_2v97 | -1.57 | 7.58 | +1.80 | 7.73 |
+| ss_n40C_2v97 | -0.27 | 7.56 | -0.01 | 7.67 |
+| ff_n40C_3v63 | -0.08 | 7.93 | +0.16 | 8.96 |
+| ff_125C_3v63 | -0.68 | 7.95 | -1.33 | 8.61 |
+| sf_n40C_3v63 | -0.11 | 8.13 | | |
+| fs_125C_2v97 | | | -1.95 | 7.26 |
 
-With high R and C at the fast cold corner, the kickback rises by 1.5 mV; with the 40 samples' worst of 15.1 mV that leaves about 3 mV to the row.
+Every mean is within 2 mV of zero, against +26.9 and +72.7 mV at `ss_125C_2v97` in the previous floorplan. The nominal mean at the slow hot corner is set by the balance of foot and head, not by coupling: a nominal offset search of the sizing's own deck (`birsa.sizing.offset.sensitivities`, outside CI) on the previous design's sizes and this floorplan's wiring gave -6.4 mV at `ss_125C_2v97` with the foot at 2 × 0.42 / 1.0 µm, +3.1 mV at 2 × 0.42 / 0.5 µm and -22.1 mV with the head in four fingers, while 10 fF more on DOUTB moved it by less than 0.1 mV. The worst offset of the rows is -27.16 mV at `ff_125C_3v63` with 500 ps edges, 22 % under the 35 mV row, short of the 25 % aim by 0.9 mV.
 
-Kept as corners of `signoff/sa_cross.toml`, with the rows that they miss or whose worst value they set, so that CI runs them:
+A 200-sample Monte Carlo on the extracted netlist at `ff_125C_3v63`, the corner of the worst offset of the rows, with seeds 3001 to 3200, which neither signoff's 40 samples nor the sizing report's Monte Carlo (seeds 1001 to 1200) use: `birsa montecarlo sa_cross --corner ff_125C_3v63 --samples 200 --first-seed 3001 --netlist FILE`, outside CI, with FILE a copy of the extracted run's netlist (2,030 s on 8 cores, shared with other runs):
 
-- `fs_125C_2v97` misses the delay at both edge rates (2.34 and 2.43 ns), the offset with 500 ps edges (58.8 mV at 3 sigma) and the read energy: rows `delay_at_crossing`, `delay_slow_sae_at_crossing`, `offset_slow_sae_at_crossing` and `energy_at_crossing`, `energy_slow_sae_at_crossing`. Its offset with 100 ps edges is met (31.1 mV).
-- `sf_125C_3v63` sets the worst glitch (5.71 % and 6.46 %, against 4.17 % and 4.33 % at the locked corners): `glitch_at_crossing` and `glitch_slow_sae_at_crossing`. It keeps the disabled current's worst value (8.33 nA, row `disabled_current_at_crossing`) and misses the read energy.
-- `fs_125C_3v63` keeps `kickback_at_crossing` (13.2 mV, no longer the worst kickback on the extracted netlist) and misses the read energy.
+| SAE edges | Mean (mV) | Sigma (mV) | Mean - 3 sigma (mV) | Mean + 3 sigma (mV) | Against the 35 mV row | Against the sizing's 26.25 mV target |
+|---|---|---|---|---|---|---|
+| 100 ps | -1.95 | 7.45 | -24.31 | 20.40 | met, 31 % of margin | met |
+| 500 ps | -2.77 | 8.07 | -26.98 | 21.44 | met, 23 % of margin | 0.73 mV over |
 
-Each missed row is listed in `signoff/pending`. The sizing step reads the configuration's offset rows and corners, so it now measures the sensitivities at `fs_125C_2v97` with 500 ps edges too, and times the sense enable there; the sense-enable delay of the design file moved from 0.906 ns at `ss_125C_2v97` to 0.908 ns at `fs_125C_2v97`, and no size changed.
+The 200 samples give a sigma 6 % and 6 % under the 40 samples' 7.95 and 8.61 mV at that corner, and a mean 1.3 and 1.4 mV further from zero. With 500 ps edges mean plus 3 sigma is 0.73 mV over the sizing's target of 75 % of the row; the row itself holds with 23 % of margin, 2 points short of the 25 % aim.
+
+## Read energy
+
+The read energy misses its 1 pJ row at every corner but the slow ones: worst 1.677 pJ at `ff_125C_3v63` with 100 ps edges and 1.719 pJ with 500 ps edges (the extracted run), 1.611 and 1.651 pJ at the crossing `sf_125C_3v63`. Three attempts, each sized, drawn and extracted, against the plan's aim of 0.9 pJ:
+
+| Attempt | Drawing | Worst read energy on the extracted netlist, ff_125C_3v63 (pJ) | Other rows | Run |
+|---|---|---|---|---|
+| 1 | The previous floorplan, with four rows of logic between the latch pairs | 2.36 at 100 ps, 2.40 at 500 ps | delay and offset missed at `ss_125C_2v97` | the CI run of commit ebf4486, as `signoff/pending` gave it |
+| 2 | This floorplan, the previous design's sizes | 1.558 at 100 ps | the read of a zero wrong in 40 of 40 samples at `ss_125C_2v97` | `signoff run --only drawn,spec`, stopped after the locked corners at 100 ps |
+| 3 | This floorplan, search B's sizes with `enable_p` at 1.0 µm (the design) | 1.677 at 100 ps, 1.719 at 500 ps | every row met but those listed | the extracted run |
+
+The best figure that meets the other rows is the design's, 1.719 pJ. The split of its read energy by supply group, `birsa energy sa_cross --corner ff_125C_3v63 --tedge 500p`, nominal, on the back-annotated schematic (1.626 pJ, 5.4 % under the extracted worst of 40) and on the schematic alone (`--no-wiring`):
+
+| Supply group | With the wiring (pJ) | Schematic alone (pJ) |
+|---|---|---|
+| Enable inverter | 0.242 | 0.107 |
+| Head and latch | 0.688 | 0.468 |
+| Transmission gates | 0.000 | 0.000 |
+| Output gates (NAND) | 0.421 | 0.236 |
+| Output inverters | 0.284 | 0.188 |
+| Wiring to VDD | -0.009 | |
+| Sum | 1.626 | 0.998 |
+| SAE driver, not in the sum | 0.420 | 0.148 |
+
+The schematic alone already draws the whole row at the fast hot corner. The head and latch take the largest part: the load pair of 8 × 1.6 / 0.6 µm that the offset target asks for, at the input pair of 4 × 0.42 / 0.7 µm, puts about 9.6 µm² of gate on each latch node, 7.7 µm² of it the load device's, and each read swings both nodes and H by most of the supply. The NAND gates conduct while the latch nodes pass through VDD/2, and the output inverter drives DOUT's 10 fF and its own 2 µm pMOS. A smaller load pair would cost offset margin that the pair step does not give, and the wiring adds 0.63 pJ. The row stays open in `signoff/pending` with this figure, as the plan allows after three attempts.
+
+## Passives against transistors
+
+signoff's res and cap corners choose the kit's resistor and capacitor model sections, while the wiring that it extracts keeps one R and C at every corner, so the crossing of passives against transistors can't be run through signoff for this cell, and `signoff/pending` keeps it open with a reason that starts with 'tool:'. `birsa passives sa_cross --netlist build/extracted/sa_cross.spice --out-dir DIR`, outside CI, stands in: it writes two copies of the extracted run's netlist, low with each layer's wiring at the kit's minimum figures and high at its maximum ones, and a signoff configuration for each. The figures are the kit's own: the sheet resistance of each routing layer and the resistance of each cut in the minimum, nominal and maximum technology LEF of the kit's high-density cells, the capacitances of the minimum, nominal and maximum OpenRCX rules, and for poly, the contacts to diffusion and poly, diffusion and the wells, whose figures neither holds, the ratio of the same line in the corner styles ngspice(lrlc) and ngspice(hrhc) of the kit's Magic tech file. Each of Magic's resistors is split among the tech file's lines by extracting the cell again with each line changed by 2 %, and each capacitor is scaled as the capacitance between its two nets in an extraction with every capacitance line at its factor.
+
+The probe gave back the given netlist at the nominal figures within 5e-6 in every resistor and every capacitance between two nets. The factors run from 0.72 to 1.33 for li1, 0.84 to 1.16 for met1 and met2, 0.81 to 1.19 for met3, and 0.15 to 3.33 for the cuts; the capacitance of the metal layers moves by 0.84 to 1.20. Over the extracted run's netlist, the median resistor took 0.63 low and 1.36 high, set by the contacts, and the median capacitor 0.87 low and 1.05 high; 0.64 % of the capacitance, with no line of its own, took the bound. A first run stopped: with li1's or met1's line changed by 2 % or 0.5 %, Magic numbered the nodes of the VSS mesh otherwise, so the resistors could not be found again by their place in the list. Each is now found again by its two nodes, and one that a run lacks takes the bound whole (none did in the run below).
+
+The read and idle benches were run on both copies with 40 samples, `signoff sim DIR/sa_cross_low.toml read|idle --corner ss_125C_2v97,ss_n40C_2v97 --samples 40` and `signoff sim DIR/sa_cross_high.toml read|idle --corner ff_n40C_3v63,ff_125C_3v63 --samples 40`, which run every row of each bench, so the read at both SAE edges. The worst of 80 values of each row, against the extracted run at the same corners:
+
+| Side, corners | Delay (ns) | Kickback (mV) | Energy (pJ) | Glitch (%) | Disabled current (nA) |
+|---|---|---|---|---|---|
+| Low R and C, ss_125C_2v97 and ss_n40C_2v97 | 1.661 / 1.721 | 5.35 / 5.30 | 0.803 / 0.801 | 2.48 / 0.73 | 0.561 |
+| As extracted, the same corners | 1.792 / 1.853 | 5.75 / 6.41 | 0.840 / 0.836 | 2.85 / 0.94 | 0.561 |
+| High R and C, ff_n40C_3v63 and ff_125C_3v63 | 1.147 / 1.188 | 8.08 / 8.21 | 1.703 / 1.744 | 4.06 / 3.67 | 3.135 |
+| As extracted, the same corners | 1.121 / 1.163 | 7.32 / 9.15 | 1.677 / 1.719 | 3.34 / 2.97 | 3.135 |
+
+Each pair of figures is 100 ps / 500 ps SAE edges. At the slow corners the low wiring reads 0.13 ns faster and draws less. At the fast corners the high wiring adds 0.026 pJ to the read energy, which misses its row either way, 0.8 mV of kickback at 100 ps (12 mV under the row) and 0.7 points of glitch; every other row keeps its margin, and the disabled current, an operating point, does not move. No case missed a row that the extracted run meets, so no new row or miss is listed. The slow corners with high R and C, the side on which the delay would move toward its row, were not run, as the plan names the crossings above.
 
 ## Planted faults
 
-The two faults of the specification's rows (architecture, Planted faults) are patches of the code that reads the design file or draws from it, rebuilt with `make views`. `input_width_halved` puts the gates of N1's two fingers in the top row of the input pair on the common source F, in the netlist and in the layout, so that they are dummies and N1 keeps half its W. `tail_shrunk` puts the foot at the kit's minimum W in one finger, 0.42 / 0.5 µm; the sized foot of 0.7 / 0.5 µm is not at minimum W, so the fault's description keeps its L. In a copy with each patch applied, drc and lvs pass (`signoff run signoff/sa_cross.toml --only drc,lvs,pex`), so both faults keep every device legal.
+The six `[[fault]]` entries of `signoff/sa_cross.toml` are patches in `tests/faults/` that signoff's faults check plants in a copy of the project and rebuilds. The two spec faults are aimed at the rows that the plan names, which the design now meets on its extracted netlist. In the extracted run:
 
-The plan aims them at the `offset` and `delay` rows. Both rows miss at `ss_125C_2v97` on the extracted netlist without a fault, and signoff's faults check counts a fault only where it turns a passing item into a failing one. Before choosing other rows, each fault was run with four samples a corner: `signoff sim signoff/sa_cross.toml offset --corner sf_n40C_3v63,tt_025C_3v30,ss_125C_2v97 --samples 4` and `signoff sim signoff/sa_cross.toml read --corner sf_125C_3v63,ss_125C_2v97,tt_025C_3v30,ff_125C_3v63 --samples 4`, each in a copy of commit 9982e48 (the read bench's 5 ps step) with the patch applied and `make views` run. The range of the four samples:
+| Fault | Rebuilt with | Aimed at | Caught |
+|---|---|---|---|
+| `input_width_halved`, the two fingers of N1 in the input pair's top row with their gates on F | `make views` | `spec:offset` | -136.4 mV at 3 sigma at `ff_125C_3v63`, 9 of the 10 bounds over the row |
+| `tail_shrunk`, every finger of the foot at the kit's minimum W and four times the design's L (2 × 0.42 / 2.0 µm) | `make views` | `spec:delay` | 3.375 ns at `ss_125C_2v97`, 80 of 200 reads over the row |
+| `output_bitline_short`, a met3 piece from DOUT's lane to BL's | `make layout` | `lvs:sa_cross` | "the ports BL and DOUT are shorted" |
+| `poly_spacing_cut`, a dummy gate 0.1 µm from the input pair's first gate | `make layout` | `drc:sa_cross_pair` | see below |
+| `guard_ring_missing` | `make layout` | `make check-layout` | "no p+ guard ring" |
+| `dummies_missing` | `make layout` | `make check-layout` | "no dummy" |
 
-| Fault | Corner | Offset 100 / 500 ps (mV) | Delay 100 / 500 ps (ns) | Glitch 100 / 500 ps (%) |
-|---|---|---|---|---|
-| input_width_halved | sf_n40C_3v63 | -93.7 to -70.4 / -98.9 to -72.8 | | |
-| input_width_halved | tt_025C_3v30 | -69.0 to -45.9 / -69.2 to -45.6 | | |
-| input_width_halved | ss_125C_2v97 | -1.4 to 14.3 / 63.3 to 79.2 | | |
-| tail_shrunk | sf_125C_3v63 | | 1.61 to 1.65 / 1.64 to 1.68 | 7.96 to 10.04 / 8.75 to 11.15 |
-| tail_shrunk | ss_125C_2v97 | | 2.39 to 2.45 / 2.48 to 2.53 | 4.08 to 4.13 / 3.74 to 3.80 |
-| tail_shrunk | tt_025C_3v30 | | 1.57 to 1.60 / 1.62 to 1.66 | 3.91 to 3.95 / 3.02 to 3.09 |
-| tail_shrunk | ff_125C_3v63 | | 1.54 to 1.57 / 1.58 to 1.61 | 5.63 to 6.97 / 5.74 to 7.17 |
+The extracted run counted 5 of 6: `poly_spacing_cut` moved the top row's left dummy, and with the input pair of this design that narrowed the pair cell, so the amplifier's QB lane missed the cell's track and the build failed, which signoff counts as no catch. The patch now moves the bottom row's left dummy, which leaves the cell's outline as it is; in a copy with it applied, `make layout` built and `signoff run signoff/sa_cross.toml --only drc` failed on poly.2 (0.21 µm poly spacing) among others. The CI run of the issue's closing note runs all six.
 
-Without a fault, the extracted netlist gives a mean offset of +26.9 / +72.7 mV at `ss_125C_2v97` and -1.6 / -1.5 mV at `tt_025C_3v30` (Symmetry, above), a delay of 2.58 ns at `ss_125C_2v97` (worst of 40), and a glitch of at most 5.71 / 6.46 % at `sf_125C_3v63`. So:
-
-- The halved N1 moves the offset by about -45 to -95 mV at `tt_025C_3v30` and `sf_n40C_3v63`, far outside the 35 mV row. At `ss_125C_2v97` it pulls against the drawn cell's own systematic offset and the four samples land inside the row with 100 ps edges; with 500 ps edges that corner's offset is set by the latch not resolving in time, with or without the fault. The entry is aimed at `offset_at_crossing`, the offset row at `sf_n40C_3v63`, which passes without the fault.
-- The weak foot reads faster than the sized foot at every corner run (the foot sweep of the sizing report shows the same on the schematic), so no delay row can catch it, whether or not the row passes; that survival is listed as `birsa:miss:fault_tail_shrunk_delay`. The weak foot lets DOUT rise in the read of a zero instead, which the glitch rows judge: the entry is aimed at `glitch_slow_sae_at_crossing` at `sf_125C_3v63`, where half the samples above are already over 10 %.
+`tail_shrunk` could not be drawn at first in this floorplan: its foot of 2 × 0.42 / 2.0 µm did not fit between the transmission gates at their own x, and the generator now moves them outward (The cell). Before the full run, `signoff sim signoff/sa_cross.toml read --corner ss_125C_2v97,tt_025C_3v30,sf_125C_3v63 --samples 4` in a copy with the patch applied gave delays up to 3.255 ns at `ss_125C_2v97`, 8 of 12 values over the row, and a glitch of 16 to 95 % at `sf_125C_3v63`. The fault no longer reads faster than the sized foot, as it did with a foot of one finger at 0.42 / 0.5 µm (finding E1), and `birsa:miss:fault_tail_shrunk_delay` is gone from `signoff/pending`.
 
 ## Simulation and CI time
 
-Extraction with wire resistance makes every run slower than the schematic's. The first drawn cell had 2,361 resistors, most of them in the supply meshes of tap strips under the rails and of densely contacted rings, and one offset search took 14.3 s against about 0.7 s on the schematic; with the supply nets merged in a copy of its netlist it took 4.2 s. The drawn cell has no tap strips, since the latch cells' rings tie the well and the substrate and rest on the rails, and its ring contacts stand at three times the minimum pitch: 934 resistors.
+The extracted run took 3,622 s on this 8-core machine, its spec check 2,076 s and its faults check 1,542 s of it, while the Monte Carlo, the passives probe and the schematic run shared the cores, so those times are longer than the run's alone. Each of its runs, timed from its deck to its log under that load, took 22.4 s on average for the 480 offset searches, 8.8 s for the 600 read transients and 1.8 s for the 240 operating points. The CI run of this study's commit on 2 cores is given in the issue's closing note, not here.
 
-The CI run of commit b55db8f (`.ci/run` on a clean clone, with an empty HOME, on this 8-core machine) took 824 s in all. signoff's spec check took 731 s of it, for 480 offset searches, 600 read transients and 240 operating points on the extracted netlist; drc, lvs and pex took 5 s. Before the layout, the CI run of commit d0d9cb0 took 350 s, of which the spec check on the schematic took 196 s for 440, 440 and 240 runs. The whole run stays under the 30 minutes that the issue allows on this machine.
-
-On 2 cores the spec check would take about four times as long, some 49 minutes, and the whole run some 52 minutes. That is under the plan's hard limit of 60 minutes, but over its budget of 20 minutes for signoff on `sa_cross` with its faults and of 45 minutes in all. This estimate was not run on 2 cores; the run of commit cee1bb9 below was.
-
-### With the planted faults
-
-The two spec faults (Planted faults, above) add runs on the extracted netlist to the faults check: 40 offset searches under `input_width_halved`, each about 17 s of one core because an offset of over 50 mV makes the search widen its range first, and 40 read transients under `tail_shrunk`. The CI run of commit cee1bb9, the commit that added them (`.ci/run` on a clean clone with an empty HOME, held by `taskset` to 6 of this machine's 8 cores while another CI run held the other 2), took 1,300 s: the spec check 847 s, for 480 offset searches (3,205 s of one core, 6.7 s each), 600 read transients (1,720 s, 2.9 s each) and 240 operating points (82 s), and the faults check 357 s, of which the runs under `input_width_halved` took 685 s of one core and those under `tail_shrunk` 242 s. The same commit gave 6 of 6 faults caught. A second CI run of commit cee1bb9, held by `taskset` to 2 cores at the same time, took 3,021 s (50 minutes): the spec check 2,502 s and the faults check 327 s, the rest 192 s.
-
-Two changes cut that time and leave the figures where they were:
-
-- The read bench's time step went from 5 to 10 ps in the same commit; ngspice still shortens its step at each edge. Each bench was run nominally on the netlist that signoff extracts, at `tt_025C_3v30`, `ss_125C_2v97`, `ff_125C_3v63`, `sf_125C_3v63` and `fs_125C_2v97` with 100 and 500 ps SAE edges, at both steps (a deck that signoff wrote, with the corner's model sections, the step and the edge set by hand, run outside CI at commit 9982e48). The largest differences of 10 ps from 5 ps were 0.013 % on the delay, 0.045 % on the kickback, 0.017 % on the energy, 0.046 % on the glitch and 0.012 % on the reset, and one run took 5.1 s against 8.7 s. On the schematic, at `tt_025C_3v30`, `sf_125C_3v63` and `ff_125C_3v63`, the kickback, a shorter spike there, read up to 2.0 % low and the glitch up to 0.55 % low; on the schematic, the read bench serves only `make design` and the bench tests, and the design file that `make design` wrote with the 10 ps step kept every size (sa_cross sizing report, Foot). A 20 ps step gave 0.4 % on the extracted netlist but 9.8 % low on the schematic's kickback, and was not taken. A 20 ps step of the offset bench gave the same offset as 10 ps in six of seven extracted samples, but it moved the schematic's offsets enough that `make design` chose another input pair, load pair and foot (the offset target gave way), so the offset bench keeps its 10 ps step.
-- signoff runs ngspice with its KLU solver (`[spice] options = "klu"` in `signoff/sa_cross.toml`), which solves the same equations as the default solver. `signoff run signoff/sa_cross.toml` with KLU, at the tree of commit cee1bb9 with that line added, held to 6 cores, gave every offset of the 480 searches equal to the CI run of commit cee1bb9, and every other value within 0.016 % (0.11 ps of delay, 0.00015 pJ of energy). Its spec check took 480 s: the offset searches took 1,763 s of one core (3.7 s each) and the read transients 962 s (1.6 s each). Its faults check took 195 s, with 362 and 137 s of one core under `input_width_halved` and `tail_shrunk`, and caught 6 of 6 with the same figures as the CI run. Birsa's own runs (`make design`) keep the default solver.
-
-The CI run of commit f41bf32, the commit that chose KLU, held to 6 cores, took 738 s: the spec check 449 s and the faults check 193 s. Its spec check took 2,694 s of the 6 cores, against 5,082 s for commit cee1bb9, so on 2 cores we expect that check to take some 23 minutes and the whole run some 29 minutes, within the plan's 45 minutes in all but over its 20 minutes for signoff on `sa_cross` with its faults. This 2-core figure is an estimate from the time of one core; it had not been run when this section was written.
+The drawn cell's extraction holds 1,181 resistors and 290 capacitors, against 934 resistors in the previous floorplan.
 
 ## Not run
 
-- On the extracted netlist the read and idle benches were run at the seven corners of the Crossings table and the offset bench at two crossings; the other crossings of the sizing report were run on the schematic only.
-- The ramp bench was not run on the extracted netlist, so the sense-enable delay of the design file is the schematic's.
-- No figure was separated by net or by device here; the sa_cross sizing report (Wiring seen by the sizing, Where the read energy goes) gives the wiring of each net and the read energy of each supply group of this cell.
-- The first drawn cell and the probes on its netlist are not committed; their figures are given for the reasons above and named by their command only.
+- The search was not run to a fixed point: the design is search B's choice with one size held, and searches C, D and a fifth moved on to larger devices (Closing the loop).
+- The ramp bench was not run on the extracted netlist; the sense-enable delay of the design file is that of the back-annotated schematic.
+- The circuit variants were not ranked again on the extraction of the drawn variant; only the drawn variant was sized on its extraction.
+- Searches A, C and D, the fifth search and attempt 2 are not committed; their figures are given for the reasons above and named by their command.

@@ -1,18 +1,22 @@
 # sa_cross sizing report
 
-The drawn `sa_cross` has an input pair of 4 fingers of 0.6/0.8 µm a device, a load pair of 4 fingers of 0.9/0.6 µm, a foot of 0.7/0.5 µm, a head of 2.0/0.5 µm and enable inverters of 1.4/0.5 µm. The pairs and the foot were chosen by the sizing step at commit 6b742c5, before it saw the wiring, and the head and enable inverters are twice the first hand sizes. On its extracted netlist the cell misses the read energy at every corner, and the delay and offset at `ss_125C_2v97`. The sizing step now lays the wiring of the cell's own extraction over the schematic in every deck, splits the read energy by supply group, and can size every role. This report gives what the wiring costs, where the energy goes, and a study of variants of the enable and output path, each sized in every role on an estimate of its own wiring, which names the circuit that the next layout draws.
+The drawn `sa_cross` is the circuit variant `short_enable` (Circuit variants, below), in the floorplan of the sa_cross layout study. Its sizes are those of `design/sa_cross.chosen.toml`: an input pair of 4 fingers of 0.42/0.7 µm a device, a load pair of 8 fingers of 1.6/0.6 µm, transmission gates of 1.0/0.5 (nMOS) and 0.42/0.5 µm (pMOS), a foot and a head of 2 fingers of 0.42/0.5 µm, an SAE inverter of 1.0/0.5 (nMOS) and 1.0/0.5 µm (pMOS), NAND gates of 1.0/0.5 (nMOS) and 0.5/0.5 µm (pMOS), and output inverters of 0.42/0.5 (nMOS) and 2.0/0.5 µm (pMOS). Every role but the SAE inverter's pMOS was chosen by a search of every role (`make search`) on the wiring file of the drawn cell's own extraction; that pMOS stands at 1.0 µm against the search's 0.42 µm, for a tail of mismatch samples that the search's nominal runs do not see. The layout study (Closing the loop) gives the searches, why this one was taken, and the rows on the extracted netlist.
 
-`design/sa_cross.start.toml` sizes no role of the drawn cell, so `make` keeps its sizes and its layout. It still measures the offset sensitivities, the rows and the sense-enable delay with the extracted wiring, and `design/sa_cross.toml` holds those figures. The earlier sizings are kept below, where they explain the drawn sizes.
+`make` does not search: it measures the chosen sizes again from `design/sa_cross.chosen.toml`, which sizes no role, and writes the offset sensitivities, the rows and the sense-enable delay with the extracted wiring into `design/sa_cross.toml`. The search's own record, with the sweeps of its last pass, is `design/sa_cross.search.toml`. The earlier sizings are kept below, where they explain the variant study and the sizing step.
+
+The design file (`design/sa_cross.toml`, from the measurement of `make`) gives for the chosen sizes, nominal, with the wiring: mean plus 3 hand sigma 24.92 mV against the 26.25 mV target (24.65 mV as the search saw it with `enable_p` at 0.42 µm), the read energy at `ff_125C_3v63` 1.584 pJ with 100 ps and 1.625 pJ with 500 ps edges (1.592 and 1.620 pJ in the search), a worst nominal delay of 1.589 ns (1.650 ns with 500 ps edges), over the 1.5 ns that 25 % of margin leaves under the 2 ns row, and a sense-enable delay of 1.426 ns at `fs_125C_2v97`.
 
 Runs named below:
 
-- The design file of the drawn cell: `make design` (`birsa size sa_cross --bitline-cap 0.3p --precharge 0.5 --yield-sigma 3 --read-current 50u`) at commit 65476ff, with `design/sa_cross.wiring.toml`.
-- The extracted reads: `signoff sim signoff/sa_cross.toml read --corner ff_125C_3v63,ss_125C_2v97 --samples 0`, with and without `--at tedge=500p`, on the same tree, whose layout is that of commit 17ccc2f.
-- The energy split: `birsa energy sa_cross --corner C [--tedge 500p] [--no-wiring]` on the same tree.
-- The variant study: `make variants` on the same tree, which sizes each variant in `design/variants/` and writes the table with `birsa variants`.
-- The sizings of commit 6b742c5 and the schematic run `signoff run build/sa_cross_schematic.toml` at that commit, a copy of `signoff/sa_cross.toml` whose only change sets the layout of `sa_cross` aside (`layout = ""`), for the sections from Mismatch fit on that say so.
+- The search: `birsa size sa_cross --bitline-cap 0.3p --precharge 0.5 --yield-sigma 3 --read-current 50u --circuit short_enable --out FILE --chosen FILE` from `design/sa_cross.start.toml` with `design/sa_cross.wiring.toml`, outside CI, on the tree that led to commit bc20b77; its record is `design/sa_cross.search.toml`.
+- The design file of the drawn cell: `make design` on the same tree, which measures `design/sa_cross.chosen.toml` again.
+- The energy split of the drawn cell: `birsa energy sa_cross --corner ff_125C_3v63 --tedge 500p [--no-wiring]` on the same tree (sa_cross layout study, Read energy).
+- For the sections from Wiring seen by the sizing to Circuit variants, the design file, the extracted reads, the energy split and the variant study of commit 65476ff, the tree of the previous drawing, with its own wiring file; for the sections from Mismatch fit on that say so, the sizings of commit 6b742c5 and its schematic run.
 
 ## Wiring seen by the sizing
+
+This section and the next two give the previous drawing of commit 65476ff, whose wiring file then held its own extraction.
+
 
 `birsa wiring sa_cross` reads the netlist that `signoff extract` writes for the drawn cell, sums the capacitance between each pair of nets over the pieces of each net (`NET__*`), merges the pieces of the rails, and leaves out the 31.6 fF between VDD and VSS. `design/sa_cross.wiring.toml` holds 112 pairs of nets and 95.0 fF, which with the rails' 31.6 fF is signoff's 126.6 fF. Each net's total, with the rails' share of each net counted on the net:
 
