@@ -28,7 +28,7 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
    * - Offset search clips at its range, so a halved input device gives equal samples and no catch
      - high
      - The search doubles its range from ±50 mV up to ±VDD/2 and prints nothing when it can't bracket
-     - ``test_offset_with_150_mv_in_series_with_bl``, ``test_offset_with_150_mv_in_series_with_blb``, ``test_offset_search_that_never_flips_gives_no_figure``; the ``input_width_halved`` fault in the CI run, which signoff's faults check counts as caught by ``offset`` (sa_cross layout study, Planted faults), because the ``offset`` row that the plan names already misses at ``ss_125C_2v97`` on the extracted netlist and can count no catch
+     - ``test_offset_with_150_mv_in_series_with_bl``, ``test_offset_with_150_mv_in_series_with_blb``, ``test_offset_search_that_never_flips_gives_no_figure``; the ``input_width_halved`` fault in the CI run, which signoff's faults check counts as caught by ``offset_at_crossing`` (sa_cross layout study, Planted faults), because the ``offset`` row that the plan names already misses at ``ss_125C_2v97`` on the extracted netlist and can count no catch
    * - CI ran sign-off twice, and own checks before their input existed
      - low
      - ``make test`` runs the tests, ``signoff run`` and the checks that read its report once each and in that order, and ``.ci/run`` calls ``make`` and ``make test`` once
@@ -72,7 +72,7 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
    * - Both spec faults break when the sizer changes its output, and a halved finger can fall below the kit's minimum width
      - medium
      - The patches are written against the code that reads the design file, with dummies for half the input fingers and the foot at the kit's minimum W
-     - ``input_width_halved`` and ``tail_shrunk`` are ``[[fault]]`` entries built with ``make views``, whose patches change the netlist writer, the layout generator and the design file's reader; signoff's faults check catches them by the ``offset`` and ``delay`` rows that the plan names, in the CI run (sa_cross layout study, Planted faults); before the drawn cell met those rows, by ``offset_at_crossing`` and ``glitch_slow_sae_at_crossing``, since the ``offset`` and ``delay`` rows that the plan names then missed on the extracted netlist. ``tail_shrunk`` survives every delay row, listed as ``birsa:miss:fault_tail_shrunk_delay`` (see the planted-fault case below). The four faults of the layout (``output_bitline_short``, ``poly_spacing_cut``, ``guard_ring_missing``, ``dummies_missing``) are ``[[fault]]`` entries whose patches change the generators, not the sized file, and signoff's faults check catches each in the CI run
+     - ``input_width_halved`` and ``tail_shrunk`` are ``[[fault]]`` entries built with ``make views``, whose patches change the netlist writer, the layout generator and the design file's reader; signoff's faults check catches ``tail_shrunk`` by the ``delay`` row that the plan names and ``input_width_halved`` by ``offset_at_crossing``, in the CI run (sa_cross layout study, Planted faults); before the drawn cell met the plan's rows, by ``offset_at_crossing`` and ``glitch_slow_sae_at_crossing``, since the ``offset`` and ``delay`` rows that the plan names then missed on the extracted netlist. ``tail_shrunk`` survives every delay row, listed as ``birsa:miss:fault_tail_shrunk_delay`` (see the planted-fault case below). The four faults of the layout (``output_bitline_short``, ``poly_spacing_cut``, ``guard_ring_missing``, ``dummies_missing``) are ``[[fault]]`` entries whose patches change the generators, not the sized file, and signoff's faults check catches each in the CI run
    * - Second review: the sense-enable delay is timed to the bitline swing, but the latch nodes lag behind it (56 mV of latch split at a 100 mV bitline split, 0.29 ns behind, at ``ss_125C_2v97``)
      - high
      - The sense-enable delay is the time until Q minus QB reaches the required swing, from the ramp bench at the slowest corner
@@ -107,7 +107,7 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
      - The CI time, given in the sa_cross layout study
    * - Planted-fault review: the rows that the plan names for ``input_width_halved`` (``offset``) and ``tail_shrunk`` (``delay``) already miss at ``ss_125C_2v97`` on the extracted netlist, and signoff counts a fault only where it turns a passing item into a failing one, so no catch could be counted on them
      - medium
-     - Each fault was aimed at a row of the same bench that passed, at a crossing kept in the configuration, until ``sa_cross:spec:offset`` and ``sa_cross:spec:delay`` were met on the compact floorplan; both are now aimed at the plan's rows
+     - Each fault was aimed at a row of the same bench that passed, at a crossing kept in the configuration, until ``sa_cross:spec:offset`` and ``sa_cross:spec:delay`` were met on the compact floorplan. ``tail_shrunk`` is now aimed at ``delay``; ``input_width_halved`` stays at ``offset_at_crossing``, because signoff simulates the whole row under a fault and the plan's ``offset`` row kept a CI run on 2 cores in its faults check past 56 minutes
      - signoff's faults check in the CI run (sa_cross layout study, Planted faults)
    * - Planted-fault review: the foot of ``tail_shrunk`` (0.42 / 0.5 µm, the kit's minimum W with the sized L, since the sized foot of 0.7 / 0.5 µm is not at minimum W) reads faster than the sized foot on the extracted netlist (2.39 to 2.45 ns against 2.58 ns at ``ss_125C_2v97``), so no delay row can catch it, while DOUT rises to 13.4 % of VDD in the read of a zero at ``sf_125C_3v63`` with 500 ps edges
      - medium

@@ -68,7 +68,7 @@ The variants of the enable and output path are in `birsa/netlist.py` (`VARIANTS`
 
 ## Planted faults
 
-`signoff/sa_cross.toml` lists six `[[fault]]` entries, each a patch in `tests/faults/` whose first lines say that it is a deliberate test bug, which signoff's faults check plants in a copy of the project and rebuilds. Four change the layout generators and are rebuilt with `make layout`: `output_bitline_short` (a met3 piece from DOUT's lane to BL's, which LVS must catch), `poly_spacing_cut` (a dummy gate 0.1 um from the input pair's first gate, which DRC must catch), and `guard_ring_missing` and `dummies_missing`, which `make check-layout` must catch. Two are rebuilt with `make views`, and their patches change the code that reads the design file or draws from it, not `design/sa_cross.toml`, so that they still apply after `birsa size` writes new sizes: `input_width_halved` (the two fingers of input device N1 in the pair's top row get their gate on the common source, in the netlist and the layout, so N1 keeps half its W), aimed at the `offset` row, and `tail_shrunk` (every finger of the foot at the kit's minimum W and four times the design's L), aimed at the `delay` row, as the plan names them.
+`signoff/sa_cross.toml` lists six `[[fault]]` entries, each a patch in `tests/faults/` whose first lines say that it is a deliberate test bug, which signoff's faults check plants in a copy of the project and rebuilds. Four change the layout generators and are rebuilt with `make layout`: `output_bitline_short` (a met3 piece from DOUT's lane to BL's, which LVS must catch), `poly_spacing_cut` (a dummy gate 0.1 um from the input pair's first gate, which DRC must catch), and `guard_ring_missing` and `dummies_missing`, which `make check-layout` must catch. Two are rebuilt with `make views`, and their patches change the code that reads the design file or draws from it, not `design/sa_cross.toml`, so that they still apply after `birsa size` writes new sizes: `input_width_halved` (the two fingers of input device N1 in the pair's top row get their gate on the common source, in the netlist and the layout, so N1 keeps half its W), aimed at the offset row at the crossing `sf_n40C_3v63` (`offset_at_crossing`), and `tail_shrunk` (every finger of the foot at the kit's minimum W and four times the design's L), aimed at the `delay` row as the plan names it. signoff simulates the whole row that a fault is aimed at, and the plan's `offset` row under `input_width_halved` kept a CI run on 2 cores in its faults check past 56 minutes (sa_cross layout study, Planted faults).
 
 ## Benches
 

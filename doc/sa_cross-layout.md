@@ -4,7 +4,7 @@
 
 Runs named below:
 
-- The extracted run: `signoff run signoff/sa_cross.toml` on this 8-core machine, on the tree of commit bc20b77 before it was committed, which differed from it only in the `poly_spacing_cut` patch and `signoff/pending` (Planted faults). Its spec figures equal those of an earlier `signoff run signoff/sa_cross.toml --only drawn,spec` of the same design on the same tree.
+- The extracted run: `signoff run signoff/sa_cross.toml` on this 8-core machine, on the tree of commit bc20b77 before it was committed, which differed from it in the `poly_spacing_cut` patch (Planted faults), `signoff/pending` and the comments of two test cases. Its `spec/values.csv` equals, value for value, that of an earlier `signoff run signoff/sa_cross.toml --only drawn,spec` of the same design.
 - The schematic run: `signoff run build/sa_cross_schematic.toml --only spec` on the same tree, a copy of `signoff/sa_cross.toml` whose only change sets the layout of `sa_cross` aside (`layout = ""` in its `[[cell]]` table), so that every row runs on the schematic.
 - The searches of Closing the loop: `birsa size sa_cross --bitline-cap 0.3p --precharge 0.5 --yield-sigma 3 --read-current 50u --circuit short_enable` with the start files named there, each into a scratch design file, and `signoff run signoff/sa_cross.toml --only drawn,spec` on the drawing of each of the three attempts, all outside CI on the trees that led to commit bc20b77.
 - The Monte Carlo, the passives probe and the faults' probe, each outside CI on the same tree, with the commands given in their sections.
@@ -228,7 +228,7 @@ Each pair of figures is 100 ps / 500 ps SAE edges. At the slow corners the low w
 
 ## Planted faults
 
-The six `[[fault]]` entries of `signoff/sa_cross.toml` are patches in `tests/faults/` that signoff's faults check plants in a copy of the project and rebuilds. The two spec faults are aimed at the rows that the plan names, which the design now meets on its extracted netlist. In the extracted run:
+The six `[[fault]]` entries of `signoff/sa_cross.toml` are patches in `tests/faults/` that signoff's faults check plants in a copy of the project and rebuilds. The design now meets both rows that the plan names for the two spec faults on its extracted netlist, and the extracted run aimed both faults at them. In that run:
 
 | Fault | Rebuilt with | Aimed at | Caught |
 |---|---|---|---|
@@ -239,13 +239,13 @@ The six `[[fault]]` entries of `signoff/sa_cross.toml` are patches in `tests/fau
 | `guard_ring_missing` | `make layout` | `make check-layout` | "no p+ guard ring" |
 | `dummies_missing` | `make layout` | `make check-layout` | "no dummy" |
 
-The extracted run counted 5 of 6: `poly_spacing_cut` moved the top row's left dummy, and with the input pair of this design that narrowed the pair cell, so the amplifier's QB lane missed the cell's track and the build failed, which signoff counts as no catch. The patch now moves the bottom row's left dummy, which leaves the cell's outline as it is; in a copy with it applied, `make layout` built and `signoff run signoff/sa_cross.toml --only drc` failed on poly.2 (0.21 µm poly spacing) among others. The CI run of the issue's closing note runs all six.
+The extracted run counted 5 of 6: `poly_spacing_cut` moved the top row's left dummy, and with the input pair of this design that narrowed the pair cell, so the amplifier's QB lane missed the cell's track and the build failed, which signoff counts as no catch. The patch now moves the bottom row's left dummy, which leaves the cell's outline as it is; in a copy with it applied, `make layout` built and `signoff run signoff/sa_cross.toml --only drc` failed on poly.2 (0.21 µm poly spacing) among others. signoff simulates the whole row that a fault is aimed at: under `input_width_halved` the plan's `offset` row is 200 offset searches on the extracted netlist at 5.6 s of one core each, or more where the offset is large. `.ci/run` on a clean clone of commit bb95a19, with an empty HOME and held by `taskset` to 2 of this machine's cores, with the faults as above, was still in the faults check after 56 minutes, under `input_width_halved`, and was stopped. `input_width_halved` is therefore aimed at `offset_at_crossing`, the offset row at `sf_n40C_3v63`, 40 searches. The same CI run of that commit with only this change, on 2 other cores at the same time, took 2,943 s: the spec check 2,196 s and the faults check 588 s, with 6 of 6 caught, `input_width_halved` by -127.0 mV at 3 sigma at `sf_n40C_3v63` and `tail_shrunk` by 3.375 ns at `ss_125C_2v97`. `tail_shrunk` stays aimed at `delay`, 200 reads at 2.6 s of one core each.
 
 `tail_shrunk` could not be drawn at first in this floorplan: its foot of 2 × 0.42 / 2.0 µm did not fit between the transmission gates at their own x, and the generator now moves them outward (The cell). Before the full run, `signoff sim signoff/sa_cross.toml read --corner ss_125C_2v97,tt_025C_3v30,sf_125C_3v63 --samples 4` in a copy with the patch applied gave delays up to 3.255 ns at `ss_125C_2v97`, 8 of 12 values over the row, and a glitch of 16 to 95 % at `sf_125C_3v63`. The fault no longer reads faster than the sized foot, as it did with a foot of one finger at 0.42 / 0.5 µm (finding E1), and `birsa:miss:fault_tail_shrunk_delay` is gone from `signoff/pending`.
 
 ## Simulation and CI time
 
-The extracted run took 3,622 s on this 8-core machine, its spec check 2,076 s and its faults check 1,542 s of it, while the Monte Carlo, the passives probe and the schematic run shared the cores, so those times are longer than the run's alone. Each of its runs, timed from its deck to its log under that load, took 22.4 s on average for the 480 offset searches, 8.8 s for the 600 read transients and 1.8 s for the 240 operating points. The CI run of this study's commit on 2 cores is given in the issue's closing note, not here.
+The extracted run took 3,622 s on this 8-core machine, its spec check 2,076 s and its faults check 1,542 s of it, while the Monte Carlo, the passives probe and the schematic run shared the cores, so those times are longer than the run's alone. Each of its runs, timed from its deck to its log under that load, took 22.4 s on average for the 480 offset searches, 8.8 s for the 600 read transients and 1.8 s for the 240 operating points. The CI run on 2 cores is in Planted faults above: 2,943 s, 49 minutes, under the plan's hard limit of 60 minutes but over its budget of 45 minutes in all and of 20 minutes for signoff on `sa_cross` with its faults (the spec check alone took 37 minutes).
 
 The drawn cell's extraction holds 1,181 resistors and 290 capacitors, against 934 resistors in the previous floorplan.
 
