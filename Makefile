@@ -5,18 +5,26 @@ BIRSA = $(PYTHON) -m birsa.cli
 DESIGN = design/sa_cross.toml
 SIZING = --bitline-cap 0.3p --precharge 0.5 --yield-sigma 3 --read-current 50u
 CIRCUIT = short_enable
-SIZED = build/design/mismatch.toml build/design/sa_cross.toml
+SIZED = build/design/mismatch.toml build/design/sa_cross.toml build/design/sa_mirror.toml
 CHOSEN = design/sa_cross.chosen.toml
 CELLS = sa_cross sa_cross_pair sa_cross_load
 
-NETLISTS = $(CELLS:%=cells/%.spice)
-LAYOUTS = $(CELLS:%=build/gds/%.gds)
+# The current-mirror amplifier, whose pair cells alone are drawn so far
+MIRROR = design/sa_mirror.toml
+MIRROR_CHOSEN = design/sa_mirror.chosen.toml
+MIRROR_CELLS = sa_mirror sa_mirror_pair sa_mirror_load
+MIRROR_DRAWN = sa_mirror_pair sa_mirror_load
+MIRROR_BENCHES = $(patsubst benches/%,build/benches/sa_mirror/%,$(wildcard benches/*.sp))
+
+NETLISTS = $(CELLS:%=cells/%.spice) $(MIRROR_CELLS:%=cells/%.spice)
+LAYOUTS = $(CELLS:%=build/gds/%.gds) $(MIRROR_DRAWN:%=build/gds/%.gds)
 SOURCES = $(wildcard birsa/*.py birsa/layout/*.py birsa/sizing/*.py)
 VARIANTS = sa_cross late_enable nor_output short_enable bitline_input
 
-.PHONY: all views netlists layout sizing search design wiring variants test check-layout extract study layout-study clean
+.PHONY: all views netlists layout benches sizing search search-mirror design wiring variants test check-layout extract study \
+  mirror-study layout-study clean
 
-all: sizing views
+all: sizing views benches
 
 # VIRTUAL ENVIRONMENT, NEW WHEN MISSING OR OLDER THAN pyproject.toml
 $(INSTALLED): pyproject.toml
@@ -47,10 +55,22 @@ search: build/design/mismatch.toml | $(INSTALLED)
 	  --mismatch build/design/mismatch.toml --out build/design/sa_cross.search.toml \
 	  --chosen build/design/sa_cross.chosen.toml
 
-# Takes the build's measurement of $(CHOSEN) into the committed design files
+# The same two steps for sa_mirror, on the estimate of its wiring: the
+# search, outside CI, takes some 10 minutes on 8 cores (sa_mirror sizing
+# report), and the build measures $(MIRROR_CHOSEN) again
+build/design/sa_mirror.toml: build/design/mismatch.toml $(MIRROR_CHOSEN) design/sa_mirror.wiring.toml \
+  $(wildcard benches/*.sp) signoff/sa_mirror.toml $(SOURCES) | $(INSTALLED)
+	$(BIRSA) size sa_mirror $(SIZING) --start $(MIRROR_CHOSEN) --mismatch build/design/mismatch.toml --out $@
+
+search-mirror: build/design/mismatch.toml | $(INSTALLED)
+	$(BIRSA) size sa_mirror $(SIZING) --mismatch build/design/mismatch.toml \
+	  --out build/design/sa_mirror.search.toml --chosen build/design/sa_mirror.chosen.toml
+
+# Takes the build's measurement of both chosen files into the committed design files
 design: $(SIZED)
 	cp build/design/mismatch.toml design/mismatch.toml
 	cp build/design/sa_cross.toml design/sa_cross.toml
+	cp build/design/sa_mirror.toml design/sa_mirror.toml
 
 # Wiring of the drawn cell, from signoff's extraction of the present layout.
 # Outside CI: run after a change of the layout, then size and commit both.
@@ -81,6 +101,21 @@ cells/%.spice: $(DESIGN) $(SOURCES) | $(INSTALLED)
 build/gds/%.gds: $(DESIGN) $(SOURCES) | $(INSTALLED)
 	$(BIRSA) layout $* --design $(DESIGN)
 
+$(MIRROR_CELLS:%=cells/%.spice): cells/%.spice: $(MIRROR) $(SOURCES) | $(INSTALLED)
+	$(BIRSA) netlist $* --design $(MIRROR)
+
+$(MIRROR_DRAWN:%=build/gds/%.gds): build/gds/%.gds: $(MIRROR) $(SOURCES) | $(INSTALLED)
+	$(BIRSA) layout $* --design $(MIRROR)
+
+# signoff's decks of sa_mirror: the benches of sa_cross with the cell's name
+# in the title and instance lines
+benches: $(MIRROR_BENCHES)
+
+build/benches/sa_mirror/%.sp: benches/%.sp
+	mkdir -p $(@D)
+	sed -e '1s/^\* sa_cross /* sa_mirror /' -e 's/^\(Xdut BL BLB SAE DOUT VDD VSS\) sa_cross$$/\1 sa_mirror/' $< > $@
+	grep -q '^Xdut BL BLB SAE DOUT VDD VSS sa_mirror$$' $@
+
 # UNIT TESTS, OWN CHECKS OF THE BUILT VIEWS, SIGN-OFF, THE CHECKS OF ITS REPORT AND EXTRACTED NETLISTS
 test: all | $(INSTALLED)
 	status=0; \
@@ -89,7 +124,9 @@ test: all | $(INSTALLED)
 	$(MAKE) --no-print-directory check-layout || status=1; \
 	$(BIRSA) energy sa_cross --corner ff_125C_3v63 --tedge 500p || status=1; \
 	signoff run signoff/sa_cross.toml || status=1; \
+	signoff run signoff/sa_mirror.toml || status=1; \
 	$(BIRSA) check offset sa_cross || status=1; \
+	$(BIRSA) check offset sa_mirror || status=1; \
 	$(MAKE) --no-print-directory extract || status=1; \
 	$(BIRSA) check wiring sa_cross || status=1; \
 	exit $$status
@@ -106,6 +143,11 @@ study: | $(INSTALLED)
 	$(BIRSA) study --config signoff/sa_cross.toml --values build/signoff/sa_cross/spec/values.csv \
 	  --source "signoff run signoff/sa_cross.toml at commit $$(git rev-parse --short HEAD)" \
 	  --out build/study/sa_cross-schematic-table.md
+
+mirror-study: | $(INSTALLED)
+	$(BIRSA) study --config signoff/sa_mirror.toml --values build/signoff/sa_mirror/spec/values.csv \
+	  --source "signoff run signoff/sa_mirror.toml at commit $$(git rev-parse --short HEAD)" \
+	  --out build/study/sa_mirror-schematic-table.md
 
 # Layout study, outside CI: SCHEMATIC and EXTRACTED are the spec/ folders of
 # a signoff run on the schematic and one on the extracted netlist, and

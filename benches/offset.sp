@@ -17,13 +17,17 @@ Cdout DOUT 0 10f
 * before SAE falls. The search widens from +-50 mV by doubling up to
 * +-VDD/2, then bisects to 0.1 mV. Results are kept in set variables,
 * because each trial opens a new plot.
+* Each trial steps at 50 ps at most, not 10 ps: on the extracted sa_cross at
+* ss_125C_2v97 and ff_125C_3v63, 40 samples at both SAE edges gave every
+* 3-sigma bound within 0.1 mV of the 10 ps step in about 60 % of the time
+* (sa_cross layout study, Simulation and CI time).
 set span = 0.05
 set bracketed = 0
 set widest = 0
 while $bracketed = 0
   alterparam split = $span
   reset
-  tran 10p 3.55n
+  tran 50p 3.55n
   meas tran decide_high find v(DOUT) at=3.5n
   let limit = v(VDD)[0] / 2
   let high_one = decide_high gt limit
@@ -31,7 +35,7 @@ while $bracketed = 0
   set limit = "$&limit"
   alterparam split = -$span
   reset
-  tran 10p 3.55n
+  tran 50p 3.55n
   meas tran decide_low find v(DOUT) at=3.5n
   let low_one = decide_low gt $limit
   set low_one = "$&low_one"
@@ -61,7 +65,7 @@ if $bracketed = 1
     set middle = "$&middle"
     alterparam split = $middle
     reset
-    tran 10p 3.55n
+    tran 50p 3.55n
     meas tran decide_middle find v(DOUT) at=3.5n
     let middle_one = decide_middle gt $limit
     if middle_one = $low_decision

@@ -5,7 +5,7 @@ from pathlib import Path
 from birsa import design, netlist
 from birsa.design import DesignError
 
-DESIGN = {cell: "design/sa_cross.toml" for cell in netlist.CELLS}
+DESIGN = {cell: f"design/{netlist.amplifier_of(cell)}.toml" for cell in netlist.CELLS}
 
 
 def _cell(name):
@@ -61,9 +61,16 @@ def _study(args):
 def _size(args):
     from birsa import sizing
 
-    _cell(args.cell)
-    if args.cell != "sa_cross":
-        raise DesignError(f"birsa size has no sizing step for {args.cell}")
+    cell = _cell(args.cell)
+    if cell not in netlist.AMPLIFIERS:
+        raise DesignError(f"birsa size has no sizing step for {cell}")
+    args.circuit = args.circuit or cell
+    if netlist.cell_of(args.circuit) != cell:
+        raise DesignError(f"circuit {args.circuit} is not a circuit of {cell}")
+    args.start = args.start or f"design/{cell}.start.toml"
+    args.config = args.config or f"signoff/{cell}.toml"
+    args.wiring = args.wiring or f"design/{cell}.wiring.toml"
+    args.out = args.out or f"design/{cell}.toml"
     settings = sizing.Settings(*(sizing.parse_value(value) for value in
                                  (args.bitline_cap, args.precharge, args.yield_sigma, args.read_current)))
     # One folder of runs for each output file, so that two sizings never share one
@@ -88,11 +95,14 @@ def _size(args):
 def _montecarlo(args):
     from birsa import montecarlo, sizing
 
-    _cell(args.cell)
-    if args.cell != "sa_cross":
-        raise DesignError(f"birsa montecarlo has no offset bench for {args.cell}")
+    cell = _cell(args.cell)
+    if cell not in netlist.AMPLIFIERS:
+        raise DesignError(f"birsa montecarlo has no offset bench for {cell}")
+    design_path = Path(args.design or f"design/{cell}.toml")
+    if netlist.cell_of(design.circuit(design_path, cell)) != cell:
+        raise DesignError(f"design file {design_path} is not a design of {cell}")
     settings = sizing.Settings(*(sizing.parse_value(value) for value in (args.bitline_cap, args.precharge, "3")))
-    print(montecarlo.offset_report(Path(args.design), args.corner, args.samples, args.first_seed, settings,
+    print(montecarlo.offset_report(design_path, args.corner, args.samples, args.first_seed, settings, Path(f"signoff/{cell}.toml"),
                                    wiring_path=Path(args.wiring) if args.wiring else None,
                                    netlist_path=Path(args.netlist) if args.netlist else None))
 
@@ -130,8 +140,11 @@ def _check_layout(args):
 def _check_offset(args):
     from birsa.checks import offset
 
-    _cell(args.cell)
-    print(offset.check(args.cell, Path(args.design), Path(args.config), Path(args.values)))
+    cell = _cell(args.cell)
+    design_path = args.design or f"design/{cell}.toml"
+    config = args.config or f"signoff/{cell}.toml"
+    values = args.values or f"build/signoff/{cell}/spec/values.csv"
+    print(offset.check(cell, Path(design_path), Path(config), Path(values)))
 
 
 def _check_wiring(args):
@@ -217,12 +230,12 @@ def main(argv=None):
     command.add_argument("--precharge", required=True, help="bitline precharge as a fraction of VDD")
     command.add_argument("--yield-sigma", required=True, help="sigmas of offset that the row must hold")
     command.add_argument("--read-current", required=True, help="bitcell read current, such as 50u")
-    command.add_argument("--start", default="design/sa_cross.start.toml", help="sizes that the step starts from")
+    command.add_argument("--start", help="sizes that the step starts from (default: design/CELL.start.toml)")
     command.add_argument("--mismatch", default="design/mismatch.toml", help="file written by birsa mismatch")
-    command.add_argument("--config", default="signoff/sa_cross.toml", help="signoff configuration with the rows")
-    command.add_argument("--wiring", default="design/sa_cross.wiring.toml", help="wiring file laid over the schematic")
-    command.add_argument("--circuit", default="sa_cross", help="the amplifier or a variant of its enable and output path")
-    command.add_argument("--out", default="design/sa_cross.toml", help="output design file")
+    command.add_argument("--config", help="signoff configuration with the rows (default: signoff/CELL.toml)")
+    command.add_argument("--wiring", help="wiring file laid over the schematic (default: design/CELL.wiring.toml)")
+    command.add_argument("--circuit", help="the amplifier (the default) or a variant of its enable and output path")
+    command.add_argument("--out", help="output design file (default: design/CELL.toml)")
     command.add_argument("--chosen", help="also write a start file that holds the chosen sizes and sizes no role")
     command.set_defaults(handler=_size)
 
@@ -231,7 +244,7 @@ def main(argv=None):
     command.add_argument("--corner", required=True)
     command.add_argument("--samples", type=int, required=True)
     command.add_argument("--first-seed", type=int, required=True, help="seeds run from here, one a sample")
-    command.add_argument("--design", default="design/sa_cross.toml", help="design file")
+    command.add_argument("--design", help="design file (default: design/CELL.toml)")
     command.add_argument("--bitline-cap", default="0.3p")
     command.add_argument("--precharge", default="0.5")
     command.add_argument("--wiring", help="wiring file laid over the schematic (default: none)")
@@ -294,9 +307,9 @@ def main(argv=None):
 
     command = checks.add_parser("offset", help="hand offset sigma against signoff's Monte Carlo sigma")
     command.add_argument("cell")
-    command.add_argument("--design", default="design/sa_cross.toml", help="sized design file")
-    command.add_argument("--config", default="signoff/sa_cross.toml", help="signoff configuration")
-    command.add_argument("--values", default="build/signoff/sa_cross/spec/values.csv", help="spec/values.csv of a signoff run")
+    command.add_argument("--design", help="sized design file (default: design/CELL.toml)")
+    command.add_argument("--config", help="signoff configuration (default: signoff/CELL.toml)")
+    command.add_argument("--values", help="spec/values.csv of a signoff run (default: build/signoff/CELL/spec/values.csv)")
     command.set_defaults(handler=_check_offset)
 
     command = checks.add_parser("wiring", help="a fresh extraction against the committed wiring file, and the latch's balance")

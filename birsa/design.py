@@ -26,6 +26,7 @@ ROLES = {
     "gate_n": ("n", 1),
     "gate_p": ("p", 1),
     "foot": ("n", 1),
+    "tail": ("n", 1),
     "head": ("p", 1),
     "enable_n": ("n", 1),
     "enable_p": ("p", 1),

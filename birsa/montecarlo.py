@@ -5,10 +5,11 @@ from birsa.design_error import DesignError
 from birsa.mismatch import statistics
 
 
-def offset_samples(cells, settings, corner, tedge, seeds):
+def offset_samples(cells, settings, corner, tedge, seeds, cell="sa_cross"):
     """The offset bench with mismatch on, one deck a seed, on the given subcircuits of the cell."""
-    body = cells + sizing.bench_body("offset", settings, tedge)
-    runs = [spice.Run(f"montecarlo/offset_{corner}_{tedge}_seed{seed}", body, corner, seed, ("offset_mv",), mismatch=True)
+    body = cells + sizing.bench_body("offset", settings, tedge, cell)
+    runs = [spice.Run(f"montecarlo/{cell}_offset_{corner}_{tedge}_seed{seed}", body, corner, seed, ("offset_mv",), mismatch=True,
+                      config=sizing.settings.cell_config(cell))
             for seed in seeds]
     return [result["offset_mv"] for result in spice.simulate_all(runs)]
 
@@ -30,10 +31,11 @@ def offset_report(design_path, corner, samples, first_seed, settings, config=siz
     if wiring_path and netlist_path:
         raise DesignError("an extracted netlist holds its own wiring, so it takes no wiring file")
     circuit = design.circuit(design_path)
-    devices = design.load(design_path, netlist.roles("sa_cross", circuit))
-    wiring = wiring_file.load(wiring_path, "sa_cross") if wiring_path else None
+    cell = netlist.cell_of(circuit)
+    devices = design.load(design_path, netlist.roles(cell, circuit))
+    wiring = wiring_file.load(wiring_path, cell) if wiring_path else None
     if netlist_path:
-        cells = extracted_cells(netlist_path)
+        cells = extracted_cells(netlist_path, cell)
         source = f", on the extracted netlist {netlist_path}"
     else:
         cells = sizing.cells_text(devices, wiring=wiring, circuit=circuit)
@@ -45,7 +47,7 @@ def offset_report(design_path, corner, samples, first_seed, settings, config=siz
              "| SAE edges | Mean (mV) | Sigma (mV) | Mean - 3 sigma | Mean + 3 sigma | Against the target |",
              "|---|---|---|---|---|---|"]
     for tedge in sizing.EDGES:
-        mean, sigma = statistics(offset_samples(cells, settings, corner, tedge, seeds))
+        mean, sigma = statistics(offset_samples(cells, settings, corner, tedge, seeds, cell))
         worst = abs(mean) + 3 * sigma
         verdict = "met" if worst <= target else ("over the target" if worst <= bounds["offset_mv"] else "over the row")
         lines.append(f"| {tedge[:-1]} ps | {mean:.2f} | {sigma:.2f} | {mean - 3 * sigma:.2f} | {mean + 3 * sigma:.2f} | "

@@ -53,7 +53,45 @@ CELLS = {
             ("POB", "DOUTB", "XB", "VDD", "VDD", "output_p"),
         ],
     },
+    # The current-mirror amplifier: N1 on BL pulls OUT down against the copy
+    # of N2's current that P2 mirrors from the diode P1, so OUT falls when BL
+    # is above BLB. OUT is held at VDD while SAE is low, so DOUT, its inverse,
+    # rests low and no device conducts. M is not held: it stays near the
+    # diode's level between reads, so P2 holds OUT up from the first
+    # picosecond of a read of a zero (sa_mirror schematic study, Glitch).
+    "sa_mirror_pair": {
+        "ports": ["OUT", "M", "BL", "BLB", "T", "VSS"],
+        "devices": [("N1", "OUT", "BL", "T", "VSS", "pair"), ("N2", "M", "BLB", "T", "VSS", "pair")],
+    },
+    "sa_mirror_load": {
+        "ports": ["M", "OUT", "VDD"],
+        "devices": [("P1", "M", "M", "VDD", "VDD", "load"), ("P2", "OUT", "M", "VDD", "VDD", "load")],
+    },
+    "sa_mirror": {
+        "ports": ["BL", "BLB", "SAE", "DOUT", "VDD", "VSS"],
+        "instances": [
+            ("PAIR", ["OUT", "M", "BL", "BLB", "T", "VSS"], "sa_mirror_pair"),
+            ("LOAD", ["M", "OUT", "VDD"], "sa_mirror_load"),
+        ],
+        "devices": [
+            ("NT", "T", "SAE", "VSS", "VSS", "tail"),
+            ("PR", "OUT", "SAE", "VDD", "VDD", "reset_p"),
+            ("NO", "DOUT", "OUT", "VSS", "VSS", "output_n"),
+            ("PO", "DOUT", "OUT", "VDD", "VDD", "output_p"),
+        ],
+    },
 }
+
+# The amplifiers, each with its two pair cells
+AMPLIFIERS = {"sa_cross": ("sa_cross_pair", "sa_cross_load"), "sa_mirror": ("sa_mirror_pair", "sa_mirror_load")}
+
+
+def amplifier_of(cell):
+    """The amplifier that a cell belongs to."""
+    for amplifier, pairs in AMPLIFIERS.items():
+        if cell == amplifier or cell in pairs:
+            return amplifier
+    raise DesignError(f"cell {cell} belongs to no amplifier")
 
 
 # VARIANTS OF THE AMPLIFIER'S ENABLE AND OUTPUT PATH, NOT DRAWN YET
@@ -127,6 +165,15 @@ VARIANTS = {
         ("PE", "SAEB", "SAE", "VDD", "VDD", "enable_p"),
     ] + _OUTPUT),
 }
+
+
+def cell_of(circuit):
+    """The amplifier that a circuit draws: its own name, or sa_cross for a variant of sa_cross."""
+    if circuit in AMPLIFIERS:
+        return circuit
+    if circuit in VARIANTS:
+        return "sa_cross"
+    raise DesignError(f"unknown circuit {circuit}; amplifiers: {', '.join(AMPLIFIERS)}; variants: {', '.join(sorted(VARIANTS))}")
 
 
 def circuit_spec(cell, circuit=None):

@@ -61,6 +61,7 @@ class Run:
     figures: tuple             # names that the run must print
     mismatch: bool = False
     may_fail: tuple = ()       # measures that may fail, and so leave a figure out
+    config: object = None      # configuration whose corners the run takes, when not the caller's
 
 
 def library_section(library, section):
@@ -154,6 +155,7 @@ def read_figures(text, wanted, where, may_fail=()):
 
 
 def simulate(run, config=CONFIG, root=RUNS):
+    config = run.config or config
     known = corners(config)
     folder = Path(root) / run.name
     path = folder / "run.sp"

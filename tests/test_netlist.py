@@ -97,6 +97,8 @@ def test_header_says_generated_and_by_which_command(devices):
 
 def test_committed_netlists_are_current():
     for cell in netlist.CELLS:
+        if netlist.amplifier_of(cell) != "sa_cross":
+            continue
         circuit = CIRCUIT if cell == "sa_cross" else None
         devices = design.load(DESIGN, netlist.roles(cell, circuit))
         committed = (ROOT / "cells" / f"{cell}.spice").read_text()

@@ -1,9 +1,9 @@
 import math
 
-from birsa import spice, study
+from birsa import netlist, spice, study
 from birsa.design_error import DesignError
 from birsa.sizing.decks import cells_text, offset_searches
-from birsa.sizing.settings import CONFIG, DEFAULT_EDGE
+from birsa.sizing.settings import CONFIG, DEFAULT_EDGE, cell_config
 
 SHIFT_MV = 20.0
 
@@ -43,9 +43,11 @@ def sensitivities(devices, settings, tag, needed, wiring=None, circuit="sa_cross
     for corner, corner_edges in edges.items():
         cases = [(tedge, shift_n, shift_p) for tedge in corner_edges
                  for shift_n, shift_p in ((0, 0), (shift, 0), (0, shift))]
-        body = cells_text(devices, shifts=True, wiring=wiring, circuit=circuit) + offset_searches(settings, cases)
+        body = (cells_text(devices, shifts=True, wiring=wiring, circuit=circuit)
+                + offset_searches(settings, cases, netlist.cell_of(circuit)))
         figures = tuple(f"offset_mv_{number}" for number in range(1, len(cases) + 1))
-        runs.append(spice.Run(f"{tag}/offset_{corner}", body, corner, 1, figures, may_fail=figures))
+        runs.append(spice.Run(f"{tag}/offset_{corner}", body, corner, 1, figures, may_fail=figures,
+                              config=cell_config(netlist.cell_of(circuit))))
         cases_of[corner] = figures
 
     # A search that finds no decision within +-VDD/2 prints no figure; its

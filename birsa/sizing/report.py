@@ -1,9 +1,9 @@
-from birsa import design, kit
+from birsa import design, kit, netlist
 from birsa.sizing.offset import SHIFT_MV, hand_sigma
 from birsa.sizing.pairs import area
 from birsa.sizing.roles import ORDER
 from birsa.sizing.rows import TIE, WINDOW
-from birsa.sizing.sense import hand_bitline_ns
+from birsa.sizing.sense import SPLIT, hand_bitline_ns
 from birsa.sizing.settings import DEFAULT_EDGE, EDGES, ENERGY_CORNER, MARGIN, MIN_SWING_MV, TARGET
 
 LOST_SHOWN = 8
@@ -39,7 +39,8 @@ def _condition(corner, tedge):
 def unmet(result):
     """Each target or row that the design does not meet, in words."""
     found = []
-    if result["gave_way"]:
+    # A target that gave way in a pass of the pairs may hold on the sizes that settled
+    if result["gave_way"] and result["offset_mv"] > TARGET * result["bounds"]["offset_mv"]:
         found.append(result["gave_way"])
     if result["set_aside"]:
         found.append("offset at " + ", ".join(_condition(*condition) for condition in result["set_aside"])
@@ -65,7 +66,7 @@ def sweep_lines(role, evaluations, found):
         if role != "foot":
             lines.append(f'role = "{role}"')
         lines += [f"finger_width_um = {_number(device.finger_width, 3)}", f"length_um = {_number(device.length, 3)}"]
-        for figure, digits in (("delay_ns", 3), ("glitch_pct", 2), ("kickback_mv", 2), ("current_na", 3)):
+        for figure, digits in (("delay_ns", 3), ("glitch_pct", 2), ("kickback_mv", 2), ("current_na", 3), ("offset_mv", 2)):
             if figure not in kinds:
                 continue
             worst = max(evaluation.worst(check) for check in kinds[figure])
@@ -186,7 +187,7 @@ def design_text(result, command, start):
         f"swing_mv = {_number(result['swing_mv'], 2)}  # mean + yield sigma x hand sigma, at least {MIN_SWING_MV:g} mV",
         f"hand_bitline_ns = {_number(hand_bitline_ns(settings, result['swing_mv']), 3)}  # C dV / I",
         "",
-        "[sense_enable.corners]  # from the start of the read current until Q - QB holds the swing",
+        f"[sense_enable.corners]  # from the start of the read current until {SPLIT[netlist.cell_of(result['circuit'])][1]} holds the swing",
     ]
     for corner, values in sense.items():
         lines.append(f"{corner} = {{delay_ns = {_number(values['latch_ns'], 3)}, "
@@ -201,7 +202,7 @@ def design_text(result, command, start):
                      f"best figure of that row; energies within {100 * TIE:g} % count as equal.")
     for role in ORDER:
         if role in result["sweeps"]:
-            lines += sweep_lines(role, result["sweeps"][role], result["checks"])
+            lines += sweep_lines(role, result["sweeps"][role], result.get("swept", result["checks"]))
     return "\n".join(lines)
 
 
@@ -225,7 +226,7 @@ def summary(result):
     sense = result["sense"]
     slowest = max(sense, key=lambda corner: sense[corner]["latch_ns"])
     lines.append(f"sense-enable delay: {sense[slowest]['latch_ns']:.3f} ns at {slowest}, to a split of "
-                 f"{result['swing_mv']:.1f} mV on Q - QB; C dV / I gives {hand_bitline_ns(result['settings'], result['swing_mv']):.3f} ns")
+                 f"{result['swing_mv']:.1f} mV on {SPLIT[netlist.cell_of(result['circuit'])][1]}; C dV / I gives {hand_bitline_ns(result['settings'], result['swing_mv']):.3f} ns")
     for number, chosen in enumerate(result["passes"], start=1):
         lines.append(f"pairs, pass {number}: pair {chosen['pair'].fingers} x {chosen['pair'].finger_width:g} / "
                      f"{chosen['pair'].length:g}, load {chosen['load'].fingers} x {chosen['load'].finger_width:g} / "

@@ -9,6 +9,7 @@ FOOT_LENGTHS = (0.5, 0.7, 1.0, 1.5, 2.0)
 SIZES = {
     "foot": [(width, length) for width in FOOT_WIDTHS for length in FOOT_LENGTHS],
     "head": [(width, 0.5) for width in (0.42, 0.5, 0.7, 1.0, 1.4, 2.0, 3.0, 4.0)],
+    "tail": [(width, length) for width in (0.42, 0.7, 1.0, 1.5, 2.0, 3.0) for length in (0.5, 1.0, 1.5, 2.0, 3.0, 4.0)],
     "enable_n": [(width, 0.5) for width in (0.42, 0.7, 1.0, 1.4, 2.0)],
     "enable_p": [(width, 0.5) for width in (0.42, 0.7, 1.0, 1.4, 2.0, 2.8)],
     "gate_n": [(width, 0.5) for width in (0.42, 0.5, 0.7, 1.0, 1.4)],
@@ -22,7 +23,7 @@ SIZES = {
     "output_n": [(width, 0.5) for width in (0.42, 0.5, 0.7, 1.0, 1.4)],
     "output_p": [(width, 0.5) for width in (0.42, 0.7, 1.0, 1.4, 2.0)],
 }
-ORDER = ("foot", "head", "enable_n", "enable_p", "gate_n", "gate_p", "latch_n", "reset_p", "nand_n", "nand_p",
+ORDER = ("foot", "tail", "head", "enable_n", "enable_p", "gate_n", "gate_p", "latch_n", "reset_p", "nand_n", "nand_p",
          "nor_n", "nor_p", "output_n", "output_p")
 PASSES = 4
 

@@ -1,11 +1,11 @@
 import math
 from dataclasses import dataclass
 
-from birsa import spice, study
+from birsa import netlist, spice, study
 from birsa.design import ROLES
 from birsa.design_error import DesignError
-from birsa.sizing.decks import bench_body, cells_text, read_body
-from birsa.sizing.settings import CONFIG, DEFAULT_EDGE, EDGES, ENERGY_CORNER, MARGIN
+from birsa.sizing.decks import bench_body, cells_text, offset_searches, read_body
+from birsa.sizing.settings import CONFIG, DEFAULT_EDGE, EDGES, ENERGY_CORNER, MARGIN, cell_config
 
 READ_FIGURES = ("delay_ns", "kickback_mv", "glitch_pct", "energy_pj", "sae_pj")
 READ_MAY_FAIL = ("dout_rise", "delay_one_ns", "delay_ns")   # a read of a one that never reaches 90 %
@@ -16,11 +16,17 @@ TIE = 0.01          # of the least energy, within which candidates count as equa
 @dataclass(frozen=True)
 class Check:
     row: str
-    bench: str                  # read or idle
+    bench: str                  # read, idle or offset
     figure: str
     limit: float                # the row's bound less the margin
     bound: float                # the row's bound
     conditions: tuple           # (corner, SAE edge), the edge None for the idle bench
+
+
+@dataclass(frozen=True, eq=False)
+class OffsetCheck(Check):
+    """The offset target: the nominal offset plus yield sigma times the hand sigma of the pairs."""
+    sigma: object = None        # (devices, corner, tedge) -> hand sigma in mV
 
 
 def checks(config=CONFIG, margin=MARGIN):
@@ -69,7 +75,11 @@ class Evaluation:
             value = self.figures[check.bench, corner, tedge][check.figure]
         except KeyError:
             raise DesignError(f"no {check.bench} run at {corner} {tedge or ''} for row {check.row}") from None
-        return math.inf if value is None else value
+        if value is None:
+            return math.inf
+        if isinstance(check, OffsetCheck):
+            return abs(value) + check.sigma(self.devices, corner, tedge)
+        return value
 
     def worst(self, check):
         """The largest figure of a row over its corners, infinite where a read gave no delay."""
@@ -93,23 +103,45 @@ class Evaluation:
         return self.worst(check) / check.limit
 
 
+def offset_conditions(found):
+    return list(dict.fromkeys(condition for check in found if check.bench == "offset" for condition in check.conditions))
+
+
 def evaluate(designs, settings, found, tag, wiring=None, circuit="sa_cross"):
-    """Nominal read and idle runs of each (name, devices) at every condition of the checks."""
-    reads, idles = read_conditions(found), idle_corners(found)
+    """Nominal read, idle and offset runs of each (name, devices) at every condition of the checks."""
+    reads, idles, offsets = read_conditions(found), idle_corners(found), offset_conditions(found)
+    cell = netlist.cell_of(circuit)
+    config = cell_config(cell)
     runs, keys = [], []
     for name, devices in designs:
         cells = cells_text(devices, wiring=wiring, circuit=circuit)
         for corner, tedge in reads:
-            runs.append(spice.Run(f"{tag}/{name}/read_{corner}_{tedge}", cells + read_body(settings, tedge),
-                                  corner, 1, READ_FIGURES, may_fail=READ_MAY_FAIL))
+            runs.append(spice.Run(f"{tag}/{name}/read_{corner}_{tedge}", cells + read_body(settings, tedge, cell),
+                                  corner, 1, READ_FIGURES, may_fail=READ_MAY_FAIL, config=config))
             keys.append((name, ("read", corner, tedge)))
         for corner in idles:
-            runs.append(spice.Run(f"{tag}/{name}/idle_{corner}", cells + bench_body("idle", settings),
-                                  corner, 1, ("current_na",)))
+            runs.append(spice.Run(f"{tag}/{name}/idle_{corner}", cells + bench_body("idle", settings, cell=cell),
+                                  corner, 1, ("current_na",), config=config))
             keys.append((name, ("idle", corner, None)))
+        if offsets:
+            # One deck a corner, one search for each of its SAE edges
+            shifted = cells_text(devices, shifts=True, wiring=wiring, circuit=circuit)
+            edges = {}
+            for corner, tedge in offsets:
+                edges.setdefault(corner, []).append(tedge)
+            for corner, corner_edges in edges.items():
+                names = tuple(f"offset_mv_{number}" for number in range(1, len(corner_edges) + 1))
+                body = shifted + offset_searches(settings, [(tedge, 0, 0) for tedge in corner_edges], cell)
+                runs.append(spice.Run(f"{tag}/{name}/offset_{corner}", body, corner, 1, names, may_fail=names,
+                                      config=config))
+                keys.append((name, ("offset", corner, tuple(corner_edges))))
 
     figures = {name: {} for name, _ in designs}
     for (name, key), result in zip(keys, spice.simulate_all(runs), strict=True):
+        if key[0] == "offset":
+            for number, tedge in enumerate(key[2], start=1):
+                figures[name]["offset", key[1], tedge] = {"offset_mv": result[f"offset_mv_{number}"]}
+            continue
         for figure in ("delay_ns", "current_na"):
             if result.get(figure) is not None and result[figure] < 0:
                 raise DesignError(f"{tag}/{name}: the {key[0]} run at {key[1]} gave {figure} = {result[figure]}")

@@ -1,9 +1,14 @@
 from birsa import netlist, spice
 from birsa.design_error import DesignError
 from birsa.sizing.decks import bench_body, cells_text
+from birsa.sizing.settings import cell_config
 
 
 LATCH_MEASURES = ("t_latch", "lag_ns", "latch_ns", "latch_split_mv")
+
+# The split that the ramp bench times in each amplifier: the latch nodes, or
+# the input pair's gates where they sit on the bitlines behind the column devices
+SPLIT = {"sa_cross": ("v(xdut.Q)-v(xdut.QB)", "Q - QB"), "sa_mirror": ("v(BL)-v(BLB)", "BL - BLB at the input pair's gates")}
 
 
 def sense_delays(devices, settings, swing_mv, corner_names, tag, wiring=None, circuit="sa_cross"):
@@ -13,11 +18,16 @@ def sense_delays(devices, settings, swing_mv, corner_names, tag, wiring=None, ci
     itself, and its latch nodes are reset while SAE is low, so its delay is
     the bitline's time.
     """
-    body = cells_text(devices, wiring=wiring, circuit=circuit) + bench_body(
-        "ramp", settings, iread=f"{settings.read_current:g}", swing=f"{swing_mv * 1e-3:g}")
+    cell = netlist.cell_of(circuit)
+    ramp = bench_body("ramp", settings, cell=cell, iread=f"{settings.read_current:g}", swing=f"{swing_mv * 1e-3:g}")
+    probe = SPLIT["sa_cross"][0]
+    if ramp.count(probe) != 2:
+        raise DesignError(f"benches/ramp.sp no longer times {probe} as the sizing step expects")
+    body = cells_text(devices, wiring=wiring, circuit=circuit) + ramp.replace(probe, SPLIT[cell][0])
     figures = ("bitline_ns", "lag_ns", "latch_ns")
-    on_bitlines = netlist.circuit_spec("sa_cross", circuit).get("senses") == "bitlines"
-    runs = [spice.Run(f"{tag}/ramp_{corner}", body, corner, 1, figures, may_fail=LATCH_MEASURES if on_bitlines else ())
+    on_bitlines = netlist.circuit_spec(cell, circuit).get("senses") == "bitlines"
+    runs = [spice.Run(f"{tag}/ramp_{corner}", body, corner, 1, figures, may_fail=LATCH_MEASURES if on_bitlines else (),
+                      config=cell_config(cell))
             for corner in corner_names]
     found = {}
     for corner, result in zip(corner_names, spice.simulate_all(runs), strict=True):

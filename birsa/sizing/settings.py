@@ -24,6 +24,11 @@ class Settings:
     read_current: float = 50e-6  # A, the bitcell's, until it is drawn
 
 
+def cell_config(cell):
+    """The signoff configuration of an amplifier, whose corners its own runs take."""
+    return Path("signoff") / f"{cell}.toml"
+
+
 def parse_value(text):
     """A SPICE number such as 0.3p or 50u."""
     match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(meg|[fpnumk])?\s*", str(text), re.I)

@@ -1,14 +1,33 @@
+import math
+
 from birsa import design, mismatch, netlist, study, wiring as wiring_file
 from birsa.design_error import DesignError
 from birsa.layout import amplifier
 from birsa.sizing import pairs, roles, rows
-from birsa.sizing.offset import conditions, offset_rows, sensitivities, worst_offset
+from birsa.sizing.offset import conditions, hand_sigma, offset_rows, sensitivities, worst_offset
 from birsa.sizing.sense import sense_delays
 from birsa.sizing.settings import CONFIG, MIN_SWING_MV, START, TARGET, WIRING, limits
 from birsa.toml_file import read_toml
 
 PASSES = 3          # of the pairs and the other roles in turn
 PAIRS = ("pair", "load")
+
+# The mirror's single output inverter switches at a level of its own, while
+# OUT balances at the level of the mirror's diode, so every role moves its
+# nominal offset: its roles are held to the offset target as well
+OFFSET_IN_ROLES = ("sa_mirror",)
+
+
+def offset_check(bounds, needed, coefficients, settings, context):
+    """The offset target as a check of the roles' sweeps, on the sensitivities last measured."""
+    def sigma(devices, corner, tedge):
+        values = context["measured"].get((corner, tedge))
+        if values is None:
+            return math.inf
+        return settings.yield_sigma * hand_sigma(devices, coefficients, corner, values)
+
+    limit = TARGET * bounds["offset_mv"]
+    return rows.OffsetCheck("offset target", "offset", "offset_mv", limit, bounds["offset_mv"], tuple(needed), sigma)
 
 
 def sized_roles(start, circuit):
@@ -17,7 +36,7 @@ def sized_roles(start, circuit):
     sized = data.get("sized")
     if not isinstance(sized, list) or not all(isinstance(role, str) for role in sized):
         raise DesignError(f"start file {start} has no list sized of the roles to size")
-    known = netlist.roles("sa_cross", circuit)
+    known = netlist.roles(netlist.cell_of(circuit), circuit)
     unknown = [role for role in sized if role not in known]
     if unknown:
         raise DesignError(f"start file {start} sizes {', '.join(unknown)}, which circuit {circuit} does not hold")
@@ -57,10 +76,13 @@ def size(settings, mismatch_path, start=START, config=CONFIG, wiring_path=WIRING
     offset_list = offset_rows(config)
     needed = conditions(offset_list)
     found = rows.checks(config)
+    cell = netlist.cell_of(circuit)
     sized = sized_roles(start, circuit)
-    devices = design.load(start, netlist.roles("sa_cross", circuit))
-    wiring = wiring_file.load(wiring_path, "sa_cross")
-    sweeper = roles.Sweeper(settings, found, f"{tag}/rows", wiring, circuit)
+    devices = design.load(start, netlist.roles(cell, circuit))
+    wiring = wiring_file.load(wiring_path, cell)
+    context = {"measured": {}}
+    swept = found + [offset_check(bounds, needed, coefficients, settings, context)] if cell in OFFSET_IN_ROLES else found
+    sweeper = roles.Sweeper(settings, swept, f"{tag}/rows", wiring, circuit)
 
     # The drawn cell, sized on its own extraction, leaves the pairs the
     # height of its own periphery; a circuit on an estimate of its wiring is
@@ -73,7 +95,7 @@ def size(settings, mismatch_path, start=START, config=CONFIG, wiring_path=WIRING
     # The sensitivities move with every role, so they are measured again,
     # and the pairs are chosen again where the target no longer holds.
     log, passes, role_log, sweeps = [], [], [], {}
-    measured = sensitivities(devices, settings, f"{tag}/start", needed, wiring, circuit)
+    measured = context["measured"] = sensitivities(devices, settings, f"{tag}/start", needed, wiring, circuit)
     gave_way, set_aside = None, []
     for number in range(1, PASSES + 1):
         kept, set_aside = resolved(sweeper.evaluate([devices])[0], needed, bounds["delay_ns"], measured)
@@ -81,19 +103,25 @@ def size(settings, mismatch_path, start=START, config=CONFIG, wiring_path=WIRING
             devices, measured, _, gave_way = pairs.size_pairs(
                 devices, coefficients, measured, settings, bounds, needed, height_left, kept, f"{tag}/pairs{number}",
                 log, passes, wiring, circuit)
+            context["measured"] = measured
         others = [role for role in sized if role not in PAIRS]
         if not others:
             break
         before = devices
         devices, sweeps = roles.size_roles(sweeper, devices, others, role_log)
         if devices != before:
-            measured = sensitivities(devices, settings, f"{tag}/roles{number}", needed, wiring, circuit)
+            measured = context["measured"] = sensitivities(devices, settings, f"{tag}/roles{number}", needed, wiring,
+                                                           circuit)
         kept, set_aside = resolved(sweeper.evaluate([devices])[0], needed, bounds["delay_ns"], measured)
         settled = worst_offset(devices, coefficients, measured, settings.yield_sigma, kept)
-        if "pair" not in sized or gave_way or settled <= TARGET * bounds["offset_mv"] or devices == before:
+        # The mirror's roles move its nominal offset, so its pairs are chosen
+        # again on them even where the target gave way
+        again = gave_way and cell in OFFSET_IN_ROLES
+        if "pair" not in sized or (gave_way and not again) or settled <= TARGET * bounds["offset_mv"] or devices == before:
             break
     else:
-        raise DesignError(f"the pairs and the other roles did not settle in {PASSES} passes")
+        if not again:
+            raise DesignError(f"the pairs and the other roles did not settle in {PASSES} passes")
 
     final = sweeper.evaluate([devices])[0]
     settled = worst_offset(devices, coefficients, measured, settings.yield_sigma, kept)
@@ -115,6 +143,7 @@ def size(settings, mismatch_path, start=START, config=CONFIG, wiring_path=WIRING
         "sweeps": sweeps,
         "evaluation": final,
         "checks": found,
+        "swept": swept,
         "bounds": bounds,
         "settings": settings,
         "rows": offset_list,
