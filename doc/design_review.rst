@@ -193,3 +193,31 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
      - high
      - None in this issue. A wider SAE inverter pMOS or an equalizing device between Q and QB while SAE is low would shorten the reset; neither was sized or drawn here
      - Open as ``sa_cross:spec:delay_at_crossing`` and ``sa_cross:spec:delay_slow_sae_at_crossing``, whose reasons name the wrong reads
+   * - ``sa_mirror`` sizing: with the smallest input pair taken first, as for ``sa_cross``, the pair step gave the mirror a load of 8 × 2.0 / 0.5 µm beside an input pair of 8 × 0.9 / 0.5 µm, and the gates of that load on M left no tail of the candidates that read a one to full rail at every condition, so the search stopped
+     - medium
+     - The mirror's input pair and load are chosen by their gate area together, least first, because both hang on nodes that the tail must pull down within the delay row. Where no pair and load hold the offset row, the pair and load of least offset that fit are kept and the row gives way, and the pairs are chosen again after the other roles
+     - ``test_the_mirror_keeps_the_least_area_of_both_pairs_that_meets_the_target``, ``test_the_mirror_choice_does_not_depend_on_the_candidates_order``, ``test_a_mirror_that_no_pair_can_hold_to_the_row_keeps_the_least_offset``; the search recorded in ``design/sa_mirror.search.toml`` (sa_mirror sizing report, Searches)
+   * - ``sa_mirror`` sizing: the single output inverter switches at a level of its own while OUT balances at the mirror's diode level, so the tail and the output devices move the nominal offset by tens of millivolts (-25.5 mV at ``ss_125C_2v97`` to +9.7 mV at ``ff_125C_3v63`` in a search that sized them on the read and idle rows alone), and no pair could then hold the offset row
+     - high
+     - The mirror's role sweeps hold the offset target too, as each candidate's nominal offset search plus 3 hand sigma on the sensitivities last measured. ``sa_cross`` keeps matched output gates on both latch nodes and its own sweeps
+     - ``test_the_offset_target_adds_the_hand_sigma_to_the_nominal_offset``, ``test_a_role_that_centres_the_offset_wins_over_less_energy``, ``test_the_mirror_sweeps_hold_the_offset_target_and_the_latch_sweeps_do_not``; the ``offset`` and ``offset_slow_sae`` rows of ``sa_mirror`` on the schematic in the CI run (23.57 mV at ``ff_125C_3v63``, 32.7 % of margin), and ``birsa check offset sa_mirror`` (hand sigma 1.04 to 1.16 times signoff's)
+   * - ``sa_mirror`` schematic: with M held at VDD while SAE is low, as OUT is, OUT fell to 1.39 to 1.76 V in the read of a zero before M came down far enough to turn P2 on, and DOUT rose to 12 to 14 % of VDD at every corner (glitch row missed in 129 of 200 samples)
+     - high
+     - M is not held: between reads it stays near the diode's level (2.28 to 3.43 V when idle), so P2 holds OUT up from the start of a read. OUT keeps its pMOS to VDD, so DOUT still rests low and no device conducts while SAE is low
+     - ``test_dout_is_the_inverse_of_out_and_out_rests_at_vdd``; the ``glitch`` rows of ``sa_mirror`` on the schematic in the CI run (3.13 % at ``ff_125C_3v63``). A read of a zero as the first read after the idle operating point, which the read bench does not run, peaked at 5.8 % of VDD at ``ff_125C_3v63`` in a nominal probe (sa_mirror schematic study, Glitch)
+   * - ``sa_mirror`` schematic: kickback of 53 to 64 mV onto the floating bitlines, in every sample at every corner. The pair's gates sit on the bitlines, the tail node falls by about 1 V from where it rests while SAE is low, and OUT falls by 2.4 to 2.8 V in the read of a one
+     - high
+     - None within the chapter's circuit. The kickback scales with the gate area of the input pair, and a pair small enough for 20 mV would leave the offset at its row with no margin (sa_mirror schematic study, Kickback)
+     - Open as ``sa_mirror:spec:kickback/schematic`` and ``sa_mirror:spec:kickback_slow_sae/schematic``
+   * - ``sa_mirror`` schematic: read energy of 1.08 to 4.09 pJ, in every sample at every corner. The tail conducts for the whole 2.5 ns window with its gate at VDD, 0.1 mA at ``ss_125C_2v97`` and 0.4 mA at ``ff_n40C_3v63``
+     - high
+     - None within the chapter's circuit. The weakest tail that reads within 1.5 ns at the slow corners on the estimate of the wiring is 1.5 / 0.5 µm, and a tail of 0.42 / 0.5 µm draws 1.49 pJ at ``ff_125C_3v63`` and reads in 2.29 ns (sa_mirror schematic study, Energy)
+     - Open as ``sa_mirror:spec:energy/schematic`` and ``sa_mirror:spec:energy_slow_sae/schematic``
+   * - ``sa_mirror`` cells: the first start sizes of both pairs, 8 × 0.8 / 0.8 µm, draw 14.09 µm (pair) and 14.39 µm (load) wide, over the 14.0 µm of two columns
+     - low
+     - The start file begins at 8 × 0.8 / 0.7 µm; the pair step keeps only candidates whose drawn cells fit, and drew all 108 that fit clean in drc and lvs
+     - ``pair_width`` and ``load_width`` rows of ``sa_mirror`` in the CI run (12.78 and 13.39 µm); the drc and lvs checks of ``sa_mirror_pair`` and ``sa_mirror_load`` in the CI run
+   * - CI time: ``sa_mirror``'s run adds about 18 minutes of one core (143 s on 8 cores), most of it in 440 offset searches, to a CI run that took 49 minutes on 2 cores
+     - low
+     - The offset bench steps at 50 ps at most within a trial instead of 10 ps, which on the extracted ``sa_cross`` moved every 3-sigma bound by 0.1 mV or less in 56 % of the time (sa_cross layout study, Simulation and CI time)
+     - The CI run's time on 2 cores (sa_mirror schematic study, Simulation and CI time)

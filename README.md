@@ -1,18 +1,23 @@
 # Birsa
 
-Birsa sizes, draws and characterises the sense amplifiers of a small 3.3 V register SRAM for an always-on domain, on SKY130 thick-oxide devices (`sky130_fd_pr__nfet_g5v0d10v5`, `sky130_fd_pr__pfet_g5v0d10v5`) at 3.3 V ± 10 % from -40 to 125 °C. The read path is the one of CMOS Design, chapter Memories, A 64 Bit Static RAM (sections Precharge Circuit, Column Selection Circuit and Analog Amplifier): bitlines precharged to VDD/2 with 0.3 pF each, nMOS column pass devices, and a sense amplifier. The central amplifier is `sa_cross`, a latch-type amplifier with cross-coupled positive feedback. Birsa is a Python package with a command line that writes the SPICE netlists and draws the layouts with gdstk.
+Birsa sizes, draws and characterises the sense amplifiers of a small 3.3 V register SRAM for an always-on domain, on SKY130 thick-oxide devices (`sky130_fd_pr__nfet_g5v0d10v5`, `sky130_fd_pr__pfet_g5v0d10v5`) at 3.3 V ± 10 % from -40 to 125 °C. The read path is the one of CMOS Design, chapter Memories, A 64 Bit Static RAM (sections Precharge Circuit, Column Selection Circuit and Analog Amplifier): bitlines precharged to VDD/2 with 0.3 pF each, nMOS column pass devices, and a sense amplifier. The central amplifier is `sa_cross`, a latch-type amplifier with cross-coupled positive feedback. The second, `sa_mirror`, is the chapter's current-mirror amplifier, sized to the same table so that the two can be compared. Birsa is a Python package with a command line that writes the SPICE netlists and draws the layouts with gdstk.
 
 So far the thick-oxide device generators, the schematic of the whole amplifier, its sizing and its whole layout are built, and `signoff run` judges every row of `sa_cross` on its netlist extracted with wire resistance. It ends in SIGNOFF OPEN, not a sign-off: the extracted netlist misses the read energy at the fast and typical corners and the delay at the crossing `fs_125C_2v97`, and `signoff/pending` lists each with its figure; the sa_cross layout study gives the figures, the three attempts at the read energy and the reasons. The drawn circuit is the one that the sizing report's variant study chose, in a compact floorplan, sized in every role on the wiring of its own extraction, and `birsa check wiring` holds each fresh extraction to that wiring.
+
+`sa_mirror` has its schematic, its sizing on an estimate of its wiring and its two pair cells, which are clean in DRC and LVS. The whole cell is not drawn yet, so `signoff run signoff/sa_mirror.toml` holds every row on the schematic (the items `ROW/schematic`) and lists every row as open in `signoff/pending`. On the schematic it meets the offset, delay, glitch and disabled-current rows and misses the kickback (64 mV) and the read energy (4.2 pJ); the sa_mirror schematic study gives the reasons.
 
 | Cell | Devices | Ports |
 |---|---|---|
 | `sa_cross` | The input and load pairs as subcircuits, transmission gates from BL to Q and BLB to QB (on while SAE is low), the nMOS foot on SAE and the pMOS head on SAEB, the output of the one SAE inverter (the circuit variant `short_enable` of the sizing report), and matched NAND gates and inverters on Q (to DOUT) and QB. Drawn 14.0 um wide with the logic over the VSS rail, the gates, foot and head above it, the input pair and directly above it the load pair on the VDD rail, and every device of the Q side mirrored on the QB side | `BL BLB SAE DOUT VDD VSS` |
 | `sa_cross_pair` | N1 (drain Q, gate QB, source F) and N2 (drain QB, gate Q, source F), common centroid ABBA over BAAB, dummies and a p+ guard ring on VSS | `Q QB F VSS` |
 | `sa_cross_load` | P1 (drain Q, gate QB, source H) and P2 (drain QB, gate Q, source H), common centroid, dummies on VDD, one n-well with an n+ ring on VDD | `Q QB H VDD` |
+| `sa_mirror` | The input pair and the mirror as subcircuits, the nMOS tail on SAE, a pMOS that holds OUT at VDD while SAE is low, and an inverter from OUT to DOUT. Not drawn yet | `BL BLB SAE DOUT VDD VSS` |
+| `sa_mirror_pair` | N1 (drain OUT, gate BL, source T) and N2 (drain M, gate BLB, source T), common centroid ABBA over BAAB, dummies and a p+ guard ring on VSS | `OUT M BL BLB T VSS` |
+| `sa_mirror_load` | P1 (drain and gate M, source VDD), the mirror's diode, and P2 (drain OUT, gate M, source VDD), common centroid, dummies on VDD, one n-well with an n+ ring on VDD | `M OUT VDD` |
 
 SAE must have rail-to-rail edges of 500 ps or faster. The rows of the read and offset benches are run at 100 ps and at 500 ps edges.
 
-The device sizes are in `design/sa_cross.toml`, which `birsa size` writes with the hand estimates beside them. Every design rule that the generators use is in `birsa/kit.py`, with the rule's name from the kit's KLayout deck or Magic's tech file.
+The device sizes are in `design/sa_cross.toml` and `design/sa_mirror.toml`, which `birsa size` writes with the hand estimates beside them. Every design rule that the generators use is in `birsa/kit.py`, with the rule's name from the kit's KLayout deck or Magic's tech file.
 
 ## Set-up
 
@@ -22,7 +27,7 @@ With those in place, two commands build and test everything:
 
 ```
 make        # creates .venv when needed, measures the chosen sizes into build/design/, builds every netlist and layout
-make test   # tests, birsa check mismatch, the layout check, the energy split, signoff run, birsa check offset, then the extracted netlists and birsa check wiring
+make test   # tests, birsa check mismatch, the layout check, the energy split, signoff run of sa_cross and of sa_mirror, birsa check offset of both, then the extracted netlists and birsa check wiring
 ```
 
 `make` creates `.venv` and installs the package into it with pip when the environment is missing or older than `pyproject.toml`. pip fetches gdstk, matplotlib, NumPy and pytest from PyPI, and setuptools as the build backend. `make test` fails when a test or an own check fails, or when signoff ends in SIGNOFF FAIL. The single commands are `birsa netlist CELL` (writes `cells/CELL.spice`) and `birsa layout CELL` (writes `build/gds/CELL.gds`, for `sa_cross` with both latch cells in it), run as `.venv/bin/birsa`. `.ci/run` installs its apt packages, removes `.venv`, runs `make` and `make test`, and prints the pending list.
@@ -54,6 +59,12 @@ The bare-pair decks of `birsa mismatch` are written by Birsa, so the plan's `pai
 The variants of the enable and output path are in `birsa/netlist.py` (`VARIANTS`), each with a start file, an estimate of its wiring and its sized design file in `design/variants/`. They are not drawn; `birsa netlist` and `birsa layout` write the drawn circuit.
 
 `signoff/sa_cross_crossings.toml` adds the crossings of the specification's ranges that the locked corners leave out (sf and fs at both temperatures and supplies, `ff_125C_2v97` and `ss_n40C_3v63`) with the binding rows at each. It is run outside CI by `signoff sim signoff/sa_cross_crossings.toml BENCH --schematic --samples 40`. The crossings that set a row's worst value are kept in `signoff/sa_cross.toml` with that row.
+
+### sa_mirror
+
+`sa_mirror` is sized by the same step in the same two parts. `make search-mirror`, outside CI, sizes the roles of `design/sa_mirror.start.toml` (the input pair, the mirror, the tail, the pMOS on OUT and the output inverter) on `design/sa_mirror.wiring.toml`, an estimate that `birsa wiring sa_mirror --estimate --out design/sa_mirror.wiring.toml` writes (OUT and M 14 fF with the pair cells, every other signal net 3 fF), in about 5 minutes on 8 cores. Its record and choice are committed as `design/sa_mirror.search.toml` and `design/sa_mirror.chosen.toml`, and `make` measures the choice again into `build/design/sa_mirror.toml`, which signoff's `rebuilt` check compares with `design/sa_mirror.toml`. The step differs from that of `sa_cross` in two places, both for the mirror alone. The input pair and the mirror are chosen by their gate area together, least first, because both load the nodes that the tail pulls down. The sweeps of the other roles also hold the offset target (each candidate's nominal offset search plus 3 hand sigma), because the output inverter and the tail move the mirror's nominal offset by tens of millivolts. `birsa check offset sa_mirror` and `birsa montecarlo sa_mirror` work as for `sa_cross`.
+
+signoff runs the benches of `benches/` on `sa_mirror` from copies that `make` writes into `build/benches/sa_mirror/`, with the cell's name in the title and instance lines. `signoff/sa_mirror_crossings.toml` holds the crossings that `signoff/sa_mirror.toml` leaves out, run outside CI as for `sa_cross`.
 
 ## Layout
 
@@ -87,6 +98,6 @@ Each measurement is tested against a hand value through `signoff sim --schematic
 
 ## Documents
 
-The documents are in `doc/`. `doc/design_review.rst` is the design review's table: each failing case with its severity, its fix or the reason for none, and the test or run that covers it, or the pending row that keeps it open. `doc/sa_cross-schematic.md` is the schematic study of `sa_cross`, `doc/sa_cross-sizing.md` its sizing report, with the wiring that the sizing sees, the energy split and the study of circuit variants, and `doc/sa_cross-layout.md` its layout study, with the floorplan, the wiring of each net against its budget, the closing of the loop between sizing and extraction, the rows on the extracted netlist and the planted faults.
+The documents are in `doc/`. `doc/design_review.rst` is the design review's table: each failing case with its severity, its fix or the reason for none, and the test or run that covers it, or the pending row that keeps it open. `doc/sa_cross-schematic.md` is the schematic study of `sa_cross`, `doc/sa_cross-sizing.md` its sizing report, with the wiring that the sizing sees, the energy split and the study of circuit variants, and `doc/sa_cross-layout.md` its layout study, with the floorplan, the wiring of each net against its budget, the closing of the loop between sizing and extraction, the rows on the extracted netlist and the planted faults. `doc/sa_mirror-sizing.md` is the sizing report of `sa_mirror`, with its hand figures beside signoff's and its rows at every corner, and `doc/sa_mirror-schematic.md` its schematic study, with the rows that bind and why.
 
 The committed netlists in `cells/` are generated by `birsa netlist` and must not be edited. GDS, extraction output and logs are never committed.

@@ -249,6 +249,8 @@ The extracted run took 3,622 s on this 8-core machine, its spec check 2,076 s an
 
 The drawn cell's extraction holds 1,181 resistors and 290 capacitors, against 934 resistors in the previous floorplan.
 
+The offset bench now steps at 50 ps at most within each trial, where it stepped at 10 ps, because the offset searches on the extracted netlist are the largest part of the spec check and `sa_mirror`'s run had to fit beside it. We ran `signoff sim signoff/sa_cross.toml offset` on the extracted netlist with the 50 ps step at `ss_125C_2v97` and `ff_125C_3v63`, 40 samples at both SAE edges, and set it beside the CI run of bb95a19. Every 3-sigma bound moved by 0.1 mV or less (0.095 mV at most, at `ff_125C_3v63`), which is the search's own resolution, and the sigma by 0.02 mV or less. Ten of those searches, run again with either step under the same load, took 11.4 s against 20.4 s on average. The sizing measures the chosen sizes with the same bench, so `design/sa_cross.toml` was written again with it, and its hand sigmas moved by 0.05 mV or less.
+
 ## Not run
 
 - The search was not run to a fixed point: the design is search B's choice with one size held, and searches C, D and a fifth moved on to larger devices (Closing the loop).
