@@ -1,9 +1,9 @@
 Design review table
 ===================
 
-Each failing case found in a review of the Birsa plan is listed here with its severity, its fix or the reason for none, and the test or run that covers it. Where the part that covers a case is not built yet, the row of ``signoff/pending`` that keeps it open is named instead. The cases come from the design review of the Birsa plan (its findings, the finding found while checking the fixes, and the review of the sizing plan), from the second review of the plan, from a probe of the read bench's delay, from the review of the drawn ``sa_cross`` on its extracted netlist (the sa_cross layout study), from the review of the energy and wiring plan (findings E1 to E5), and from the sizing that sees the wiring (the sa_cross sizing report).
+Each failing case found in a review of the Birsa plan is listed here with its severity, its fix or the reason for none, and the test or run that covers it. Where the part that covers a case is not built yet, the row of ``signoff/pending`` that keeps it open is named instead. The cases come from the design review of the Birsa plan (its findings, the finding found while checking the fixes, and the review of the sizing plan), from the second review of the plan, from a probe of the read bench's delay, from the review of the drawn ``sa_cross`` on its extracted netlist (the sa_cross layout study), from the review of the energy and wiring plan (findings E1 to E5), from the sizing that sees the wiring (the sa_cross sizing report), and from the sizing and schematic study of ``sa_mirror`` (the sa_mirror sizing report and schematic study).
 
-Severity is *high* where a binding row is missed or a check would pass a broken design or fail a good one, *medium* where a measurement or a check is weaker than it should be, and *low* where only the order of work or the budget is affected. "The CI run" is ``make test`` in ``.ci/run``, which runs the unit and bench tests and ``signoff run signoff/sa_cross.toml`` with 40 samples at the five locked corners, on the netlist of ``sa_cross`` extracted with wire resistance.
+Severity is *high* where a binding row is missed or a check would pass a broken design or fail a good one, *medium* where a measurement or a check is weaker than it should be, and *low* where only the order of work or the budget is affected. "The CI run" is ``make test`` in ``.ci/run``, which runs the unit and bench tests, ``signoff run signoff/sa_cross.toml`` with 40 samples at the five locked corners on the netlist of ``sa_cross`` extracted with wire resistance, and ``signoff run signoff/sa_mirror.toml`` with 40 samples at the same corners on the schematic of ``sa_mirror``, which is not drawn yet.
 
 .. list-table::
    :header-rows: 1

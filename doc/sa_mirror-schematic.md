@@ -27,11 +27,11 @@ In the read of a one, BL's 0.3 pF capacitor is pulled down by 55 to 62 mV and BL
 - The tail node T rests at 1.31 to 1.63 V while SAE is low, where the pair's subthreshold current from OUT and M has lifted it, and falls to 0.37 to 0.66 V when the tail turns on. Each device of the pair has 8 × 1.6 × 0.5 = 6.4 µm² of gate, and with the model's oxide of 11.6 nm (3.0 fF/µm²) about 12.7 fF of gate-source capacitance in saturation. A step of 0.95 V moves 12 fC, 40 mV on 0.3 pF, which both bitlines see.
 - OUT falls by 2.4 to 2.8 V in the read of a one, and N1 leaves saturation, so its channel and overlap couple OUT's fall onto BL as well. That is the 15 to 22 mV by which BL's kick exceeds BLB's.
 
-Both charges scale with the pair's gate area. If the kickback scales with it, the row needs about a third of it, 2 µm² a device. The input pair alone would then give 11.4 / √2 = 8.0 mV of sigma with the fitted coefficient of 11.4 mV·µm, and with the mirror's 1.8 mV and a nominal offset of up to 9.7 mV the offset would come to about 34 mV at 3 sigma. Both rows would stand at their limits with no margin, far from the sizing's aims, so the chapter's circuit can at best trade one row against the other. We did not size or run that point. Holding T low while SAE is low does not help either: with T at VSS the pair conducts from OUT, which the pMOS holds at VDD, and a probe with an nMOS from T to VSS on the inverse of SAE drew up to 198 µA with SAE low.
+Both charges scale with the pair's gate area. If the kickback scales with it, the row needs about a third of it, 2 µm² a device. The input pair alone would then give 11.4 / √2 = 8.0 mV of sigma with the fitted coefficient of 11.4 mV·µm, and with the mirror's 1.8 mV and a nominal offset of up to 9.7 mV the offset would come to about 34 mV at 3 sigma. Both rows would stand at their limits with no margin, far from the sizing's aims, so the chapter's circuit can at best trade one row against the other. We did not size or run that point. Holding T low while SAE is low does not help either: with T at VSS the pair conducts from OUT, which the pMOS holds at VDD, and in a probe of an earlier sizing an nMOS from T to VSS on the inverse of SAE drew 157 to 198 µA with SAE low.
 
 ## Energy
 
-The tail's gate is SAE, at VDD, so the tail's current follows the supply and the corner: 128 µA at `ss_125C_2v97` and 411 µA at `ff_n40C_3v63` on average over the enable pulse in nominal probes. The sizing chose the weakest tail that reads within 1.5 ns at the slow corners and holds the offset target with the estimate of the wiring, 1.5 / 0.5 µm, and that tail draws 4.1 pJ at the fast cold corner. The least energy of any tail that reads a one at every condition is 1.485 pJ nominal at `ff_125C_3v63` (0.42 / 0.5 µm), which reads in 2.29 ns and misses the offset row (sa_mirror sizing report, How the step sizes the mirror). Even at the slow hot corner the chosen design draws 1.08 to 1.10 pJ. A tail fed from a reference current would hold the current at the slow corners' value, but the reference would draw its own current for the whole pulse too, and the slow corners alone already miss the row.
+The tail's gate is SAE, at VDD, so the tail's current follows the supply and the corner: 128 µA at `ss_125C_2v97` and 411 µA at `ff_n40C_3v63` on average over the enable pulse in nominal probes. The sizing chose the weakest tail that reads within 1.5 ns at the slow corners and holds the offset target with the estimate of the wiring, 1.5 / 0.5 µm, and that tail draws 4.1 pJ at the fast cold corner. The least energy of any tail that reads a one at every condition is 1.265 pJ nominal at `ff_125C_3v63` (2.0 / 3.0 µm), which reads in 2.78 ns and leaves 118 mV of offset (search record, sa_mirror sizing report, How the step sizes the mirror). Even at the slow hot corner the chosen design draws 1.08 to 1.10 pJ. A tail fed from a reference current would hold the current at the slow corners' value, but the reference would draw its own current for the whole pulse too, and the slow corners alone already miss the row.
 
 ## Offset
 
@@ -54,7 +54,7 @@ The worst figure of each row at the crossings, 40 samples each, with 100 ps SAE 
 | Read energy (pJ) | 2.083 | 4.180 | 1.547 | 3.137 | 1.290 | 3.106 | 1.042 | 2.292 | 1.484 | 3.229 |
 | Glitch (%) | 0.78 | 0.96 | 1.05 | 3.39 | 0.48 | 0.72 | 0.74 | 2.57 | 1.19 | 0.78 |
 
-Five crossings set a row's worst value beyond the locked corners, and `signoff/sa_mirror.toml` runs those rows there: the offset at `sf_n40C_2v97`, the delay at `fs_125C_2v97` (0.7649 against 0.7645 ns at `ss_125C_2v97`), the read energy at `sf_n40C_3v63` (4.180 pJ, missed), and the glitch and the disabled current at `sf_125C_3v63` (3.39 % and 1.76 nA, against 3.13 % and 0.91 nA at the locked corners). The kickback's worst stays at `ff_125C_3v63`. `signoff/sa_mirror_crossings.toml` keeps the other six crossings.
+Four crossings set the worst value of five rows beyond the locked corners, and `signoff/sa_mirror.toml` runs those rows there: the offset at `sf_n40C_2v97`, the delay at `fs_125C_2v97` (0.7649 against 0.7645 ns at `ss_125C_2v97`), the read energy at `sf_n40C_3v63` (4.180 pJ, missed), and the glitch and the disabled current at `sf_125C_3v63` (3.39 % and 1.76 nA, against 3.13 % and 0.91 nA at the locked corners). The kickback's worst stays at `ff_125C_3v63`. `signoff/sa_mirror_crossings.toml` keeps the other six crossings.
 
 ## Simulation and CI time
 
