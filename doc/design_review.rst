@@ -220,7 +220,7 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
    * - CI time: ``sa_mirror``'s run adds about 18 minutes of one core (143 s on 8 cores), most of it in 440 offset searches, to a CI run that took 49 minutes on 2 cores
      - low
      - The offset bench steps at 50 ps at most within a trial instead of 10 ps, which on the extracted ``sa_cross`` moved every 3-sigma bound by 0.1 mV or less in 56 % of the time (sa_cross layout study, Simulation and CI time)
-     - The CI run's time on 2 cores (sa_mirror schematic study, Simulation and CI time)
+     - A CI run on 2 cores: 2,822 s in all, 538 s of it for ``sa_mirror`` (sa_mirror schematic study, Simulation and CI time)
    * - Planted faults: the ``poly_spacing_cut`` patch chose the input pair by the latch cells' own table, and once the pair generator also drew ``sa_mirror``'s cells, ``make layout`` stopped on them in the planted copy, so signoff counted the fault as no catch (a CI run of the first ``sa_mirror`` commit)
      - medium
      - The patch moves the dummy of ``sa_cross_pair`` by the cell's name, as its first lines describe

@@ -58,7 +58,7 @@ Four crossings set the worst value of five rows beyond the locked corners, and `
 
 ## Simulation and CI time
 
-`signoff run signoff/sa_mirror.toml` took 143 s on 8 cores with its 440 offset searches, 520 read transients and 240 operating points, about 18 minutes of one core. One offset search on the schematic took about 2.5 s of one core with the 50 ps step of the offset bench. The CI time of the whole run on 2 cores is given with the CI run.
+`signoff run signoff/sa_mirror.toml` took 143 s on 8 cores with its 440 offset searches, 520 read transients and 240 operating points, about 18 minutes of one core. In a CI run of commit e6ecd0b on 2 cores of this machine, while another CI run used the other 6, `sa_mirror`'s spec check took 538 s, its 440 offset searches 1.26 s each on average, its read transients 0.78 s and its operating points 0.29 s. The whole CI run took 2,822 s, 47 minutes, of which 1,541 s went to the spec check of `sa_cross` and 568 s to its faults. That is under the hour, and over the plan's 45 minutes, because the extracted `sa_cross` alone takes 35 minutes; `sa_mirror` keeps within its 10.
 
 ## Not run
 
