@@ -56,7 +56,7 @@ search: build/design/mismatch.toml | $(INSTALLED)
 	  --chosen build/design/sa_cross.chosen.toml
 
 # The same two steps for sa_mirror, on the estimate of its wiring: the
-# search, outside CI, takes some 10 minutes on 8 cores (sa_mirror sizing
+# search, outside CI, takes 3 to 5 minutes on 8 cores (sa_mirror sizing
 # report), and the build measures $(MIRROR_CHOSEN) again
 build/design/sa_mirror.toml: build/design/mismatch.toml $(MIRROR_CHOSEN) design/sa_mirror.wiring.toml \
   $(wildcard benches/*.sp) signoff/sa_mirror.toml $(SOURCES) | $(INSTALLED)

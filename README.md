@@ -62,7 +62,7 @@ The variants of the enable and output path are in `birsa/netlist.py` (`VARIANTS`
 
 ### sa_mirror
 
-`sa_mirror` is sized by the same step in the same two parts. `make search-mirror`, outside CI, sizes the roles of `design/sa_mirror.start.toml` (the input pair, the mirror, the tail, the pMOS on OUT and the output inverter) on `design/sa_mirror.wiring.toml`, an estimate that `birsa wiring sa_mirror --estimate --out design/sa_mirror.wiring.toml` writes (OUT and M 14 fF with the pair cells, every other signal net 3 fF), in about 5 minutes on 8 cores. Its record and choice are committed as `design/sa_mirror.search.toml` and `design/sa_mirror.chosen.toml`, and `make` measures the choice again into `build/design/sa_mirror.toml`, which signoff's `rebuilt` check compares with `design/sa_mirror.toml`. The step differs from that of `sa_cross` in two places, both for the mirror alone. The input pair and the mirror are chosen by their gate area together, least first, because both load the nodes that the tail pulls down. The sweeps of the other roles also hold the offset target (each candidate's nominal offset search plus 3 hand sigma), because the output inverter and the tail move the mirror's nominal offset by tens of millivolts. `birsa check offset sa_mirror` and `birsa montecarlo sa_mirror` work as for `sa_cross`.
+`sa_mirror` is sized by the same step in the same two parts. `make search-mirror`, outside CI, sizes the roles of `design/sa_mirror.start.toml` (the input pair, the mirror, the tail, the pMOS on OUT and the output inverter) on `design/sa_mirror.wiring.toml`, an estimate that `birsa wiring sa_mirror --estimate --out design/sa_mirror.wiring.toml` writes (OUT and M 14 fF with the pair cells, every other signal net 3 fF), in 3 to 5 minutes on 8 cores. Its record and choice are committed as `design/sa_mirror.search.toml` and `design/sa_mirror.chosen.toml`, and `make` measures the choice again into `build/design/sa_mirror.toml`, which signoff's `rebuilt` check compares with `design/sa_mirror.toml`. The step differs from that of `sa_cross` in two places, both for the mirror alone. The input pair and the mirror are chosen by their gate area together, least first, because both load the nodes that the tail pulls down. The sweeps of the other roles also hold the offset target (each candidate's nominal offset search plus 3 hand sigma), because the output inverter and the tail move the mirror's nominal offset by tens of millivolts. `birsa check offset sa_mirror` and `birsa montecarlo sa_mirror` work as for `sa_cross`.
 
 signoff runs the benches of `benches/` on `sa_mirror` from copies that `make` writes into `build/benches/sa_mirror/`, with the cell's name in the title and instance lines. `signoff/sa_mirror_crossings.toml` holds the crossings that `signoff/sa_mirror.toml` leaves out, run outside CI as for `sa_cross`.
 
