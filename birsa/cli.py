@@ -68,7 +68,7 @@ def _size(args):
     if netlist.cell_of(args.circuit) != cell:
         raise DesignError(f"circuit {args.circuit} is not a circuit of {cell}")
     args.start = args.start or f"design/{cell}.start.toml"
-    args.config = args.config or f"signoff/{cell}.toml"
+    args.config = args.config or sizing.settings.cell_config(cell)
     args.wiring = args.wiring or f"design/{cell}.wiring.toml"
     args.out = args.out or f"design/{cell}.toml"
     settings = sizing.Settings(*(sizing.parse_value(value) for value in
@@ -102,7 +102,7 @@ def _montecarlo(args):
     if netlist.cell_of(design.circuit(design_path, cell)) != cell:
         raise DesignError(f"design file {design_path} is not a design of {cell}")
     settings = sizing.Settings(*(sizing.parse_value(value) for value in (args.bitline_cap, args.precharge, "3")))
-    print(montecarlo.offset_report(design_path, args.corner, args.samples, args.first_seed, settings, Path(f"signoff/{cell}.toml"),
+    print(montecarlo.offset_report(design_path, args.corner, args.samples, args.first_seed, settings, sizing.settings.cell_config(cell),
                                    wiring_path=Path(args.wiring) if args.wiring else None,
                                    netlist_path=Path(args.netlist) if args.netlist else None))
 
@@ -139,10 +139,11 @@ def _check_layout(args):
 
 def _check_offset(args):
     from birsa.checks import offset
+    from birsa.sizing.settings import cell_config
 
     cell = _cell(args.cell)
     design_path = args.design or f"design/{cell}.toml"
-    config = args.config or f"signoff/{cell}.toml"
+    config = args.config or cell_config(cell)
     values = args.values or f"build/signoff/{cell}/spec/values.csv"
     print(offset.check(cell, Path(design_path), Path(config), Path(values)))
 

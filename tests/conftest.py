@@ -1,10 +1,12 @@
 import json
 from pathlib import Path
 
+import gdstk
 import pytest
 
 from birsa import design
 from birsa.layout import cells
+from birsa.layout.nets import region
 from birsa.toml_file import read_toml
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -75,3 +77,12 @@ def layouts(devices):
 
 def pytest_configure(config):
     config.addinivalue_line("markers", "signoff: runs the signoff command, which CI has on PATH; fails without it")
+
+
+def closed_loops(cell, layer):
+    """Pieces of a layer, and how many holes the first piece closes."""
+    pieces = region(cell, layer)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    frame = gdstk.rectangle((x0 - 1, y0 - 1), (x1 + 1, y1 + 1))
+    outside = gdstk.boolean(frame, pieces, "not")
+    return len(pieces), len(outside) - 1

@@ -3,7 +3,7 @@ import pytest
 
 from birsa import design, kit
 from birsa.layout import cells, device
-from conftest import CASES, layered
+from conftest import CASES, closed_loops, layered
 from birsa.layout.nets import Nets, boxes, region
 
 NMOS = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -20,15 +20,6 @@ def gates(cell):
         (x0, y0), (x1, y1) = polygon.bounding_box()
         found.append((round(x0, 4), round(y0, 4), round(x1, 4), round(y1, 4)))
     return sorted(found, key=lambda box: (-box[1], box[0]))
-
-
-def closed_loops(cell, layer):
-    """Pieces of a layer, and how many holes the first piece closes."""
-    pieces = region(cell, layer)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    frame = gdstk.rectangle((x0 - 1, y0 - 1), (x1 + 1, y1 + 1))
-    outside = gdstk.boolean(frame, pieces, "not")
-    return len(pieces), len(outside) - 1
 
 
 @pytest.mark.parametrize("name", sorted(cells.LATCHES))

@@ -10,7 +10,7 @@ from birsa.design import Device
 from birsa.design_error import DesignError
 from birsa.layout import cells
 from birsa.layout.nets import Nets, boxes, region
-from conftest import ROOT
+from conftest import ROOT, closed_loops
 
 START = ROOT / "design" / "sa_mirror.start.toml"
 NMOS = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -69,13 +69,6 @@ def rows_of_devices(cell, name):
             found = owner.get((drain, gate), f"{drain}/{gate}")
         rows.setdefault(y0, []).append((x0, found))
     return ["".join(item if len(item) == 1 else f"[{item}]" for _, item in sorted(row)) for _, row in sorted(rows.items(), reverse=True)]
-
-
-def closed_loops(cell, layer):
-    pieces = region(cell, layer)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    frame = gdstk.rectangle((x0 - 1, y0 - 1), (x1 + 1, y1 + 1))
-    return len(pieces), len(gdstk.boolean(frame, pieces, "not")) - 1
 
 
 def width_of(cell):
