@@ -4,7 +4,8 @@ INSTALLED = $(VENV)/installed
 BIRSA = $(PYTHON) -m birsa.cli
 DESIGN = design/sa_cross.toml
 SIZING = --bitline-cap 0.3p --precharge 0.5 --yield-sigma 3 --read-current 50u
-CIRCUIT = short_enable
+WORKERS =
+RUNS_AT_ONCE = $(if $(WORKERS),--workers $(WORKERS))
 SIZED = build/design/mismatch.toml build/design/sa_cross.toml build/design/sa_mirror.toml
 CHOSEN = design/sa_cross.chosen.toml
 CELLS = sa_cross sa_cross_pair sa_cross_load
@@ -21,7 +22,8 @@ LAYOUTS = $(CELLS:%=build/gds/%.gds) $(MIRROR_DRAWN:%=build/gds/%.gds)
 SOURCES = $(wildcard birsa/*.py birsa/layout/*.py birsa/sizing/*.py)
 VARIANTS = sa_cross late_enable nor_output short_enable bitline_input
 
-.PHONY: all views netlists layout benches sizing search search-mirror design wiring variants test check-layout extract study \
+.PHONY: all views netlists layout benches sizing search search-mirror pair-starts design wiring variants test check-layout \
+  extract study \
   mirror-study layout-study clean
 
 all: sizing views benches
@@ -41,8 +43,9 @@ build/design/mismatch.toml: birsa/mismatch.py birsa/spice.py signoff/sa_cross.to
 # The build measures the sizes that the last search chose again: it sizes
 # no role, so it takes minutes and CI can run it on every commit
 build/design/sa_cross.toml: build/design/mismatch.toml $(CHOSEN) design/sa_cross.wiring.toml \
-  $(wildcard benches/*.sp) signoff/sa_cross.toml $(SOURCES) | $(INSTALLED)
-	$(BIRSA) size sa_cross $(SIZING) --circuit $(CIRCUIT) --start $(CHOSEN) --mismatch build/design/mismatch.toml --out $@
+  $(wildcard benches/*.sp) signoff/sa_cross.toml signoff/pending $(SOURCES) | $(INSTALLED)
+	$(BIRSA) size sa_cross $(SIZING) --start $(CHOSEN) --mismatch build/design/mismatch.toml --out $@ \
+	  --pending signoff/pending
 
 # The search, outside CI: every role that design/sa_cross.start.toml lists
 # in sized, on the committed wiring file. It evaluates some 130 to 350
@@ -51,20 +54,32 @@ build/design/sa_cross.toml: build/design/mismatch.toml $(CHOSEN) design/sa_cross
 # is taken into $(CHOSEN) with any size that differs from it named in
 # that file's header (sa_cross layout study, Closing the loop).
 search: build/design/mismatch.toml | $(INSTALLED)
-	$(BIRSA) size sa_cross $(SIZING) --circuit $(CIRCUIT) --start design/sa_cross.start.toml \
+	$(BIRSA) size sa_cross $(SIZING) --start design/sa_cross.start.toml \
 	  --mismatch build/design/mismatch.toml --out build/design/sa_cross.search.toml \
-	  --chosen build/design/sa_cross.chosen.toml
+	  --chosen build/design/sa_cross.chosen.toml --pending signoff/pending $(RUNS_AT_ONCE)
 
 # The same two steps for sa_mirror, on the estimate of its wiring: the
 # search, outside CI, takes 3 to 5 minutes on 8 cores (sa_mirror sizing
 # report), and the build measures $(MIRROR_CHOSEN) again
 build/design/sa_mirror.toml: build/design/mismatch.toml $(MIRROR_CHOSEN) design/sa_mirror.wiring.toml \
-  $(wildcard benches/*.sp) signoff/sa_mirror.toml $(SOURCES) | $(INSTALLED)
-	$(BIRSA) size sa_mirror $(SIZING) --start $(MIRROR_CHOSEN) --mismatch build/design/mismatch.toml --out $@
+  $(wildcard benches/*.sp) signoff/sa_mirror.toml signoff/pending $(SOURCES) | $(INSTALLED)
+	$(BIRSA) size sa_mirror $(SIZING) --start $(MIRROR_CHOSEN) --mismatch build/design/mismatch.toml --out $@ \
+	  --pending signoff/pending
 
 search-mirror: build/design/mismatch.toml | $(INSTALLED)
 	$(BIRSA) size sa_mirror $(SIZING) --mismatch build/design/mismatch.toml \
-	  --out build/design/sa_mirror.search.toml --chosen build/design/sa_mirror.chosen.toml
+	  --out build/design/sa_mirror.search.toml --chosen build/design/sa_mirror.chosen.toml --pending signoff/pending \
+	  $(RUNS_AT_ONCE)
+
+# The joint pair step from starts whose pairs already hold the target, outside
+# CI: the chosen sizes of each amplifier with only the pairs to size, which
+# must end with no more energy and no row lost that the start met
+pair-starts: build/design/mismatch.toml | $(INSTALLED)
+	for cell in sa_cross sa_mirror; do \
+	  $(BIRSA) size $$cell $(SIZING) --start tests/cases/start_$${cell}_pairs.toml \
+	    --mismatch build/design/mismatch.toml --out build/design/$$cell.pairs.toml --pending signoff/pending \
+	    $(RUNS_AT_ONCE) || exit 1; \
+	done
 
 # Takes the build's measurement of both chosen files into the committed design files
 design: $(SIZED)
@@ -85,7 +100,7 @@ variants: build/design/mismatch.toml | $(INSTALLED)
 	  $(BIRSA) wiring sa_cross --estimate --circuit $$variant --out design/variants/$$variant.wiring.toml || exit 1; \
 	  $(BIRSA) size sa_cross $(SIZING) --circuit $$variant --start design/variants/$$variant.start.toml \
 	    --wiring design/variants/$$variant.wiring.toml --mismatch build/design/mismatch.toml \
-	    --out design/variants/$$variant.toml || exit 1; \
+	    --out design/variants/$$variant.toml --pending signoff/pending || exit 1; \
 	done
 	$(BIRSA) variants $(VARIANTS:%=design/variants/%.toml) --out build/study/sa_cross-variants.md
 

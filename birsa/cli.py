@@ -1,11 +1,13 @@
 import argparse
 import sys
+import time
 from pathlib import Path
 
-from birsa import design, netlist
+from birsa import design, netlist, units
 from birsa.design import DesignError
 
 DESIGN = {cell: f"design/{netlist.amplifier_of(cell)}.toml" for cell in netlist.CELLS}
+VALUE_OPTIONS = {units.option(kind) for kind in units.QUANTITIES}
 
 
 def _cell(name):
@@ -15,16 +17,26 @@ def _cell(name):
 
 
 def _circuit(cell, design_path):
-    """The amplifier's circuit, which its design file names; the latch cells have but one."""
-    return design.circuit(design_path, cell) if cell == "sa_cross" else None
+    """The amplifier's circuit, which its design file names, else the drawn one; the latch cells have but one."""
+    return design.circuit(design_path, cell, netlist.DRAWN[cell]) if cell == "sa_cross" else None
+
+
+def _drawn_only(cell, circuit, source, out, default):
+    """A circuit other than the drawn one may go to another file, never to the cell's own."""
+    drawn = netlist.DRAWN.get(cell)
+    if circuit not in (None, drawn) and Path(out).resolve() == Path(default).resolve():
+        raise DesignError(f"{source} holds circuit {circuit}, and {cell} is drawn as {drawn}; "
+                          f"give --out another file than {default} to write {circuit}")
 
 
 def _netlist(args):
     cell = _cell(args.cell)
     design_path = args.design or DESIGN[cell]
     circuit = _circuit(cell, design_path)
+    default = Path("cells") / f"{cell}.spice"
+    out = args.out or default
+    _drawn_only(cell, circuit, f"design file {design_path}", out, default)
     devices = design.load(design_path, netlist.roles(cell, circuit))
-    out = args.out or Path("cells") / f"{cell}.spice"
     netlist.write(cell, devices, design_path, out, args.name, circuit)
     print(out)
 
@@ -35,8 +47,10 @@ def _layout(args):
     cell = _cell(args.cell)
     design_path = args.design or DESIGN[cell]
     circuit = _circuit(cell, design_path)
+    default = Path("build") / "gds" / f"{cell}.gds"
+    out = Path(args.out or default)
+    _drawn_only(cell, circuit, f"design file {design_path}", out, default)
     devices = design.load(design_path, netlist.roles(cell, circuit))
-    out = Path(args.out or Path("build") / "gds" / f"{cell}.gds")
     library = cells.build(cell, devices, circuit)
     out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(out))
@@ -58,28 +72,45 @@ def _study(args):
     print(out)
 
 
+def _progress(text):
+    print(f"birsa size {time.strftime('%H:%M:%S')} {text}", file=sys.stderr, flush=True)
+
+
 def _size(args):
-    from birsa import sizing
+    from birsa import sizing, spice
+    from birsa.sizing import verdict
 
     cell = _cell(args.cell)
     if cell not in netlist.AMPLIFIERS:
         raise DesignError(f"birsa size has no sizing step for {cell}")
-    args.circuit = args.circuit or cell
-    if netlist.cell_of(args.circuit) != cell:
+    if args.circuit and netlist.cell_of(args.circuit) != cell:
         raise DesignError(f"circuit {args.circuit} is not a circuit of {cell}")
     args.start = args.start or f"design/{cell}.start.toml"
+    named = design.named_circuit(args.start)
+    if args.circuit and named and args.circuit != named:
+        raise DesignError(f"start file {args.start} sizes circuit {named}, not the --circuit {args.circuit}")
+    circuit = args.circuit or named or netlist.DRAWN[cell]
+    if netlist.cell_of(circuit) != cell:
+        raise DesignError(f"circuit {circuit} is not a circuit of {cell}")
+    default = f"design/{cell}.toml"
+    args.out = args.out or default
+    _drawn_only(cell, circuit, f"start file {args.start}" if named else f"--circuit {circuit}", args.out, default)
     args.config = args.config or sizing.settings.cell_config(cell)
     args.wiring = args.wiring or f"design/{cell}.wiring.toml"
-    args.out = args.out or f"design/{cell}.toml"
-    settings = sizing.Settings(*(sizing.parse_value(value) for value in
-                                 (args.bitline_cap, args.precharge, args.yield_sigma, args.read_current)))
+    if args.workers is not None:
+        if args.workers < 1:
+            raise DesignError(f"--workers {args.workers}: at least one ngspice run must go at a time")
+        spice.WORKERS = args.workers
+    settings = sizing.Settings(*(units.parse(kind, value) for kind, value in (
+        ("bitline_cap", args.bitline_cap), ("precharge", args.precharge), ("yield_sigma", args.yield_sigma),
+        ("read_current", args.read_current))))
     # One folder of runs for each output file, so that two sizings never share one
     tag = "size/" + str(Path(args.out).with_suffix("")).strip("/").replace("/", "_")
     result = sizing.size(settings, Path(args.mismatch), Path(args.start), Path(args.config), Path(args.wiring),
-                         args.circuit, tag)
+                         circuit, tag, _progress)
     command = (f"birsa size {args.cell} --bitline-cap {args.bitline_cap} --precharge {args.precharge} "
                f"--yield-sigma {args.yield_sigma} --read-current {args.read_current}"
-               + (f" --circuit {args.circuit}" if args.circuit != args.cell else ""))
+               + (f" --circuit {args.circuit}" if args.circuit else ""))
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(sizing.design_text(result, command, args.start))
@@ -90,6 +121,9 @@ def _size(args):
         chosen.parent.mkdir(parents=True, exist_ok=True)
         chosen.write_text(sizing.chosen_text(result, command, args.start, args.out))
         print(chosen)
+    line, passed = verdict.verdict(result, args.pending)
+    print(line)
+    return 0 if passed else 1
 
 
 def _montecarlo(args):
@@ -225,19 +259,30 @@ def main(argv=None):
     command.add_argument("--out", default="design/mismatch.toml", help="output file")
     command.set_defaults(handler=_mismatch)
 
-    command = commands.add_parser("size", help="size the input and load pairs for the offset target")
+    command = commands.add_parser("size", help="size the roles of an amplifier against its rows",
+                                  epilog="accepted values:\n" + units.ranges_text(),
+                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     command.add_argument("cell")
-    command.add_argument("--bitline-cap", required=True, help="bitline capacitance, such as 0.3p")
-    command.add_argument("--precharge", required=True, help="bitline precharge as a fraction of VDD")
-    command.add_argument("--yield-sigma", required=True, help="sigmas of offset that the row must hold")
-    command.add_argument("--read-current", required=True, help="bitcell read current, such as 50u")
-    command.add_argument("--start", help="sizes that the step starts from (default: design/CELL.start.toml)")
+    command.add_argument("--bitline-cap", required=True, type=units.argument("bitline_cap"),
+                         help="bitline capacitance, such as 0.3p")
+    command.add_argument("--precharge", required=True, type=units.argument("precharge"),
+                         help="bitline precharge as a fraction of VDD")
+    command.add_argument("--yield-sigma", required=True, type=units.argument("yield_sigma"),
+                         help="sigmas of offset that the row must hold")
+    command.add_argument("--read-current", required=True, type=units.argument("read_current"),
+                         help="bitcell read current, such as 50u")
+    command.add_argument("--start", help="sizes that the step starts from, and the circuit that the file names "
+                         "(default: design/CELL.start.toml)")
     command.add_argument("--mismatch", default="design/mismatch.toml", help="file written by birsa mismatch")
     command.add_argument("--config", help="signoff configuration with the rows (default: signoff/CELL.toml)")
     command.add_argument("--wiring", help="wiring file laid over the schematic (default: design/CELL.wiring.toml)")
-    command.add_argument("--circuit", help="the amplifier (the default) or a variant of its enable and output path")
+    command.add_argument("--circuit", help="a variant of the enable and output path, written to another --out "
+                         "(default: the start file's circuit, else the drawn one)")
     command.add_argument("--out", help="output design file (default: design/CELL.toml)")
     command.add_argument("--chosen", help="also write a start file that holds the chosen sizes and sizes no role")
+    command.add_argument("--pending", help="pending list whose open rows a design may miss and still pass, "
+                         "such as signoff/pending")
+    command.add_argument("--workers", type=int, help="ngspice runs at once (default: one a core)")
     command.set_defaults(handler=_size)
 
     command = commands.add_parser("montecarlo", help="offset Monte Carlo of a design file at one corner, outside CI")
@@ -246,14 +291,16 @@ def main(argv=None):
     command.add_argument("--samples", type=int, required=True)
     command.add_argument("--first-seed", type=int, required=True, help="seeds run from here, one a sample")
     command.add_argument("--design", help="design file (default: design/CELL.toml)")
-    command.add_argument("--bitline-cap", default="0.3p")
-    command.add_argument("--precharge", default="0.5")
+    command.add_argument("--bitline-cap", default="0.3p", type=units.argument("bitline_cap"))
+    command.add_argument("--precharge", default="0.5", type=units.argument("precharge"))
     command.add_argument("--wiring", help="wiring file laid over the schematic (default: none)")
     command.add_argument("--netlist", help="a netlist from signoff extract, run in place of the schematic")
     command.set_defaults(handler=_montecarlo)
 
-    command = commands.add_parser("plot-foot", help="plot the foot sweep of a design file")
-    command.add_argument("--design", default="design/sa_cross.toml", help="design file")
+    command = commands.add_parser("plot-foot", help="plot the foot sweep of a search record")
+    command.add_argument("--design", default="design/variants/short_enable.toml",
+                         help="design file or search record that holds a foot sweep (default: the drawn variant's, "
+                              "from the variant study)")
     command.add_argument("--out", default="doc/sa_cross-foot-sweep.png", help="output PNG")
     command.set_defaults(handler=_plot)
 
@@ -274,12 +321,12 @@ def main(argv=None):
     command = commands.add_parser("energy", help="split the read energy among the device groups' supplies")
     command.add_argument("cell")
     command.add_argument("--corner", required=True)
-    command.add_argument("--tedge", default="100p", help="SAE edge time")
+    command.add_argument("--tedge", default="100p", type=units.argument("tedge"), help="SAE edge time")
     command.add_argument("--design", default="design/sa_cross.toml", help="design file")
     command.add_argument("--wiring", default="design/sa_cross.wiring.toml", help="wiring file laid over the schematic")
     command.add_argument("--no-wiring", action="store_true", help="split the schematic without wiring")
-    command.add_argument("--bitline-cap", default="0.3p")
-    command.add_argument("--precharge", default="0.5")
+    command.add_argument("--bitline-cap", default="0.3p", type=units.argument("bitline_cap"))
+    command.add_argument("--precharge", default="0.5", type=units.argument("precharge"))
     command.set_defaults(handler=_energy)
 
     command = commands.add_parser("variants", help="compare sized variants of sa_cross at nominal, outside CI")
@@ -319,13 +366,12 @@ def main(argv=None):
     command.add_argument("--wiring", help="committed wiring file, by default design/CELL.wiring.toml")
     command.set_defaults(handler=_check_wiring)
 
-    args = parser.parse_args(argv)
+    args = parser.parse_args(units.join_negative(sys.argv[1:] if argv is None else list(argv), VALUE_OPTIONS))
     try:
-        args.handler(args)
+        return args.handler(args) or 0
     except DesignError as error:
         print(f"birsa: {error}", file=sys.stderr)
         return 1
-    return 0
 
 
 if __name__ == "__main__":

@@ -55,13 +55,18 @@ def load(path, roles=("pair", "load")):
     return devices
 
 
-def circuit(path, cell="sa_cross"):
-    """The circuit that a design file sizes: the cell's own or a variant of it."""
+def named_circuit(path):
+    """The circuit that a design or start file names, or None."""
     path = Path(path)
-    name = read_toml(path, "design file").get("circuit", cell)
-    if not isinstance(name, str):
+    name = read_toml(path, "design file").get("circuit")
+    if name is not None and not isinstance(name, str):
         raise DesignError(f"design file {path}: circuit is not a name")
     return name
+
+
+def circuit(path, cell="sa_cross", drawn=None):
+    """The circuit that a design file sizes: the one it names, else the cell's drawn circuit (drawn), else the cell."""
+    return named_circuit(path) or drawn or cell
 
 
 def _device(table, role, where):

@@ -82,8 +82,9 @@ CELLS = {
     },
 }
 
-# The amplifiers, each with its two pair cells
+# The amplifiers, each with its two pair cells, and the circuit that each draws
 AMPLIFIERS = {"sa_cross": ("sa_cross_pair", "sa_cross_load"), "sa_mirror": ("sa_mirror_pair", "sa_mirror_load")}
+DRAWN = {"sa_cross": "short_enable", "sa_mirror": "sa_mirror"}
 
 
 def amplifier_of(cell):

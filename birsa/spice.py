@@ -11,6 +11,7 @@ from birsa.design_error import DesignError
 
 CONFIG = Path("signoff/sa_cross.toml")
 RUNS = Path("build/birsa")
+WORKERS = None              # runs at once, where the command line sets it
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 ERROR = re.compile(r"^\s*(error|fatal)\b|could not find a valid modelname|unknown (subckt|model)|singular matrix"
@@ -185,6 +186,6 @@ def simulate_all(runs, config=CONFIG, root=RUNS, workers=None):
         raise DesignError("two runs share a folder")
     # The cores that this process may use, as signoff counts them, so that a
     # run held to fewer cores (taskset) starts no more runs than it has
-    workers = workers or len(os.sched_getaffinity(0)) or 1
+    workers = workers or WORKERS or len(os.sched_getaffinity(0)) or 1
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(lambda run: simulate(run, config, root), runs))

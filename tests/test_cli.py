@@ -91,3 +91,30 @@ def test_unknown_cell_fails_cleanly(capsys, tmp_path, command):
 def test_a_case_that_names_what_the_design_lacks_is_refused(tmp_path, case):
     with pytest.raises(KeyError, match="which sa_cross.toml lacks"):
         layered(CASES / case, tmp_path)
+
+
+# THE DRAWN CIRCUIT
+@pytest.mark.parametrize("command, default", [("netlist", "cells/sa_cross.spice"), ("layout", "build/gds/sa_cross.gds")])
+def test_a_variant_is_refused_for_the_drawn_cell_own_file(capsys, monkeypatch, command, default):
+    monkeypatch.chdir(ROOT)
+    before = (ROOT / default).read_bytes() if (ROOT / default).exists() else None
+    assert main([command, "sa_cross", "--design", "design/variants/late_enable.toml"]) == 1
+    error = capsys.readouterr().err
+    assert "holds circuit late_enable, and sa_cross is drawn as short_enable" in error and default in error
+    assert ((ROOT / default).read_bytes() if (ROOT / default).exists() else None) == before
+
+
+def test_a_variant_netlist_goes_to_another_file(capsys, tmp_path):
+    status, error, out = run(capsys, tmp_path, "netlist", "sa_cross", design=ROOT / "design" / "variants" / "late_enable.toml")
+    assert status == 0 and "circuit late_enable" in out.read_text().splitlines()[1]
+
+
+def test_a_design_file_that_names_no_circuit_gives_the_drawn_one(capsys, tmp_path):
+    status, error, out = run(capsys, tmp_path, "netlist", "sa_cross", design=ROOT / "design" / "sa_cross.chosen.toml")
+    assert status == 0 and " H SAEB VDD VDD " in out.read_text() and "SAED" not in out.read_text()
+
+
+def test_the_foot_plot_works_with_its_defaults(capsys, monkeypatch, tmp_path):
+    monkeypatch.chdir(ROOT)
+    assert main(["plot-foot", "--out", str(tmp_path / "foot.png")]) == 0
+    assert (tmp_path / "foot.png").read_bytes() == (ROOT / "doc" / "sa_cross-foot-sweep.png").read_bytes()

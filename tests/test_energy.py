@@ -169,13 +169,26 @@ def test_the_command_splits_the_design(capsys, monkeypatch, tmp_path, wiring_wor
     (["--wiring", str(CASES / "energy_garbled.wiring.toml")], "is not valid TOML"),
     (["--design", str(CASES / "missing.toml"), "--no-wiring"], "missing.toml not found"),
     (["--design", str(CASES / "garbled.toml"), "--no-wiring"], "is not valid TOML"),
-    (["--bitline-cap", "lots", "--no-wiring"], "'lots' is not a SPICE number"),
 ])
 def test_a_missing_or_garbled_input_fails(capsys, monkeypatch, tmp_path, words, message):
     monkeypatch.setattr(energy, "RUNS", tmp_path)
     status = main(["energy", "sa_cross", "--corner", CORNER, *words])
     assert status == 1
     assert message in capsys.readouterr().err
+    assert not (tmp_path / "energy").exists()
+
+
+@pytest.mark.parametrize("words, message", [
+    (["--bitline-cap", "lots"], "lots is not a SPICE number"),
+    (["--tedge", "5"], "5 has no scale: give the SAE edge time with its scale"),
+    (["--tedge", "2.1n"], "outside the SAE edge time range"),
+    (["--tedge", "9p"], "outside the SAE edge time range"),
+])
+def test_a_value_that_can_not_be_read_is_refused_before_any_run(capsys, monkeypatch, tmp_path, words, message):
+    monkeypatch.setattr(energy, "RUNS", tmp_path)
+    with pytest.raises(SystemExit) as stop:
+        main(["energy", "sa_cross", "--corner", CORNER, "--no-wiring", *words])
+    assert stop.value.code == 2 and message in capsys.readouterr().err
     assert not (tmp_path / "energy").exists()
 
 

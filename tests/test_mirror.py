@@ -180,7 +180,7 @@ def test_the_whole_mirror_is_not_drawn_yet(capsys, tmp_path):
     assert "sa_mirror" in capsys.readouterr().err
 
 
-# PAIRS OF THE MIRROR, BY THEIR AREA TOGETHER
+# PAIRS OF THE MIRROR, CHOSEN TOGETHER AS FOR THE LATCH
 COEFFICIENTS = {"n": {"all": 11.6}, "p": {"all": 17.0}}
 BOUNDS = {"offset_mv": 35.0, "energy_pj": 1.0, "area_um2": 500.0, "width_um": 14.0, "delay_ns": 2.0,
           "current_na": 10.0, "glitch_pct": 10.0}
@@ -191,65 +191,49 @@ def sensitivity(pair=1.0, load=0.4, mean=2.0):
     return {condition: {"mean_mv": mean, "pair": pair, "load": load} for condition in CONDITIONS}
 
 
-def choose_mirror(devices, values, log=None, height=21.7):
-    return pairs.choose(devices, COEFFICIENTS, values, SETTINGS, BOUNDS, height, CONDITIONS, "test",
-                        [] if log is None else log, "sa_mirror")
+def mirror_options(devices, values, log=None, height=21.7):
+    return pairs.feasible(devices, COEFFICIENTS, values, SETTINGS, BOUNDS, height, CONDITIONS, "test",
+                          [] if log is None else log, "sa_mirror")
 
 
 def offset_of(devices, pair, load, values):
     return offset.worst_offset(dict(devices, pair=pair, load=load), COEFFICIENTS, values, 3.0, CONDITIONS)
 
 
-def test_the_mirror_keeps_the_least_area_of_both_pairs_that_meets_the_target(mirror):
-    small = dict(mirror, load=design.Device(PMOS, 0.42, 0.5, 4))
-    pair, load, found, gave_way = choose_mirror(small, sensitivity())
-    assert gave_way is None and found <= 0.75 * 35.0
-    total = pairs.area(pair) + pairs.area(load)
-    pair_items = pairs.candidates("pair", small, 14.0, "sa_mirror")
-    load_items = [item for item in pairs.candidates("load", small, 14.0, "sa_mirror") if pairs.area(item[0]) >= 0.84 - 1e-9]
-    smaller = [(p[0], l[0]) for p in pair_items for l in load_items if pairs.area(p[0]) + pairs.area(l[0]) < total - 1e-9]
-    assert smaller
-    assert all(offset_of(small, p, l, sensitivity()) > 0.75 * 35.0 for p, l in smaller)
-
-
-def test_the_mirror_choice_does_not_depend_on_the_candidates_order(mirror, monkeypatch):
-    chosen = choose_mirror(mirror, sensitivity())
-    found = pairs.candidates
-    monkeypatch.setattr(pairs, "candidates", lambda *args: list(reversed(found(*args))))
-    assert choose_mirror(mirror, sensitivity()) == chosen
-
-
-def test_a_large_mean_lets_the_mirror_target_give_way_to_the_row(mirror):
-    # a mean of 15 mV leaves 11.25 mV for 3 sigma under the target, which no candidate holds
-    log = []
-    pair, load, found, gave_way = choose_mirror(mirror, sensitivity(mean=15.0), log)
-    assert gave_way == "offset target" and 0.75 * 35.0 < found <= 35.0
-    assert log[-1].kind == "target" and "the least offset of any pair and load" in log[-1].reason
+def test_the_mirror_options_are_drawn_as_mirror_cells_and_hold_the_target(mirror):
+    options, gave_way = mirror_options(mirror, sensitivity())
+    assert gave_way is None and options
+    for pair, load, value in options:
+        assert value == pytest.approx(offset_of(mirror, pair, load, sensitivity())) and value <= 0.75 * 35.0
+        height = pairs.outline("pair", pair, mirror, "sa_mirror")[1] + pairs.outline("load", load, mirror, "sa_mirror")[1]
+        assert height <= 21.7
+    # the load may be smaller than the start's
+    assert any(pairs.area(load) < pairs.area(mirror["load"]) for _, load, _ in options)
 
 
 def test_a_mirror_that_no_pair_can_hold_to_the_row_keeps_the_least_offset(mirror):
     log = []
-    pair, load, found, gave_way = choose_mirror(mirror, sensitivity(mean=30.0), log)
-    assert gave_way == "offset row" and found > 35.0
+    options, gave_way = mirror_options(mirror, sensitivity(mean=30.0), log)
+    assert gave_way == "offset row" and len(options) == 1 and options[0][2] > 35.0
     pair_items = pairs.candidates("pair", mirror, 14.0, "sa_mirror")
-    load_items = [item for item in pairs.candidates("load", mirror, 14.0, "sa_mirror")
-                  if pairs.area(item[0]) >= pairs.area(mirror["load"]) - 1e-9]
+    load_items = pairs.candidates("load", mirror, 14.0, "sa_mirror")
     least = min(offset_of(mirror, p[0], l[0], sensitivity(mean=30.0)) for p in pair_items for l in load_items
                 if p[2] + l[2] <= 21.7)
-    assert found == pytest.approx(least)
+    assert options[0][2] == pytest.approx(least)
     assert log[-1].kind == "row" and "the least offset of any pair and load that fit" in log[-1].reason
 
 
 def test_mirror_pairs_too_high_for_the_area_row_lose(mirror):
     log = []
-    pair, load, found, gave_way = choose_mirror(mirror, sensitivity(mean=10.0), log, height=15.0)
+    options, _ = mirror_options(mirror, sensitivity(mean=10.0), log, height=15.0)
     assert any(loss.kind == "height" and "left under the area row" in loss.reason for loss in log)
-    assert pairs.outline("pair", pair, mirror, "sa_mirror")[1] + pairs.outline("load", load, mirror, "sa_mirror")[1] <= 15.0
+    for pair, load, _ in options:
+        assert pairs.outline("pair", pair, mirror, "sa_mirror")[1] + pairs.outline("load", load, mirror, "sa_mirror")[1] <= 15.0
 
 
 def test_mirror_pairs_that_never_fit_the_height_fail(mirror):
-    with pytest.raises(DesignError, match="no candidate pair and load fit the height"):
-        choose_mirror(mirror, sensitivity(), height=5.0)
+    with pytest.raises(DesignError, match="no candidate pair and load fit the 5.00 um left"):
+        mirror_options(mirror, sensitivity(), height=5.0)
 
 
 # THE OFFSET TARGET IN THE MIRROR'S ROLE SWEEPS
@@ -261,7 +245,7 @@ def offset_evaluation(devices, means, energy=1.0):
 
 
 def target(sigma=5.0, limit=26.25):
-    return rows.OffsetCheck("offset target", "offset", "offset_mv", limit, 35.0, tuple(CONDITIONS),
+    return rows.OffsetCheck("offset target", "offset", "offset_mv", limit, 35.0, tuple(CONDITIONS), "mV",
                             lambda devices, corner, tedge: 3 * sigma)
 
 

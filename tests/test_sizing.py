@@ -28,17 +28,6 @@ def measured(pair=0.8, load=0.25, mean=0.5):
     return {condition: {"mean_mv": mean, "pair": pair, "load": load} for condition in CONDITIONS}
 
 
-def best_offset(devices, pair, sensitivity, kept=None):
-    loads = [item[0] for item in pairs.candidates("load", devices, 14.0) if pairs.area(item[0]) >= 1.4 - 1e-9]
-    return min(offset.worst_offset(dict(devices, pair=pair, load=load), COEFFICIENTS, sensitivity, 3.0, kept)
-               for load in loads)
-
-
-def choose(devices, sensitivity, kept=CONDITIONS, log=None, bounds=BOUNDS, height=HEIGHT):
-    return pairs.choose(devices, COEFFICIENTS, sensitivity, SETTINGS, bounds, height, kept, "test",
-                        [] if log is None else log)
-
-
 # HAND SIGMA
 def test_hand_sigma_is_the_root_sum_of_both_pairs(devices):
     # input pair 4 x 1.0 x 0.5 = 2 um2, load 4 x 0.7 x 0.5 = 1.4 um2
@@ -73,52 +62,7 @@ def test_worst_offset_judges_only_the_conditions_kept(devices):
     assert offset.worst_offset(devices, COEFFICIENTS, values, 3.0) > 40.0
 
 
-# PAIRS
-def test_the_smallest_pair_that_meets_the_target_is_chosen(devices):
-    pair, load, found, gave_way = choose(devices, measured())
-    assert found <= 0.75 * 35.0 and gave_way is None
-    smaller = [item[0] for item in pairs.candidates("pair", devices, 14.0) if pairs.area(item[0]) < pairs.area(pair) - 1e-9]
-    assert smaller
-    assert all(best_offset(devices, candidate, measured()) > 0.75 * 35.0 for candidate in smaller)
-
-
-def test_the_choice_does_not_depend_on_the_candidates_order(devices, monkeypatch):
-    chosen = choose(devices, measured())
-    found = pairs.candidates
-    monkeypatch.setattr(pairs, "candidates", lambda *args: list(reversed(found(*args))))
-    assert choose(devices, measured()) == chosen
-
-
-def test_a_condition_set_aside_does_not_size_the_pairs(devices):
-    # a mean of 15 mV at the slow hot corner alone would call for far larger pairs
-    values = measured()
-    for edge in sizing_settings.EDGES:
-        values["ss_125C_2v97", edge] = dict(values["ss_125C_2v97", edge], mean_mv=15.0)
-    kept = [condition for condition in CONDITIONS if condition[0] != "ss_125C_2v97"]
-    assert choose(devices, values, kept) == choose(devices, measured(), kept)
-    assert pairs.area(choose(devices, values)[0]) > 2 * pairs.area(choose(devices, values, kept)[0])
-
-
-def test_the_target_gives_way_when_only_the_row_can_hold(devices):
-    # 26.25 mV needs more than the 11 um of height left here, 35 mV does not
-    log = []
-    pair, load, found, gave_way = choose(devices, measured(pair=1.5), log=log, height=11.0)
-    assert gave_way == "offset target" and 0.75 * 35.0 < found <= 35.0
-    assert any(loss.kind == "target" for loss in log)
-
-
-def test_no_pair_that_meets_the_row_fails(devices):
-    with pytest.raises(DesignError, match="no candidate pair meets the offset row"):
-        choose(devices, measured(pair=5.0))
-
-
-def test_pairs_too_high_for_the_area_row_lose(devices):
-    log = []
-    with pytest.raises(DesignError):
-        choose(devices, measured(), log=log, height=6.0)
-    assert log[-1].kind == "height" and "left under the area row" in log[-1].reason
-
-
+# PAIR CELLS
 def test_candidates_fit_the_width_row(devices):
     found = pairs.candidates("pair", devices, 10.0)
     assert found and all(width <= 10.0 for _, width, _ in found)
@@ -213,24 +157,56 @@ def test_a_configuration_without_the_energy_row_fails(monkeypatch):
         sizing_settings.limits(CASES / "study.toml")
 
 
+def size_argv(tmp_path, *words):
+    settings = {"--bitline-cap": "0.3p", "--precharge": "0.5", "--yield-sigma": "3", "--read-current": "50u"}
+    settings.update(dict(zip(words[::2], words[1::2])))
+    argv = ["size", "sa_cross", "--out", str(tmp_path / "sa_cross.toml"), "--mismatch", str(ROOT / "design" / "mismatch.toml")]
+    return argv + [word for pair in settings.items() for word in pair]
+
+
 @pytest.mark.parametrize("words, message", [
-    (["--precharge", "1.5"], "is not a fraction of VDD"),
-    (["--yield-sigma", "-3"], "must be positive"),
-    (["--read-current", "0"], "must be positive"),
-    (["--bitline-cap", "big"], "is not a SPICE number"),
+    (["--precharge", "0.71"], "0.71 is outside the precharge range"),
+    (["--precharge", "0.29"], "0.29 is outside the precharge range"),
+    (["--yield-sigma", "-3"], "-3 is outside the yield sigma range"),
+    (["--yield-sigma", "3u"], "3u is not a plain number"),
+    (["--read-current", "0"], "0 has no scale"),
+    (["--read-current", "1.1m"], "outside the read current range"),
+    (["--bitline-cap", "big"], "big is not a SPICE number"),
+    (["--bitline-cap", "0.3"], "0.3 has no scale: give the bitline capacitance with its scale, such as 0.3p, 0.3pF or 300f"),
+    (["--bitline-cap", "-0.3p"], "-0.3p is -300 fF, outside the bitline capacitance range"),
+])
+def test_values_that_can_not_be_read_are_refused_with_the_accepted_forms(capsys, tmp_path, monkeypatch, words, message):
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(SystemExit) as stop:
+        main(size_argv(tmp_path, *words))
+    assert stop.value.code == 2
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "sa_cross.toml").exists()
+
+
+@pytest.mark.parametrize("words, message", [
     (["--wiring", "tests/cases/missing.toml"], "not found"),
     (["--circuit", "nokit_latch"], "unknown circuit"),
+    (["--workers", "0"], "--workers 0: at least one ngspice run"),
+    (["--circuit", "late_enable"], "give --out another file than design/sa_cross.toml to write late_enable"),
 ])
 def test_bad_settings_fail_cleanly(capsys, tmp_path, monkeypatch, words, message):
     monkeypatch.chdir(ROOT)
-    settings = {"--bitline-cap": "0.3p", "--precharge": "0.5", "--yield-sigma": "3", "--read-current": "50u"}
-    settings.update(dict(zip(words[::2], words[1::2])))
-    out = tmp_path / "sa_cross.toml"
-    argv = ["size", "sa_cross", "--out", str(out), "--mismatch", str(ROOT / "design" / "mismatch.toml")]
-    status = main(argv + [word for pair in settings.items() for word in pair])
-    assert status != 0
+    argv = size_argv(tmp_path, *words)
+    if "late_enable" in words:
+        # the variant's start file names no circuit, and the output is the drawn cell's own design file
+        argv = [word for word in argv if word not in ("--out", str(tmp_path / "sa_cross.toml"))]
+        argv += ["--start", "design/variants/late_enable.start.toml"]
+    assert main(argv) != 0
     assert message in capsys.readouterr().err
-    assert not out.exists()
+    assert not (tmp_path / "sa_cross.toml").exists()
+
+
+def test_a_start_file_and_a_circuit_that_differ_are_refused(capsys, tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    argv = size_argv(tmp_path, "--start", "design/sa_cross.start.toml", "--circuit", "late_enable")
+    assert main(argv) == 1
+    assert "sizes circuit short_enable, not the --circuit late_enable" in capsys.readouterr().err
 
 
 # SENSE-ENABLE DELAY

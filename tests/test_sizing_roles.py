@@ -177,12 +177,14 @@ class Stub:
 
 
 def test_each_role_takes_the_least_energy_that_meets_the_rows(devices, found):
-    log = []
-    sized, sweeps = roles.size_roles(Stub(found), devices, ["head", "foot"], log)
+    log, said = [], []
+    sized, sweeps = roles.size_roles(Stub(found), devices, ["head", "foot"], log, said.append)
     # a foot delay of 1 / W must stay within 1.5 ns, so the narrowest foot that meets it is 0.7 um;
     # nothing holds the head, so it takes the narrowest candidate
     assert sized["foot"].finger_width == 0.7 and sized["head"].finger_width == 0.42
     assert [entry["role"] for entry in log] == ["foot", "head", "foot", "head"] and set(sweeps) == {"foot", "head"}
+    # one line of progress a role
+    assert len(said) == 4 and said[0].startswith("roles, round 1, foot: 30 sizes tried, 0.7 / 0.5 um kept")
 
 
 @pytest.mark.parametrize("sized, message", [(["pair"], "can't size role pair"), (["nor_p"], "has no role nor_p")])
@@ -249,11 +251,13 @@ def a_result(devices, found):
     final = evaluation(devices, found, delay=1.7, energy=(0.9, 0.95), sae=(0.12, 0.13))
     return {"devices": devices, "circuit": "sa_cross", "sized": ["foot"], "measured": values,
             "coefficients": COEFFICIENTS, "settings": Settings(0.3e-12, 0.5, 3.0), "offset_mv": 25.0,
-            "kept": list(values), "set_aside": [("ss_125C_2v97", "500p")], "gave_way": None, "log": [], "passes": [],
+            "kept": [condition for condition in values if condition != ("ff_125C_3v63", "500p")],
+            "set_aside": [("ff_125C_3v63", "500p")], "gave_way": None, "log": [], "passes": [],
             "role_log": [{"pass": 1, "role": "foot", "from": slow["foot"], "to": devices["foot"], "gave_way": ["delay"],
                           "energy_pj": 1.08}],
             "sweeps": {"foot": [final, evaluation(slow, found, delay=None, energy=(0.8, 0.8))]},
-            "evaluation": final, "checks": found, "wiring": wiring.load(CASES / "energy_wiring.toml"),
+            "evaluation": final, "checks": found, "energy_checks": rows.energy_checks(CASES / "sizing_checks.toml"),
+            "wiring": wiring.load(CASES / "energy_wiring.toml"),
             "bounds": {"offset_mv": 35.0, "delay_ns": 2.0, "energy_pj": 1.0}, "height_left": 14.3, "swing_mv": 100.0, "sense": sense,
             "runs": 2, "rows": [("offset", "100p", ["tt_025C_3v30", "ff_125C_3v63"]),
                                 ("offset_slow_sae", "500p", ["tt_025C_3v30", "ff_125C_3v63"])]}
@@ -268,9 +272,12 @@ def test_the_design_file_loads_and_holds_its_tables(devices, found, tmp_path):
     assert data["sized"] == ["foot"] and data["circuit"] == "sa_cross"
     assert data["sizing"]["read_energy_500ps_pj"] == 0.95 and data["sizing"]["sae_energy_500ps_pj"] == 0.13
     assert data["rows"]["delay"] == {"worst": 1.7, "limit": 1.5}
-    assert data["sizing"]["unmet"] == [
-        "offset at ss_125C_2v97 500 ps, where the read misses the delay row or the search finds no decision",
-        "delay with 25 % of margin", "delay_slow_sae with 25 % of margin"]
+    assert data["sizing"]["unmet_rows"] == [
+        "offset_slow_sae at ff_125C_3v63 500 ps: not judged, as the read misses the delay row there or the search "
+        "finds no decision (limit 35 mV, 1 of 2 conditions)"]
+    assert data["sizing"]["unmet_aims"] == [
+        "delay 1.7 at ss_125C_2v97 100 ps (aim 1.5, 25 % under the 2 row, 2 of 2 conditions)",
+        "delay_slow_sae 1.7 at ss_125C_2v97 500 ps (aim 1.5, 25 % under the 2 row)"]
     assert set(data["hand_sigma_mv"]) == {"offset", "offset_slow_sae"}
     # the slower corner sets the sense-enable delay, here by 0.01 ps
     assert data["sense_enable"]["delay_ns"] == 0.81 and "ff_125C_3v63" in path.read_text().split("delay_ns = 0.81")[1]
@@ -290,16 +297,18 @@ def test_the_chosen_start_file_holds_every_size_and_sizes_no_role(devices, found
 
 def test_the_summary_names_each_role_and_what_is_unmet(devices, found):
     lines = report.summary(a_result(devices, found)).splitlines()
+    assert lines[0].startswith("rows missed: offset_slow_sae at ff_125C_3v63 500 ps: not judged")
     assert "foot, pass 1: 2 / 0.5 um (from 0.42 / 0.5), 1.080 pJ with the SAE charge, gave way: delay" in lines
-    assert "unmet: delay with 25 % of margin" in lines and "delay: 1.7 against 1.5 (over)" in lines
+    assert "aim missed: delay 1.7 at ss_125C_2v97 100 ps (aim 1.5, 25 % under the 2 row, 2 of 2 conditions)" in lines
+    assert "delay: 1.7 against the aim 1.5 and the row 2 (over the aim)" in lines
 
 
 @pytest.mark.parametrize("energy, listed", [(0.999, False), (1.001, True)])
 def test_energy_over_the_row_is_named_unmet(devices, found, energy, listed):
     result = a_result(devices, found)
     result["evaluation"] = evaluation(devices, found, energy=(energy, 0.9))
-    named = [item for item in report.unmet(result) if item.startswith("energy")]
-    assert named == ([f"energy, {energy:.3f} pJ at ff_125C_3v63 against the 1 pJ row"] if listed else [])
+    named = [item for item in report.unmet(result)[0] if item.startswith("energy")]
+    assert named == ([f"energy {energy:.4g} at ff_125C_3v63 100 ps (limit 1)"] if listed else [])
 
 
 def test_a_row_that_gives_way_never_drifts_past_the_present_design(devices, found):

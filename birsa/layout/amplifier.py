@@ -20,13 +20,13 @@ from dataclasses import dataclass
 
 import gdstk
 
-from birsa import kit
+from birsa import kit, netlist
 from birsa.design_error import DesignError
 from birsa.layout import device
 from birsa.layout.canvas import Canvas, nm
 from birsa.layout.device import M1_SPACE, M2_SPACE, WIRE, via
 
-CIRCUIT = "short_enable"       # the enable and output path that the floorplan draws
+CIRCUIT = netlist.DRAWN["sa_cross"]     # the enable and output path that the floorplan draws
 WIDTH = nm(14.0)               # two columns of the 7.0 um bitcell pitch
 CENTRE = WIDTH // 2
 COLUMN = nm(7.0)

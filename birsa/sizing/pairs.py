@@ -5,10 +5,12 @@ from birsa.design import Device
 from birsa.design_error import DesignError
 from birsa.layout import cells
 from birsa.sizing.offset import sensitivities, worst_offset
+from birsa.sizing.rows import TIE
 from birsa.sizing.settings import TARGET
 
 PERIPHERY_HEIGHT_UM = 14.0      # two device rows for the gates, foot, head and logic, of a cell not drawn yet
 PASSES = 3
+TRIES = 4           # candidates run in full before the step gives up on one pass
 
 # CANDIDATE GEOMETRIES, ON THE 0.005 UM GRID
 FINGER_WIDTHS = (0.42, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.2, 1.4, 1.6, 1.8, 2.0)
@@ -19,7 +21,7 @@ FINGER_COUNTS = (4, 8)
 @dataclass(frozen=True)
 class Loss:
     tag: str
-    kind: str                   # target or height
+    kind: str                   # target, height, row or rows
     pair: Device
     load: Device
     offset_mv: float
@@ -55,103 +57,208 @@ def area(device):
     return device.finger_width * device.length * device.fingers
 
 
+def size(device):
+    """Total W and gate area, the two measures by which one pair can be no smaller than another."""
+    return round(device.width, 6), round(area(device), 6)
+
+
 def order(item):
     """Smallest area first, then the lower cell, then the shorter gate."""
     device, _, height = item
     return round(area(device), 6), height, device.length, device.fingers, device.finger_width
 
 
-def choose(devices, coefficients, measured, settings, bounds, height_left, kept, tag, log, amplifier="sa_cross"):
-    """The smallest input pair, with the smallest load from the present one up, that meets the target.
-
-    Only the conditions kept are judged. The read energy grows with the gate
-    area of either pair, so the smallest pair that meets the target is also
-    the one of least energy. Where no candidate meets the target, the
-    smallest pair that meets the offset row itself is kept and the target
-    gives way.
-    """
-    start_load = devices["load"]
-    loads = [item for item in candidates("load", devices, bounds["width_um"], amplifier)
-             if area(item[0]) >= area(start_load) - 1e-9]
-    loads.sort(key=lambda item: (round(area(item[0]), 6), item[0] != start_load) + order(item)[1:])
+def _fitting(devices, bounds, height_left, amplifier):
+    """Every input pair and load whose cells fit the width row and, stacked, the height left under the area row."""
+    loads = sorted(candidates("load", devices, bounds["width_um"], amplifier), key=order)
     pairs = sorted(candidates("pair", devices, bounds["width_um"], amplifier), key=order)
-    if amplifier in BY_TOTAL_AREA:
-        return choose_by_total_area(devices, coefficients, measured, settings, bounds, height_left, kept, tag, log,
-                                    pairs, loads)
-
-    for limit, gave_way in ((TARGET * bounds["offset_mv"], None), (bounds["offset_mv"], "offset target")):
-        for pair, _, pair_height in pairs:
-            best = None
-            for load, _, load_height in loads:
-                trial = dict(devices, pair=pair, load=load)
-                offset = worst_offset(trial, coefficients, measured, settings.yield_sigma, kept)
-                best = min(best or (offset, load), (offset, load), key=lambda item: item[0])
-                if offset > limit:
-                    continue
-                if pair_height + load_height > height_left:
-                    log.append(Loss(tag, "height", pair, load, offset, f"the pairs are {pair_height + load_height:.2f} "
-                                    f"um high, over the {height_left:.2f} um left under the area row"))
-                    continue
-                return pair, load, offset, gave_way
-            if best[0] > limit and gave_way is None:
-                log.append(Loss(tag, "target", pair, best[1], best[0], f"over the {limit:.2f} mV target with its best load"))
-    raise DesignError("no candidate pair meets the offset row within the width and height rows")
+    found, high = [], []
+    for pair, _, pair_height in pairs:
+        for load, _, load_height in loads:
+            (found if pair_height + load_height <= height_left else high).append((pair, load))
+    return found, high
 
 
-# The mirror's gates hang on M, which the tail must pull down within the
-# delay row, so its two pairs are chosen by their area together; the latch's
-# load turns on after the input pair has split the nodes, and its smallest
-# input pair is kept
-BY_TOTAL_AREA = ("sa_mirror",)
+def _no_larger(one, other):
+    return all(first <= second for first, second in zip(one, other))
 
 
-def choose_by_total_area(devices, coefficients, measured, settings, bounds, height_left, kept, tag, log, pairs, loads):
-    """The pair and load of least gate area together that meet the target, else the row.
+def _undominated(options):
+    """Options less those that another option beats in both pairs, by W and by gate area, and so in energy too."""
+    grouped = {}
+    for pair, load, value in options:
+        grouped.setdefault(size(pair), {}).setdefault(size(load), []).append((pair, load, value))
 
-    Where none meets the row, the pair and load of least offset that fit
-    the height are kept and the row gives way: the mirror's nominal offset
-    moves with its other roles, which the step sizes next.
+    def least(sizes):
+        return [item for item in sizes if not any(other != item and _no_larger(other, item) for other in sizes)]
+
+    loads = {pair: least(list(found)) for pair, found in grouped.items()}
+    kept = []
+    for pair, minimal in loads.items():
+        for load in minimal:
+            if not any(other != pair and _no_larger(other, pair) and any(_no_larger(item, load) for item in loads[other])
+                       for other in loads):
+                kept += grouped[pair][load]
+    return kept
+
+
+def feasible(devices, coefficients, measured, settings, bounds, height_left, kept, tag, log, amplifier="sa_cross"):
+    """The pairs and loads that fit and hold the offset target, less the dominated ones, and what gave way.
+
+    Where none holds the target, those that hold the row are taken and the
+    target gives way. Where none holds the row, the one of least offset is
+    kept and the row gives way, so that the verdict names it. Only the
+    conditions kept are judged.
     """
-    combinations = sorted(((pair, load) for pair in pairs for load in loads),
-                          key=lambda items: (round(area(items[0][0]) + area(items[1][0]), 6), order(items[0]), order(items[1])))
-    offsets = {}
-    for limit, gave_way in ((TARGET * bounds["offset_mv"], None), (bounds["offset_mv"], "offset target")):
-        for (pair, _, pair_height), (load, _, load_height) in combinations:
-            key = (pair, load)
-            if key not in offsets:
-                offsets[key] = worst_offset(dict(devices, pair=pair, load=load), coefficients, measured,
-                                            settings.yield_sigma, kept)
-            if offsets[key] > limit:
-                continue
-            if pair_height + load_height > height_left:
-                log.append(Loss(tag, "height", pair, load, offsets[key], f"the pairs are {pair_height + load_height:.2f} "
-                                f"um high, over the {height_left:.2f} um left under the area row"))
-                continue
-            return pair, load, offsets[key], gave_way
-        if gave_way is None:
-            best = min(offsets, key=offsets.get)
-            log.append(Loss(tag, "target", best[0], best[1], offsets[best], f"the least offset of any pair and load, "
-                            f"over the {limit:.2f} mV target"))
-    fitting = [(pair, load) for (pair, _, pair_height), (load, _, load_height) in combinations
-               if pair_height + load_height <= height_left]
+    fitting, high = _fitting(devices, bounds, height_left, amplifier)
+
+    def offset(pair, load):
+        return worst_offset(dict(devices, pair=pair, load=load), coefficients, measured, settings.yield_sigma, kept)
+
     if not fitting:
-        raise DesignError("no candidate pair and load fit the height left under the area row")
-    best = min(fitting, key=lambda key: (offsets[key], area(key[0]) + area(key[1])))
+        raise DesignError(f"no candidate pair and load fit the {height_left:.2f} um left under the area row")
+    offsets = {(pair, load): offset(pair, load) for pair, load in fitting}
+    best = min(offsets, key=lambda key: (offsets[key], area(key[0]) + area(key[1])))
+    for limit, gave_way in ((TARGET * bounds["offset_mv"], None), (bounds["offset_mv"], "offset target")):
+        options = [(pair, load, value) for (pair, load), value in offsets.items() if value <= limit]
+        if options:
+            if gave_way:
+                log.append(Loss(tag, "target", best[0], best[1], offsets[best], f"the least offset of any pair and "
+                                f"load that fit, over the {TARGET * bounds['offset_mv']:.2f} mV target"))
+            lower = [(pair, load) for pair, load in high if offset(pair, load) <= limit]
+            if lower:
+                least = min(lower, key=lambda key: area(key[0]) + area(key[1]))
+                log.append(Loss(tag, "height", least[0], least[1], offset(*least), f"{len(lower)} pairs and loads "
+                                f"within {limit:.2f} mV are over the {height_left:.2f} um left under the area row, "
+                                f"the smallest shown"))
+            return _undominated(options), gave_way
     log.append(Loss(tag, "row", best[0], best[1], offsets[best], f"the least offset of any pair and load that fit, "
                     f"over the {bounds['offset_mv']:g} mV row"))
-    return best[0], best[1], offsets[best], "offset row"
+    return [(best[0], best[1], offsets[best])], "offset row"
 
 
-def size_pairs(devices, coefficients, measured, settings, bounds, needed, height_left, kept, tag, log, passes,
-               wiring=None, circuit="sa_cross"):
-    """Pairs chosen and their sensitivities measured again, until the choice holds the target."""
-    for number in range(len(passes) + 1, len(passes) + PASSES + 1):
-        pair, load, offset, gave_way = choose(devices, coefficients, measured, settings, bounds, height_left, kept,
-                                              f"{tag}/pass{number}", log, netlist.cell_of(circuit))
+def _key(device):
+    return device.length, device.fingers, device.finger_width
+
+
+def ranked(devices, options, energy, tie=TIE):
+    """Options with their energy, least first; energies within tie of the least go to the smaller gate area."""
+    energies = energy([dict(devices, pair=pair, load=load) for pair, load, _ in options])
+    found = [(pair, load, offset, value) for (pair, load, offset), value in zip(options, energies, strict=True)]
+    least = min(energies)
+    equal = sorted((item for item in found if item[3] <= least * (1 + tie)),
+                   key=lambda item: (round(area(item[0]) + area(item[1]), 6), item[3], _key(item[0]), _key(item[1])))
+    rest = sorted((item for item in found if item[3] > least * (1 + tie)),
+                  key=lambda item: (item[3], _key(item[0]), _key(item[1])))
+    return equal + rest
+
+
+@dataclass
+class PairStep:
+    """What the pair step needs beside the design: the fit, the rows and the runs."""
+    coefficients: dict
+    settings: object
+    bounds: dict
+    needed: list
+    height_left: float
+    checks: list                # rows of the read and idle benches
+    energy: object              # designs -> read energy with the SAE charge of each, at the energy corner
+    judge: object               # devices -> Evaluation at every condition of the rows
+    log: list
+    passes: list
+    folder: str                 # where the step's runs are kept, for messages
+    wiring: object = None
+    circuit: str = "sa_cross"
+    report: object = None       # one line of progress
+
+    def say(self, text):
+        if self.report:
+            self.report(text)
+
+
+def name(device):
+    return f"{device.fingers} x {device.finger_width:g} / {device.length:g}"
+
+
+def _lost(step, trial, start):
+    """The rows that the start meets at their bound and the trial misses."""
+    return [check.row for check in step.checks if start.worst(check) <= check.bound < trial.worst(check)]
+
+
+def _improve(step, devices, measured, present, kept, tag):
+    """A start that holds the target is left only for pairs of less energy that keep its rows and the target."""
+    target = TARGET * step.bounds["offset_mv"]
+    amplifier = netlist.cell_of(step.circuit)
+    options, _ = feasible(devices, step.coefficients, measured, step.settings, step.bounds, step.height_left, kept,
+                          tag, step.log, amplifier)
+    start_energy = step.energy([devices])[0]
+    options = ranked(devices, options, step.energy)
+    cheaper = [item for item in options if item[3] < start_energy * (1 - TIE)
+               and (item[0], item[1]) != (devices["pair"], devices["load"])]
+    step.say(f"{tag}: the start's pairs hold {present:.2f} mV against the {target:.2f} mV target at "
+             f"{start_energy:.3f} pJ; {len(options)} pairs and loads within the target, {len(cheaper)} of less energy")
+    if not cheaper:
+        return devices, measured, present
+    start = step.judge(devices)
+    for number, (pair, load, offset, value) in enumerate(cheaper[:TRIES], start=1):
+        trial = dict(devices, pair=pair, load=load)
+        lost = _lost(step, step.judge(trial), start)
+        if lost:
+            step.log.append(Loss(tag, "rows", pair, load, offset, f"{value:.3f} pJ, but misses {', '.join(lost)}, "
+                                 f"which the start meets"))
+            continue
+        trial_measured = sensitivities(trial, step.settings, f"{tag}/try{number}", step.needed, step.wiring,
+                                       step.circuit)
+        settled = worst_offset(trial, step.coefficients, trial_measured, step.settings.yield_sigma, kept)
+        step.passes.append({"pair": pair, "load": load, "offset_mv": offset, "settled_mv": settled})
+        if settled > target:
+            step.log.append(Loss(tag, "target", pair, load, settled, f"{value:.3f} pJ, but over the {target:.2f} mV "
+                                 f"target with the sensitivities measured on it"))
+            continue
+        step.say(f"{tag}: pair {name(pair)}, load {name(load)}, {settled:.2f} mV, {value:.3f} pJ against the "
+                 f"start's {start_energy:.3f} pJ")
+        return trial, trial_measured, settled
+    step.say(f"{tag}: no pairs of less energy keep the start's rows and the target; the start's pairs are kept")
+    return devices, measured, present
+
+
+def size_pairs(step, devices, measured, kept, tag):
+    """Pairs of least energy that hold the target, with their sensitivities measured again until the choice holds."""
+    target = TARGET * step.bounds["offset_mv"]
+    amplifier = netlist.cell_of(step.circuit)
+    present = worst_offset(devices, step.coefficients, measured, step.settings.yield_sigma, kept)
+    heights = [outline(role, devices[role], devices, amplifier) for role in ("pair", "load")]
+    if present <= target and sum(height for _, height in heights) <= step.height_left \
+            and all(width <= step.bounds["width_um"] for width, _ in heights):
+        devices, measured, settled = _improve(step, devices, measured, present, kept, tag)
+        return devices, measured, settled, None
+
+    tried = []
+    for number in range(len(step.passes) + 1, len(step.passes) + PASSES + 1):
+        options, gave_way = feasible(devices, step.coefficients, measured, step.settings, step.bounds,
+                                     step.height_left, kept, f"{tag}/pass{number}", step.log, amplifier)
+        options = ranked(devices, options, step.energy)
+        step.say(f"{tag}/pass{number}: {len(options)} pairs and loads within "
+                 f"{'the target' if gave_way is None else 'the row' if gave_way == 'offset target' else 'reach'}, "
+                 f"least energy {options[0][3]:.3f} pJ")
+
+        # The least energy that reads a one at every condition of the rows
+        chosen = options[0]
+        for item in options[:TRIES]:
+            if step.judge(dict(devices, pair=item[0], load=item[1])).reads():
+                chosen = item
+                break
+        pair, load, offset, _ = chosen
         devices = dict(devices, pair=pair, load=load)
-        measured = sensitivities(devices, settings, f"{tag}/pass{number}", needed, wiring, circuit)
-        settled = worst_offset(devices, coefficients, measured, settings.yield_sigma, kept)
-        passes.append({"pair": pair, "load": load, "offset_mv": offset, "settled_mv": settled})
-        if gave_way or settled <= TARGET * bounds["offset_mv"]:
+        measured = sensitivities(devices, step.settings, f"{tag}/pass{number}", step.needed, step.wiring, step.circuit)
+        settled = worst_offset(devices, step.coefficients, measured, step.settings.yield_sigma, kept)
+        step.passes.append({"pair": pair, "load": load, "offset_mv": offset, "settled_mv": settled})
+        tried.append((settled, pair, load))
+        step.say(f"{tag}/pass{number}: pair {name(pair)}, load {name(load)}, {offset:.2f} mV, then {settled:.2f} mV "
+                 f"with the sensitivities measured on it, {chosen[3]:.3f} pJ")
+        if gave_way or settled <= target:
             return devices, measured, settled, gave_way
-    raise DesignError(f"the choice did not settle in {PASSES} passes of the sensitivity measurement")
+    settled, pair, load = min(tried, key=lambda item: item[0])
+    raise DesignError(f"the pairs did not settle in {PASSES} passes of the sensitivity measurement: the best, pair "
+                      f"{name(pair)} and load {name(load)}, holds {settled:.2f} mV against the {target:.2f} mV "
+                      f"target; runs in {step.folder}/{tag}")

@@ -3,6 +3,7 @@ from birsa.sizing.offset import SHIFT_MV, hand_sigma
 from birsa.sizing.pairs import area
 from birsa.sizing.roles import ORDER
 from birsa.sizing.rows import TIE, WINDOW
+from birsa.sizing import verdict
 from birsa.sizing.sense import SPLIT, hand_bitline_ns
 from birsa.sizing.settings import DEFAULT_EDGE, EDGES, ENERGY_CORNER, MARGIN, MIN_SWING_MV, TARGET
 
@@ -37,21 +38,9 @@ def _condition(corner, tedge):
 
 
 def unmet(result):
-    """Each target or row that the design does not meet, in words."""
-    found = []
-    # A target that gave way in a pass of the pairs may hold on the sizes that settled
-    if result["gave_way"] and result["offset_mv"] > TARGET * result["bounds"]["offset_mv"]:
-        found.append(result["gave_way"])
-    if result["set_aside"]:
-        found.append("offset at " + ", ".join(_condition(*condition) for condition in result["set_aside"])
-                     + ", where the read misses the delay row or the search finds no decision")
-    evaluation = result["evaluation"]
-    worst = max(evaluation.energy(edge) for edge in EDGES)
-    if worst > result["bounds"]["energy_pj"]:
-        found.append(f"energy, {worst:.3f} pJ at {ENERGY_CORNER} against the {result['bounds']['energy_pj']:g} pJ row")
-    found += [f"{check.row} with {100 * MARGIN:g} % of margin" for check in result["checks"]
-              if evaluation.worst(check) > check.limit]
-    return found
+    """Each row of the specification and each aim that the design misses, in words."""
+    rows, aims = verdict.misses(result)
+    return [miss.text() for miss in rows], [miss.text() for miss in aims]
 
 
 def sweep_lines(role, evaluations, found):
@@ -89,6 +78,7 @@ def chosen_text(result, command, start, out):
         f"# and the fit of 'birsa mismatch': the sizes that this search chose, with its record in {out}.",
         "# The build sizes no role from this file and measures these sizes again. Do not edit.",
         f'kit = "{kit.KITS[0]}"',
+        f'circuit = "{result["circuit"]}"',
         "sized = []",
         "",
     ]
@@ -125,7 +115,9 @@ def design_text(result, command, start):
     for edge, (energy, sae) in energies.items():
         lines.append(f"read_energy_{edge[:-1]}ps_pj = {_number(energy, 3)}  # {ENERGY_CORNER}, nominal, with the wiring")
         lines.append(f"sae_energy_{edge[:-1]}ps_pj = {_number(sae, 3)}  # charge from the SAE source x VDD, same read")
-    lines.append(f"unmet = {_strings(unmet(result))}")
+    rows, aims = unmet(result)
+    lines.append(f"unmet_rows = {_strings(rows)}")
+    lines.append(f"unmet_aims = {_strings(aims)}")
 
     # Rows at their bound less the margin, nominal, with the wiring
     lines += ["", f"[rows]  # worst nominal figure with the wiring, and the row's bound less {100 * MARGIN:g} %"]
@@ -208,7 +200,8 @@ def design_text(result, command, start):
 
 def summary(result):
     devices, bounds, evaluation = result["devices"], result["bounds"], result["evaluation"]
-    lines = []
+    rows, aims = unmet(result)
+    lines = ["rows missed: " + ("; ".join(rows) if rows else "none")]
     for role in [role for role in design.ROLES if role in result["sized"]]:
         device = devices[role]
         lines.append(f"{role}: {device.fingers} x {device.finger_width:g} / {device.length:g} um")
@@ -219,10 +212,9 @@ def summary(result):
                      f"with the SAE charge {evaluation.energy(edge) + evaluation.sae(edge):.3f} pJ")
     for check in result["checks"]:
         worst = evaluation.worst(check)
-        mark = "" if worst <= check.limit else " (over)"
-        lines.append(f"{check.row}: {worst:.4g} against {check.limit:.4g}{mark}")
-    for item in unmet(result):
-        lines.append(f"unmet: {item}")
+        mark = " (over the row)" if worst > check.bound else " (over the aim)" if worst > check.limit else ""
+        lines.append(f"{check.row}: {worst:.4g} against the aim {check.limit:.4g} and the row {check.bound:.4g}{mark}")
+    lines += [f"aim missed: {item}" for item in aims]
     sense = result["sense"]
     slowest = max(sense, key=lambda corner: sense[corner]["latch_ns"])
     lines.append(f"sense-enable delay: {sense[slowest]['latch_ns']:.3f} ns at {slowest}, to a split of "
@@ -243,5 +235,5 @@ def summary(result):
         lines.append(f"lost in {loss.tag}: pair {loss.pair.fingers} x {loss.pair.finger_width:g} / {loss.pair.length:g}, "
                      f"load {loss.load.fingers} x {loss.load.finger_width:g} / {loss.load.length:g}: "
                      f"{loss.offset_mv:.2f} mV, {loss.reason}")
-    lines.append(f"{result['runs']} designs evaluated")
+    lines.append(f"{result['runs']} designs evaluated, runs in {result.get('folder', 'build/birsa')}")
     return "\n".join(lines)

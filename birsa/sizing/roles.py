@@ -65,7 +65,7 @@ class Sweeper:
         return chosen, gave_way, evaluations
 
 
-def size_roles(sweeper, devices, roles, log):
+def size_roles(sweeper, devices, roles, log, say=None):
     """Each role in turn at the size of least energy that meets the rows, until a pass changes none."""
     order = [role for role in ORDER if role in roles]
     unknown = sorted(set(roles) - set(order))
@@ -81,6 +81,11 @@ def size_roles(sweeper, devices, roles, log):
             sweeps[role] = evaluations
             log.append({"pass": number, "role": role, "from": devices[role], "to": chosen.devices[role],
                         "gave_way": gave_way, "energy_pj": chosen.objective()})
+            if say:
+                size = chosen.devices[role]
+                say(f"roles, round {number}, {role}: {len(evaluations)} sizes tried, {size.finger_width:g} / "
+                    f"{size.length:g} um kept, {chosen.objective():.3f} pJ with the SAE charge"
+                    + (f", gave way: {', '.join(gave_way)}" if gave_way else ""))
             if chosen.devices[role] != devices[role]:
                 changed = True
                 devices = chosen.devices

@@ -21,6 +21,7 @@ class Check:
     limit: float                # the row's bound less the margin
     bound: float                # the row's bound
     conditions: tuple           # (corner, SAE edge), the edge None for the idle bench
+    unit: str = ""
 
 
 @dataclass(frozen=True, eq=False)
@@ -47,11 +48,25 @@ def checks(config=CONFIG, margin=MARGIN):
             raise DesignError(f"row {row['name']} of {config} runs at more than one SAE edge, {tedge}")
         corners = row.get("corners", all_corners)
         found.append(Check(row["name"], bench, figure, row["max"] * (1 - margin), row["max"],
-                           tuple((corner, tedge) for corner in corners)))
+                           tuple((corner, tedge) for corner in corners), row.get("unit", "")))
     if not any(check.figure == "delay_ns" for check in found):
         raise DesignError(f"configuration {config} has no row of read.delay_ns")
     if ENERGY_CORNER not in all_corners:
         raise DesignError(f"configuration {config} has no corner {ENERGY_CORNER} for the read energy")
+    return found
+
+
+def energy_checks(config=CONFIG):
+    """The rows of the read energy at the energy corner, the one corner where the sizing reads it."""
+    found = []
+    for row in study.spec_rows(config):
+        if row.get("figure") != "read.energy_pj" or row.get("stretch"):
+            continue
+        tedge = row.get("at", {}).get("tedge", DEFAULT_EDGE)
+        if ENERGY_CORNER not in row.get("corners", study.corners(config)) or tedge not in EDGES:
+            continue
+        found.append(Check(row["name"], "read", "energy_pj", row["max"], row["max"], ((ENERGY_CORNER, tedge),),
+                           row.get("unit", "")))
     return found
 
 

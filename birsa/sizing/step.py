@@ -1,6 +1,7 @@
 import math
+import time
 
-from birsa import design, mismatch, netlist, study, wiring as wiring_file
+from birsa import design, mismatch, netlist, spice, study, wiring as wiring_file
 from birsa.design_error import DesignError
 from birsa.layout import amplifier
 from birsa.sizing import pairs, roles, rows
@@ -27,7 +28,8 @@ def offset_check(bounds, needed, coefficients, settings, context):
         return settings.yield_sigma * hand_sigma(devices, coefficients, corner, values)
 
     limit = TARGET * bounds["offset_mv"]
-    return rows.OffsetCheck("offset target", "offset", "offset_mv", limit, bounds["offset_mv"], tuple(needed), sigma)
+    return rows.OffsetCheck("offset target", "offset", "offset_mv", limit, bounds["offset_mv"], tuple(needed), "mV",
+                            sigma)
 
 
 def sized_roles(start, circuit):
@@ -64,7 +66,8 @@ def resolved(evaluation, needed, bound, measured):
     return kept, set_aside
 
 
-def size(settings, mismatch_path, start=START, config=CONFIG, wiring_path=WIRING, circuit="sa_cross", tag=None):
+def size(settings, mismatch_path, start=START, config=CONFIG, wiring_path=WIRING, circuit="sa_cross", tag=None,
+         report=None):
     if not 0 < settings.precharge < 1:
         raise DesignError(f"precharge {settings.precharge} is not a fraction of VDD")
     if min(settings.bitline_cap, settings.yield_sigma, settings.read_current) <= 0:
@@ -83,6 +86,12 @@ def size(settings, mismatch_path, start=START, config=CONFIG, wiring_path=WIRING
     context = {"measured": {}}
     swept = found + [offset_check(bounds, needed, coefficients, settings, context)] if cell in OFFSET_IN_ROLES else found
     sweeper = roles.Sweeper(settings, swept, f"{tag}/rows", wiring, circuit)
+    energies = roles.Sweeper(settings, [], f"{tag}/energy", wiring, circuit)
+    began = time.monotonic()
+
+    def say(text):
+        if report:
+            report(f"[{time.monotonic() - began:5.0f} s, {sweeper.runs + energies.runs} designs] {text}")
 
     # The drawn cell, sized on its own extraction, leaves the pairs the
     # height of its own periphery; a circuit on an estimate of its wiring is
@@ -95,20 +104,27 @@ def size(settings, mismatch_path, start=START, config=CONFIG, wiring_path=WIRING
     # The sensitivities move with every role, so they are measured again,
     # and the pairs are chosen again where the target no longer holds.
     log, passes, role_log, sweeps = [], [], [], {}
+    step = pairs.PairStep(coefficients, settings, bounds, needed, height_left, found,
+                          lambda designs: [item.objective() for item in energies.evaluate(designs)],
+                          lambda devices: sweeper.evaluate([devices])[0], log, passes, str(spice.RUNS / tag), wiring,
+                          circuit, say)
+    say(f"sizing {', '.join(sized) or 'no role'} of {circuit} from {start}; runs in {spice.RUNS / tag}")
     measured = context["measured"] = sensitivities(devices, settings, f"{tag}/start", needed, wiring, circuit)
     gave_way, set_aside = None, []
     for number in range(1, PASSES + 1):
         kept, set_aside = resolved(sweeper.evaluate([devices])[0], needed, bounds["delay_ns"], measured)
+        say(f"pass {number}: {worst_offset(devices, coefficients, measured, settings.yield_sigma, kept):.2f} mV "
+            f"against the {TARGET * bounds['offset_mv']:.2f} mV target, "
+            f"{sweeper.evaluate([devices])[0].objective():.3f} pJ with the SAE charge")
         if "pair" in sized:
-            devices, measured, _, gave_way = pairs.size_pairs(
-                devices, coefficients, measured, settings, bounds, needed, height_left, kept, f"{tag}/pairs{number}",
-                log, passes, wiring, circuit)
+            devices, measured, _, gave_way = pairs.size_pairs(step, devices, measured, kept, f"pairs{number}")
             context["measured"] = measured
         others = [role for role in sized if role not in PAIRS]
         if not others:
             break
         before = devices
-        devices, sweeps = roles.size_roles(sweeper, devices, others, role_log)
+        devices, sweeps = roles.size_roles(sweeper, devices, others, role_log,
+                                           lambda text, number=number: say(f"pass {number}, {text}"))
         if devices != before:
             measured = context["measured"] = sensitivities(devices, settings, f"{tag}/roles{number}", needed, wiring,
                                                            circuit)
@@ -121,7 +137,10 @@ def size(settings, mismatch_path, start=START, config=CONFIG, wiring_path=WIRING
             break
     else:
         if not again:
-            raise DesignError(f"the pairs and the other roles did not settle in {PASSES} passes")
+            raise DesignError(f"the pairs and the other roles did not settle in {PASSES} passes: the last design "
+                              f"holds {settled:.2f} mV against the {TARGET * bounds['offset_mv']:.2f} mV target with "
+                              f"pair {pairs.name(devices['pair'])} and load {pairs.name(devices['load'])}; "
+                              f"runs in {spice.RUNS / tag}")
 
     final = sweeper.evaluate([devices])[0]
     settled = worst_offset(devices, coefficients, measured, settings.yield_sigma, kept)
@@ -143,6 +162,7 @@ def size(settings, mismatch_path, start=START, config=CONFIG, wiring_path=WIRING
         "sweeps": sweeps,
         "evaluation": final,
         "checks": found,
+        "energy_checks": rows.energy_checks(config),
         "swept": swept,
         "bounds": bounds,
         "settings": settings,
@@ -150,5 +170,6 @@ def size(settings, mismatch_path, start=START, config=CONFIG, wiring_path=WIRING
         "height_left": height_left,
         "swing_mv": swing_mv,
         "sense": sense_delays(devices, settings, swing_mv, corner_names, f"{tag}/sense", wiring, circuit),
-        "runs": sweeper.runs,
+        "runs": sweeper.runs + energies.runs,
+        "folder": str(spice.RUNS / tag),
     }
