@@ -5,7 +5,7 @@ import pytest
 from birsa import design, netlist
 from birsa.design import Device
 from birsa.design_error import DesignError
-from birsa.sizing import pairs, rows, settings as sizing_settings
+from birsa.sizing import offset, pairs, rows, settings as sizing_settings
 from conftest import CASES
 
 NMOS = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -143,9 +143,8 @@ def test_no_option_that_fits_fails(devices, hand):
 class Stub:
     """Energy, full reads and sensitivities of made-up figures, counted."""
 
-    def __init__(self, monkeypatch, energy, delays=None, measured=None, sequence=None):
-        self.energy, self.delays, self.measured = energy, delays or {}, measured or {}
-        self.sequence = list(sequence or [])
+    def __init__(self, monkeypatch, energy, delays=None, measured=None, rule=None):
+        self.energy, self.delays, self.measured, self.rule = energy, delays or {}, measured or {}, rule
         self.judged, self.measures = [], 0
         monkeypatch.setattr(pairs, "sensitivities", self.sensitivities)
 
@@ -156,8 +155,8 @@ class Stub:
 
     def sensitivities(self, devices, settings, tag, needed, wiring=None, circuit="sa_cross"):
         self.measures += 1
-        if self.sequence:
-            return self.sequence.pop(0)
+        if self.rule:
+            return self.rule(devices)
         return self.measured.get((devices["pair"], devices["load"]), sensitivity())
 
     def step(self, log=None):
@@ -228,18 +227,36 @@ def test_a_start_over_the_target_takes_the_least_energy_that_reads(devices, hand
 
 
 def test_a_choice_that_never_settles_names_the_best_and_the_runs(devices, hand, monkeypatch):
-    # each choice, measured again, is over the target, and each pass finds another:
-    #   pass 1: wide pair + middle load (24.38 mV), then 27.38 mV with a mean of 3 mV
-    #   pass 2, under that mean: wide pair + large load (21.70 mV), then 33.98 mV with a load sensitivity of 1.2
-    #   pass 3, under that: wide pair + the huge load of 8 x 2 / 1.2 um (20.32 mV), then 26.67 mV with a mean of 11 mV
+    # every option, measured on itself, comes out at 26.30 mV, just past the target, and its nominal
+    # offset then lets a smaller option in:
+    #   pass 1: both options of the table above are measured, and wide pair + middle load draws less
+    #   pass 2, with its mean of 26.30 - 24.38 mV: wide pair + large load (18.70 mV), and small pair +
+    #   huge load (23.37 mV), both measured
+    #   pass 3, with a mean of 26.30 - 18.70 mV: wide pair + the huge load of 8 x 2 / 1.2 um (15.67 mV)
     huge = Device(PMOS, 2.0, 1.2, 8)
     monkeypatch.setitem(CANDIDATES, "load", CANDIDATES["load"] + [huge])
-    sequence = [sensitivity(mean=3.0), sensitivity(load=1.2), sensitivity(mean=11.0)]
-    stub = Stub(monkeypatch, energy_of(0.1, 0.2), sequence=sequence)
+
+    def rule(devices):
+        spread = offset.worst_offset(devices, COEFFICIENTS, sensitivity(), 3.0, CONDITIONS)
+        return sensitivity(mean=26.30 - spread)
+
+    stub = Stub(monkeypatch, energy_of(0.1, 0.2), rule=rule)
     start = dict(devices, pair=PAIR_SMALL, load=LOAD_SMALL)
     with pytest.raises(DesignError) as error:
         pairs.size_pairs(stub.step(), start, sensitivity(), CONDITIONS, "pairs1")
     message = str(error.value)
     assert "did not settle in 3 passes" in message and "against the 26.25 mV target" in message
-    assert "pair 4 x 1 / 0.5 and load 8 x 2 / 1.2, holds 26.67 mV" in message
+    assert "the best, pair 4 x 1 / 0.5 and load 4 x 0.7 / 0.5, holds 26.30 mV" in message
     assert "build/birsa/size/test/pairs1" in message
+    assert stub.measures == 5
+
+
+def test_an_option_is_measured_before_it_is_taken(devices, hand, monkeypatch):
+    # wide pair + middle load draws least but measures 26.27 mV on itself,
+    # small pair + large load holds the target on its own sensitivities
+    measured = {(PAIR_WIDE, LOAD_MIDDLE): sensitivity(pair=0.72)}
+    stub = Stub(monkeypatch, energy_of(0.1, 0.2), measured=measured)
+    start = dict(devices, pair=PAIR_SMALL, load=LOAD_SMALL)
+    chosen, _, settled, gave_way = pairs.size_pairs(stub.step(), start, sensitivity(), CONDITIONS, "pairs1")
+    assert (chosen["pair"], chosen["load"]) == (PAIR_SMALL, LOAD_LARGE) and gave_way is None
+    assert settled == pytest.approx(25.51, abs=0.01) and stub.measures == 2

@@ -159,3 +159,12 @@ def test_the_command_exits_by_its_verdict(devices, checks, monkeypatch, tmp_path
     lines = capsys.readouterr().out.splitlines()
     assert lines[-1].startswith(verdict_line) and out.is_file()
     assert lines[0] == "rows missed: none" if status == 0 and not pending else lines[0].startswith("rows missed: kickback")
+
+
+@pytest.mark.parametrize("case, passed", [("pending_mirror_extracted", False), ("pending_mirror_schematic", True)])
+def test_a_cell_not_drawn_is_open_only_where_its_schematic_row_is(devices, checks, case, passed):
+    result = result_of(devices, checks, kickback=21.0)
+    result.update(circuit="sa_mirror", drawn=verdict.drawn(ROOT / "signoff" / "sa_mirror.toml", "sa_mirror"),
+                  energy_checks=[], checks=[check for check in checks if check.row == "kickback"])
+    assert result["drawn"] is False and verdict.drawn(CONFIG, "sa_cross") is True
+    assert verdict.verdict(result, CASES / case)[1] is passed

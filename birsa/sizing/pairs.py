@@ -10,7 +10,8 @@ from birsa.sizing.settings import TARGET
 
 PERIPHERY_HEIGHT_UM = 14.0      # two device rows for the gates, foot, head and logic, of a cell not drawn yet
 PASSES = 3
-TRIES = 4           # candidates run in full before the step gives up on one pass
+TRIES = 4           # options measured on themselves in one pass
+READS = 12          # options read in full in one pass; where none of them reads, the least energy is taken
 
 # CANDIDATE GEOMETRIES, ON THE 0.005 UM GRID
 FINGER_WIDTHS = (0.42, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.2, 1.4, 1.6, 1.8, 2.0)
@@ -21,7 +22,7 @@ FINGER_COUNTS = (4, 8)
 @dataclass(frozen=True)
 class Loss:
     tag: str
-    kind: str                   # target, height, row or rows
+    kind: str                   # target, height, row, rows or reads
     pair: Device
     load: Device
     offset_mv: float
@@ -242,21 +243,35 @@ def size_pairs(step, devices, measured, kept, tag):
                  f"{'the target' if gave_way is None else 'the row' if gave_way == 'offset target' else 'reach'}, "
                  f"least energy {options[0][3]:.3f} pJ")
 
-        # The least energy that reads a one at every condition of the rows
-        chosen = options[0]
-        for item in options[:TRIES]:
-            if step.judge(dict(devices, pair=item[0], load=item[1])).reads():
-                chosen = item
+        # The least energy that reads a one and holds the target on its own sensitivities. The hand
+        # estimate carries the present design's nominal offset over to every option, which moves with
+        # the pairs (by tens of mV in the mirror), so the first few options are measured before one is taken.
+        readable = []
+        for item in options[:READS] if len(options) > 1 else options:
+            if len(readable) == TRIES:
                 break
-        pair, load, offset, _ = chosen
-        devices = dict(devices, pair=pair, load=load)
-        measured = sensitivities(devices, step.settings, f"{tag}/pass{number}", step.needed, step.wiring, step.circuit)
-        settled = worst_offset(devices, step.coefficients, measured, step.settings.yield_sigma, kept)
-        step.passes.append({"pair": pair, "load": load, "offset_mv": offset, "settled_mv": settled})
-        tried.append((settled, pair, load))
-        step.say(f"{tag}/pass{number}: pair {name(pair)}, load {name(load)}, {offset:.2f} mV, then {settled:.2f} mV "
-                 f"with the sensitivities measured on it, {chosen[3]:.3f} pJ")
-        if gave_way or settled <= target:
+            if len(options) == 1 or step.judge(dict(devices, pair=item[0], load=item[1])).reads():
+                readable.append(item)
+            else:
+                step.log.append(Loss(f"{tag}/pass{number}", "reads", item[0], item[1], item[2], f"{item[3]:.3f} pJ, "
+                                     f"but its read of a one does not reach full rail at every condition"))
+        this_pass = []
+        for count, (pair, load, offset, value) in enumerate(readable or options[:1], start=1):
+            trial = dict(devices, pair=pair, load=load)
+            trial_measured = sensitivities(trial, step.settings, f"{tag}/pass{number}/try{count}", step.needed,
+                                           step.wiring, step.circuit)
+            settled = worst_offset(trial, step.coefficients, trial_measured, step.settings.yield_sigma, kept)
+            step.passes.append({"pair": pair, "load": load, "offset_mv": offset, "settled_mv": settled})
+            this_pass.append((settled, value, trial, trial_measured))
+            step.say(f"{tag}/pass{number}: pair {name(pair)}, load {name(load)}, {offset:.2f} mV, then "
+                     f"{settled:.2f} mV with the sensitivities measured on it, {value:.3f} pJ")
+            if settled <= target:
+                return trial, trial_measured, settled, gave_way
+            step.log.append(Loss(f"{tag}/pass{number}", "target", pair, load, settled, f"{value:.3f} pJ, but over "
+                                 f"the {target:.2f} mV target with the sensitivities measured on it"))
+        settled, _, devices, measured = min(this_pass, key=lambda item: (item[0], item[1]))
+        tried.append((settled, devices["pair"], devices["load"]))
+        if gave_way:
             return devices, measured, settled, gave_way
     settled, pair, load = min(tried, key=lambda item: item[0])
     raise DesignError(f"the pairs did not settle in {PASSES} passes of the sensitivity measurement: the best, pair "

@@ -4,7 +4,7 @@ import time
 from birsa import design, mismatch, netlist, spice, study, wiring as wiring_file
 from birsa.design_error import DesignError
 from birsa.layout import amplifier
-from birsa.sizing import pairs, roles, rows
+from birsa.sizing import pairs, roles, rows, verdict
 from birsa.sizing.offset import conditions, hand_sigma, offset_rows, sensitivities, worst_offset
 from birsa.sizing.sense import sense_delays
 from birsa.sizing.settings import CONFIG, MIN_SWING_MV, START, TARGET, WIRING, limits
@@ -163,6 +163,7 @@ def size(settings, mismatch_path, start=START, config=CONFIG, wiring_path=WIRING
         "evaluation": final,
         "checks": found,
         "energy_checks": rows.energy_checks(config),
+        "drawn": verdict.drawn(config, cell),
         "swept": swept,
         "bounds": bounds,
         "settings": settings,

@@ -3,7 +3,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from birsa import netlist
+from birsa import netlist, study
 from birsa.design_error import DesignError
 from birsa.sizing.offset import hand_sigma
 from birsa.sizing.settings import TARGET
@@ -115,9 +115,19 @@ def pending_keys(path):
     return keys
 
 
-def listed(cell, miss, keys):
-    """Whether a pending key names the row, on the extracted netlist or on the schematic."""
-    items = (f"{cell}:spec:{miss.row}", f"{cell}:spec:{miss.row}/schematic")
+def drawn(config, cell):
+    """Whether the configuration judges the cell on a layout; one with layout = "" holds its schematic."""
+    return not any(table.get("name") == cell and table.get("layout") == ""
+                   for data in study.configurations(config) for table in data.get("cell", []))
+
+
+def listed(cell, miss, keys, on_layout=True):
+    """Whether a pending key names the row as the sizing judges it, on the schematic.
+
+    A cell that is not drawn has every row open until it is, so only its
+    ROW/schematic items say that the schematic misses a row.
+    """
+    items = (f"{cell}:spec:{miss.row}/schematic",) + ((f"{cell}:spec:{miss.row}",) if on_layout else ())
     return any(fnmatch.fnmatchcase(item, key) for key in keys for item in items)
 
 
@@ -130,7 +140,9 @@ def verdict(result, pending=None):
         return f"{PASS}: every row met{aim_words}", True
     cell = netlist.cell_of(result["circuit"])
     keys = pending_keys(pending) if pending else []
-    unlisted = [name for name in names if not any(listed(cell, miss, keys) for miss in rows if miss.row == name)]
+    on_layout = result.get("drawn", True)
+    unlisted = [name for name in names
+                if not any(listed(cell, miss, keys, on_layout) for miss in rows if miss.row == name)]
     if pending and not unlisted:
         return f"{OPEN}: misses {', '.join(names)}, each open in {pending}{aim_words}", True
     where = f", not open in {pending}: {', '.join(unlisted)}" if pending else ""
