@@ -48,19 +48,20 @@ build/design/sa_cross.toml: build/design/mismatch.toml $(CHOSEN) design/sa_cross
 	  --pending signoff/pending
 
 # The search, outside CI: every role that design/sa_cross.start.toml lists
-# in sized, on the committed wiring file. It evaluates some 130 to 350
-# designs of 21 runs each, 16 to 22 minutes on 8 cores. Its record and its
-# choice, a start file that sizes no role, go to build/design/; a choice
-# is taken into $(CHOSEN) with any size that differs from it named in
-# that file's header (sa_cross layout study, Closing the loop).
+# in sized, on the committed wiring file. It evaluates some 490 designs of
+# 21 runs each, 20 to 24 minutes on 8 cores (sa_cross sizing report, Joint
+# pair step). Its record and its choice, a start file that sizes no role,
+# go to build/design/; a choice is taken into $(CHOSEN) with any size that
+# differs from it named in that file's header (sa_cross layout study,
+# Closing the loop).
 search: build/design/mismatch.toml | $(INSTALLED)
 	$(BIRSA) size sa_cross $(SIZING) --start design/sa_cross.start.toml \
 	  --mismatch build/design/mismatch.toml --out build/design/sa_cross.search.toml \
 	  --chosen build/design/sa_cross.chosen.toml --pending signoff/pending $(RUNS_AT_ONCE)
 
 # The same two steps for sa_mirror, on the estimate of its wiring: the
-# search, outside CI, takes 3 to 5 minutes on 8 cores (sa_mirror sizing
-# report), and the build measures $(MIRROR_CHOSEN) again
+# search, outside CI, takes 19 minutes with two runs at once (sa_mirror
+# sizing report, Searches), and the build measures $(MIRROR_CHOSEN) again
 build/design/sa_mirror.toml: build/design/mismatch.toml $(MIRROR_CHOSEN) design/sa_mirror.wiring.toml \
   $(wildcard benches/*.sp) signoff/sa_mirror.toml signoff/pending $(SOURCES) | $(INSTALLED)
 	$(BIRSA) size sa_mirror $(SIZING) --start $(MIRROR_CHOSEN) --mismatch build/design/mismatch.toml --out $@ \

@@ -297,7 +297,7 @@ def main(argv=None):
     command.add_argument("--netlist", help="a netlist from signoff extract, run in place of the schematic")
     command.set_defaults(handler=_montecarlo)
 
-    command = commands.add_parser("plot-foot", help="plot the foot sweep of a search record")
+    command = commands.add_parser("plot-foot", help="plot the foot sweep of a design file or search record")
     command.add_argument("--design", default="design/variants/short_enable.toml",
                          help="design file or search record that holds a foot sweep (default: the drawn variant's, "
                               "from the variant study)")
