@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each failing case found in a review of the Birsa plan is listed here with its severity, its fix or the reason for none, and the test or run that covers it. Where the part that covers a case is not built yet, the row of ``signoff/pending`` that keeps it open is named instead. The cases come from the design review of the Birsa plan (its findings, the finding found while checking the fixes, and the review of the sizing plan), from the second review of the plan, from a probe of the read bench's delay, from the review of the drawn ``sa_cross`` on its extracted netlist (the sa_cross layout study), from the review of the energy and wiring plan (findings E1 to E5), from the sizing that sees the wiring (the sa_cross sizing report), and from the sizing and schematic study of ``sa_mirror`` (the sa_mirror sizing report and schematic study).
+Each failing case found in a review of the Birsa plan is listed here with its severity, its fix or the reason for none, and the test or run that covers it. Where the part that covers a case is not built yet, the row of ``signoff/pending`` that keeps it open is named instead. The cases come from the design review of the Birsa plan (its findings, the finding found while checking the fixes, and the review of the sizing plan), from the second review of the plan, from a probe of the read bench's delay, from the review of the drawn ``sa_cross`` on its extracted netlist (the sa_cross layout study), from the review of the energy and wiring plan (findings E1 to E5), from the sizing that sees the wiring (the sa_cross sizing report), from the sizing and schematic study of ``sa_mirror`` (the sa_mirror sizing report and schematic study), from the review of the turn on energy, right reads and the mirror (findings T1 to T5), and from a first use of ``birsa size`` with the inputs that a designer types, on a fresh clone with an empty HOME.
 
 Severity is *high* where a binding row is missed or a check would pass a broken design or fail a good one, *medium* where a measurement or a check is weaker than it should be, and *low* where only the order of work or the budget is affected. "The CI run" is ``make test`` in ``.ci/run``, which runs the unit and bench tests, ``signoff run signoff/sa_cross.toml`` with 40 samples at the five locked corners on the netlist of ``sa_cross`` extracted with wire resistance, and ``signoff run signoff/sa_mirror.toml`` with 40 samples at the same corners on the schematic of ``sa_mirror``, which is not drawn yet.
 
@@ -28,7 +28,7 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
    * - Offset search clips at its range, so a halved input device gives equal samples and no catch
      - high
      - The search doubles its range from ±50 mV up to ±VDD/2 and prints nothing when it can't bracket
-     - ``test_offset_with_150_mv_in_series_with_bl``, ``test_offset_with_150_mv_in_series_with_blb``, ``test_offset_search_that_never_flips_gives_no_figure``; the ``input_width_halved`` fault in the CI run, which signoff's faults check counts as caught by ``offset_at_crossing`` (sa_cross layout study, Planted faults), because the ``offset`` row that the plan names already misses at ``ss_125C_2v97`` on the extracted netlist and can count no catch
+     - ``test_offset_with_150_mv_in_series_with_bl``, ``test_offset_with_150_mv_in_series_with_blb``, ``test_offset_search_that_never_flips_gives_no_figure``; the ``input_width_halved`` fault in the CI run, which signoff's faults check counts as caught by ``offset_at_crossing`` (sa_cross layout study, Planted faults). The ``offset`` row that the plan names is met on the extracted netlist, with 30.51 % of margin at ``ss_125C_2v97`` (-24.32 mV) and 29.96 % at its worst corner ``ff_125C_3v63`` (-24.51 mV) in the extracted run on the tree of commit bc20b77 (sa_cross layout study, Rows on the schematic and on the extracted netlist). The fault is aimed at ``offset_at_crossing`` because signoff simulates the whole row that a fault names, and under the fault the ``offset`` row's 200 offset searches on the extracted netlist kept a CI run on 2 cores in its faults check past 56 minutes
    * - CI ran sign-off twice, and own checks before their input existed
      - low
      - ``make test`` runs the tests, ``signoff run`` and the checks that read its report once each and in that order, and ``.ci/run`` calls ``make`` and ``make test`` once
@@ -55,8 +55,8 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
      - ``test_output_gates_are_matched_on_both_latch_nodes``; the ``offset`` row, whose mean stays within 0.6 mV of zero on the schematic (sa_cross sizing report) and within 2.0 mV on the extracted netlist at every corner and edge rate (sa_cross layout study, Offset)
    * - Load weight from a DC point sizes the input pair past the energy row, and makes the hand sigma 1.5 times the Monte Carlo one
      - high
-     - Each pair's offset sensitivity is measured by an offset search with a known shift in series with one device, and the pair step holds energy at ``ff_125C_3v63`` with 500 ps edges as a constraint
-     - ``birsa size sa_cross`` in ``make`` measures both sensitivities at every corner and edge rate of the offset rows, again on the chosen foot (input pair 0.51 to 0.77, load pair 0.37 to 0.53), and ``birsa check offset sa_cross`` in the CI run holds the hand sigma within 1.5 of signoff's (1.01 to 1.12 on the schematic, in the sa_cross sizing report, and 0.70 to 1.10 on the extracted netlist with the sensitivities measured on the extracted wiring), ``test_hand_sigma_is_the_root_sum_of_both_pairs``, ``test_the_smallest_pair_that_meets_the_target_is_chosen``. The read energy at ``ff_125C_3v63`` with 500 ps edges keeps 3 % of margin on the schematic and misses its row on the extracted netlist (see the layout review below)
+     - Each pair's offset sensitivity is measured by an offset search with a known shift in series with one device, and the pair step holds energy at ``ff_125C_3v63`` with 500 ps edges as a constraint. The step now minimises that energy instead of bounding it (sa_cross sizing report, Choice)
+     - ``birsa size sa_cross`` in ``make`` measures both sensitivities at every corner and edge rate of the offset rows, again on the chosen sizes (input pair 0.537 to 0.732, load pair 0.396 to 0.493 in ``design/sa_cross.toml`` as committed at e69c4f2), and ``birsa check offset sa_cross`` in the CI run holds the hand sigma within 1.5 of signoff's (1.01 to 1.12 on the schematic of the sizing of commit 6b742c5, in the sa_cross sizing report, and 0.70 to 1.10 on the extracted netlist of the previous drawing with the sensitivities measured on its extracted wiring, in the CI run of commit d4ae3f2), ``test_hand_sigma_is_the_root_sum_of_both_pairs``, ``test_the_smallest_pair_that_meets_the_target_is_chosen``. The read energy at ``ff_125C_3v63`` with 500 ps edges kept 3 % of margin on the schematic of the sizing of commit 6b742c5. The drawn design misses its row there on its schematic (1.024 pJ) and on its extracted netlist (1.719 pJ), in the schematic run and the extracted run on the tree of commit bc20b77 (see the layout review below)
    * - Offset margin rests on one 40-sample draw, which a fresh draw misses in about 5 % of cases
      - medium
      - The 75 % target is held by the hand sigma, and a 200-sample Monte Carlo at the worst corner and both edge rates confirms it outside CI
@@ -72,19 +72,19 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
    * - Both spec faults break when the sizer changes its output, and a halved finger can fall below the kit's minimum width
      - medium
      - The patches are written against the code that reads the design file, with dummies for half the input fingers and the foot at the kit's minimum W
-     - ``input_width_halved`` and ``tail_shrunk`` are ``[[fault]]`` entries built with ``make views``, whose patches change the netlist writer, the layout generator and the design file's reader; signoff's faults check catches ``tail_shrunk`` by the ``delay`` row that the plan names and ``input_width_halved`` by ``offset_at_crossing``, in the CI run (sa_cross layout study, Planted faults); before the drawn cell met the plan's rows, by ``offset_at_crossing`` and ``glitch_slow_sae_at_crossing``, since the ``offset`` and ``delay`` rows that the plan names then missed on the extracted netlist. ``tail_shrunk`` survives every delay row, listed as ``birsa:miss:fault_tail_shrunk_delay`` (see the planted-fault case below). The four faults of the layout (``output_bitline_short``, ``poly_spacing_cut``, ``guard_ring_missing``, ``dummies_missing``) are ``[[fault]]`` entries whose patches change the generators, not the sized file, and signoff's faults check catches each in the CI run
+     - ``input_width_halved`` and ``tail_shrunk`` are ``[[fault]]`` entries built with ``make views``, whose patches change the netlist writer, the layout generator and the design file's reader; signoff's faults check catches ``tail_shrunk`` by the ``delay`` row that the plan names and ``input_width_halved`` by ``offset_at_crossing``, in the CI run (sa_cross layout study, Planted faults); before the drawn cell met the plan's rows, by ``offset_at_crossing`` and ``glitch_slow_sae_at_crossing``, since the ``offset`` and ``delay`` rows that the plan names then missed on the extracted netlist. An earlier ``tail_shrunk``, a foot of 0.42 / 0.5 µm, survived every delay row (see the planted-fault case below and E1). The four faults of the layout (``output_bitline_short``, ``poly_spacing_cut``, ``guard_ring_missing``, ``dummies_missing``) are ``[[fault]]`` entries whose patches change the generators, not the sized file, and signoff's faults check catches each in the CI run
    * - Second review: the sense-enable delay is timed to the bitline swing, but the latch nodes lag behind it (56 mV of latch split at a 100 mV bitline split, 0.29 ns behind, at ``ss_125C_2v97``)
      - high
      - The sense-enable delay is the time until Q minus QB reaches the required swing, from the ramp bench at the slowest corner
-     - ``birsa size sa_cross`` in ``make`` times the sense-enable delay on the ramp bench until Q minus QB holds the required swing (100 mV), at every corner of the configuration, and keeps the largest (0.908 ns at ``fs_125C_2v97``, on the schematic); ``test_sense_enable_delay_against_the_hand_figure``, ``test_ramp_of_a_known_latch_rc``, ``test_a_swing_that_is_never_reached_gives_no_delay``. The slice's check is open as ``birsa:slice:read_16x4``
+     - ``birsa size sa_cross`` in ``make`` times the sense-enable delay on the ramp bench until Q minus QB holds the required swing (100 mV), at every corner of the configuration, and keeps the largest (1.426 ns at ``fs_125C_2v97`` with the extracted wiring, in ``design/sa_cross.toml`` as committed at e69c4f2; 0.908 ns on the schematic of the sizing of commit 6b742c5); ``test_sense_enable_delay_against_the_hand_figure``, ``test_ramp_of_a_known_latch_rc``, ``test_a_swing_that_is_never_reached_gives_no_delay``. The slice's check is open as ``birsa:slice:read_16x4``
    * - Second review: kickback is signed off only with ideal 100 ps SAE edges, and the foot on SAE pulls on the bitlines while the transmission gates are still on (13.6 mV at 500 ps edges)
      - medium
-     - The foot and then the head switch two and three inverter delays after SAE. Every row of the read and offset benches is held at 500 ps edges too, and the port table limits SAE edges to 500 ps
-     - The ``_slow_sae`` rows in the CI run; ``test_amplifier_ports_subcells_and_devices`` checks the foot on SAED and the head on SAEDB
+     - Every row of the read and offset benches is held at 500 ps edges too, and the port table limits SAE edges to 500 ps. The first fix put the foot and the head two and three inverter delays after SAE. The drawn circuit, ``short_enable``, has the foot on SAE and the head on SAEB again, because the variant study chose it for its read energy (sa_cross sizing report, Circuit variants)
+     - The ``_slow_sae`` rows in the CI run. ``kickback_slow_sae`` is met with the drawn circuit, worst 7.989 mV on its schematic and 9.153 mV on its extracted netlist at ``ff_n40C_3v63``, in the schematic run and the extracted run on the tree of commit bc20b77 (sa_cross layout study, Rows on the schematic and on the extracted netlist); ``test_amplifier_ports_subcells_and_devices`` checks the foot on SAE, the head on SAEB and no SAED net
    * - Delay timed on the read of a one alone gets shorter as the latch gets worse: with the foot at 0.42 / 2 µm the read of a one was faster than with the design's foot, while the read of a zero put DOUT at 16 to 81 % of VDD
      - high
      - ``delay_ns`` is the larger of the read of a one (DOUT at 90 % of VDD) and the read of a zero (zero, or the last fall of DOUT through 10 % until 1 ns after SAE falls)
-     - ``test_delay_through_a_known_rc``, ``test_delay_of_a_good_read_of_a_zero_is_zero``, ``test_delay_of_a_zero_held_at_half_supply_until_sae_falls``, ``test_real_cell_with_a_weak_foot_is_slow_at_the_slow_hot_corner``; the ``delay`` rows in the CI run. The real cell with its foot at 0.42 / 4 µm gives 1.73 ns at ``tt_025C_3v30``, under the 2 ns that its test expects, listed as ``birsa:miss:read_weak_foot_tt``. The ``tail_shrunk`` fault, a foot of 0.42 / 0.5 µm, reads faster than the sized foot and is caught by the glitch row at ``sf_125C_3v63`` instead (see the planted-fault case below)
+     - ``test_delay_through_a_known_rc``, ``test_delay_of_a_good_read_of_a_zero_is_zero``, ``test_delay_of_a_zero_held_at_half_supply_until_sae_falls``, ``test_real_cell_with_a_weak_foot_is_slow_at_the_slow_hot_corner``; the ``delay`` rows in the CI run. The real cell with its foot at 0.42 / 4 µm gives 1.73 ns at ``tt_025C_3v30``, under the 2 ns that its test expects, listed as ``birsa:miss:read_weak_foot_tt``. An earlier ``tail_shrunk`` fault, a foot of 0.42 / 0.5 µm, read faster than the sized foot and was caught by the glitch row at ``sf_125C_3v63`` instead (see the planted-fault case below). The fault now puts the foot at four times the design's L and is caught by the ``delay`` row (E1)
    * - Layout review: in the first drawn cell the enable nets ran beside the Q lane and not beside the QB lane, and they switch while Q and QB float, so the extracted netlist gave a systematic offset of 44.6 mV at ``tt_025C_3v30`` (1.0 mV with the coupling capacitors taken out)
      - high
      - Q and QB run on mirrored lanes whose neighbours are mirror images along their whole length; each enable net runs on the centre line or on a lane and its mirror image, with tracks that reach both; each group of enable devices ends in a supply region on both sides
@@ -105,7 +105,7 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
      - low
      - No tap strips under the rails, where the latch cells' rings tie the well and the substrate, and ring contacts at three times the minimum pitch
      - The CI time, given in the sa_cross layout study
-   * - Planted-fault review: the rows that the plan names for ``input_width_halved`` (``offset``) and ``tail_shrunk`` (``delay``) already miss at ``ss_125C_2v97`` on the extracted netlist, and signoff counts a fault only where it turns a passing item into a failing one, so no catch could be counted on them
+   * - Planted-fault review: the rows that the plan names for ``input_width_halved`` (``offset``) and ``tail_shrunk`` (``delay``) missed at ``ss_125C_2v97`` on the extracted netlist of the earlier drawings, and signoff counts a fault only where it turns a passing item into a failing one, so no catch could be counted on them
      - medium
      - Each fault was aimed at a row of the same bench that passed, at a crossing kept in the configuration, until ``sa_cross:spec:offset`` and ``sa_cross:spec:delay`` were met on the compact floorplan. ``tail_shrunk`` is now aimed at ``delay``; ``input_width_halved`` stays at ``offset_at_crossing``, because signoff simulates the whole row under a fault and the plan's ``offset`` row kept a CI run on 2 cores in its faults check past 56 minutes
      - signoff's faults check in the CI run (sa_cross layout study, Planted faults)
@@ -119,7 +119,7 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
      - ``signoff sim`` of the offset bench with the fault, four samples a corner (sa_cross layout study, Planted faults); ``offset_at_crossing`` in the faults check of the CI run
    * - Planted-fault review: with the two spec faults, a CI run on 2 cores was estimated over the plan's 45 minutes, most of it in read transients and offset searches on the extracted netlist
      - low
-     - The read bench steps at 10 ps, not 5 ps: on the extracted netlist every figure moved by less than 0.05 % and a run took 59 % of the time. signoff runs ngspice with its KLU solver, which gave every offset unchanged and every other value within 0.016 % in about 55 % of the time. A 20 ps step of the offset bench changed the schematic's offsets enough that ``make design`` chose another pair, load and foot, so that bench keeps its 10 ps step
+     - The read bench steps at 10 ps, not 5 ps: on the extracted netlist every figure moved by less than 0.05 % and a run took 59 % of the time. signoff runs ngspice with its KLU solver, which gave every offset unchanged and every other value within 0.016 % in about 55 % of the time. A 20 ps step of the offset bench changed the schematic's offsets enough that ``make design`` chose another pair, load and foot, so that bench kept its 10 ps step then. It steps at 50 ps at most now (see the CI time case of ``sa_mirror`` below)
      - The CI time and the comparison of both steps in the sa_cross layout study (Simulation and CI time); signoff's ``rebuilt`` check holds the design file that ``make design`` writes with the 10 ps step to the committed one
    * - E1: ``tail_shrunk`` can't fail the delay row, because its foot of 0.42 / 0.5 µm reads faster than the sized foot of 0.7 / 0.5 µm (1.036 against 1.066 ns in the foot sweep of the schematic)
      - medium
@@ -140,8 +140,8 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
    * - E5: the read energy leaves out the charge of SAE's gates, so a variant that moves a gate onto SAE looks cheaper than it is
      - medium
      - The sizing minimises the bench's energy plus the charge drawn from the SAE source times VDD, and ``birsa energy`` prints that charge on a line of its own. The locked row keeps the bench's figure
-     - ``test_the_energy_counts_the_sae_charge_at_the_larger_edge``, ``test_the_read_deck_takes_the_bitline_capacitance_and_the_sae_charge``, the energy tests of ``tests/test_energy.py``; ``birsa energy sa_cross --corner ff_125C_3v63 --tedge 500p`` in the CI run (0.392 pJ of SAE charge against 2.300 pJ of read energy). The datasheet's SAE input capacitance is open as ``birsa:view:datasheet``
-   * - Wiring sizing: with the drawn cell's wiring, the nominal offset at ``ss_125C_2v97`` is +15.5 mV with 100 ps edges and +44.3 mV with 500 ps edges on the back-annotated schematic, because the latch there resolves a small input only at the end of the read window. No pair can hold the offset row there, and a pair step that tried would grow the pairs past the area row
+     - ``test_the_energy_counts_the_sae_charge_at_the_larger_edge``, ``test_the_read_deck_takes_the_bitline_capacitance_and_the_sae_charge``, the energy tests of ``tests/test_energy.py``; ``birsa energy sa_cross --corner ff_125C_3v63 --tedge 500p`` in the CI run. On the tree of commit bc20b77 it gave 0.420 pJ of SAE charge against 1.626 pJ of read energy for the drawn design (sa_cross layout study, Read energy), and at commit 65476ff 0.392 against 2.300 pJ for the previous drawing. The datasheet's SAE input capacitance is open as ``birsa:view:datasheet``
+   * - Wiring sizing: with the wiring of the previous drawing (design file of commit d4ae3f2), the nominal offset at ``ss_125C_2v97`` was +15.5 mV with 100 ps edges and +44.3 mV with 500 ps edges on the back-annotated schematic, because the latch there resolved a small input only at the end of the read window. No pair can hold the offset row there, and a pair step that tried would grow the pairs past the area row
      - high
      - The pair step sets aside every offset condition whose read of a one misses the delay row, and names it in the design file (``offset_set_aside``); the delay row is the one that must be met there
      - ``test_offset_conditions_whose_read_is_late_are_set_aside``, ``test_a_condition_set_aside_does_not_size_the_pairs``; ``make`` writes the conditions set aside into ``design/sa_cross.toml``. The drawn cell's design file sets none aside, and both rows are met on the extracted netlist
@@ -157,7 +157,7 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
      - medium
      - The ramp bench's window is the start time plus twice C·ΔV/I plus 2 ns, and the bitline capacitance is a parameter of the bench
      - ``test_the_ramp_window_follows_a_larger_load_and_a_weaker_cell``, ``test_the_ramp_deck_takes_the_bitline_capacitance``; ``birsa size sa_cross --bitline-cap 0.6p --precharge 0.5 --yield-sigma 3 --read-current 20u`` outside CI (sa_cross sizing report)
-   * - The symmetry rule of finding E2, applied to the drawn cell's wiring file: the rails couple to Q and QB 0.07 fF (VDD) and 0.12 fF (VSS) apart, DOUT couples 0.18 fF to Q against 0.01 fF from DOUTB to QB, and every net with a mirror image (BL, X, XM, DOUT) couples to one latch node by design
+   * - The symmetry rule of finding E2, applied to the wiring file of the previous drawing (commit 65476ff): the rails couple to Q and QB 0.07 fF (VDD) and 0.12 fF (VSS) apart, DOUT couples 0.18 fF to Q against 0.01 fF from DOUTB to QB, and every net with a mirror image (BL, X, XM, DOUT) couples to one latch node by design
      - medium
      - The check compares a net's coupling to Q with its mirror image's coupling to QB, and counts the rails. The compact floorplan mirrors every device and lane of the Q side on the QB side and draws the foot and head in two fingers about the centre line
      - ``birsa check wiring sa_cross`` in the CI run (worst lopsided net VDD, 0.030 fF apart; sa_cross layout study, Wiring against the budget)
@@ -225,3 +225,59 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
      - medium
      - The patch moves the dummy of ``sa_cross_pair`` by the cell's name, as its first lines describe
      - The ``poly_spacing_cut`` fault in the CI run, caught by ``drc:sa_cross_pair``; the patch planted in a scratch copy, rebuilt with ``make layout`` and checked with ``signoff run signoff/sa_cross.toml --only drc`` (poly.2 at 0.1 µm in ``sa_cross_pair``)
+   * - T1: two rules for the pair step. One kept a start that meets the offset target unless a smaller pair also meets it, the other took the pair of least energy among all that meet it, so a test of the first would pin the start that the second must leave
+     - high
+     - One rule. The pairs are picked together, by least energy among those that meet the offset target and fit, and the load may shrink. A start that meets the target is left only for pairs that draw less energy and keep every row that the start met
+     - ``test_a_wider_input_pair_with_a_smaller_load_wins_on_energy``, ``test_a_wider_input_pair_with_a_smaller_load_loses_on_energy``, ``test_a_start_that_holds_the_target_is_left_for_less_energy``, ``test_a_start_that_holds_the_target_is_kept_where_no_option_draws_less``, ``test_a_cheaper_option_that_loses_a_row_of_the_start_is_refused`` and ``test_a_cheaper_option_over_the_target_once_measured_is_refused`` in ``tests/test_pair_step.py``; ``make pair-starts`` and ``make search``, outside CI (sa_cross sizing report, Joint pair step)
+   * - T2: the lopsided-latch rule, read literally, fails a mirrored cell. X couples to Q inside Q's own NAND gate and BL meets Q at its own gate, so a correct layout fails a rule that holds every net's coupling to Q and to QB within 0.05 fF, while exempting those nets would hide X against XB
+     - medium
+     - The plan names the mirror pairs (BL and BLB, X and XB, XM and XBM, DOUT and DOUTB), as the check does, and holds a net's coupling to Q against its mirror's coupling to QB. Every other net, the rails among them, is its own mirror
+     - ``test_a_net_0_04_fF_lopsided_passes``, ``test_a_net_0_06_fF_lopsided_fails``, ``test_the_report_names_the_worst_lopsided_net`` and ``test_a_net_whose_mirror_the_extraction_lacks_counts_zero`` in ``tests/test_check_wiring.py``; ``birsa check wiring sa_cross`` in the CI run
+   * - T3: an equaliser on Q and QB while SAE is low also ties BL to BLB through the transmission gates, and leaves the latch about a third of the bitline split with an equaliser as strong as one gate. The wrong reads at ``fs_125C_2v97`` come from a slow recovery of the latch nodes and pins through the weak gates and column device, not from the order of SAE's falling edge
+     - high
+     - Each read starts clean. An equaliser may conduct only in a short window after SAE falls, never while the split develops, and a ``recovery`` row holds BL - BLB at the pins before SAE rises at no less than 80 % of the preset split
+     - Not built yet, and no row of ``signoff/sa_cross.toml`` yet. The locked list of open items holds ``sa_cross:spec:recovery*`` and ``sa_cross:spec:glitch_at_crossing`` for it, and ``signoff/pending`` holds ``sa_cross:spec:delay_at_crossing``, the row that the wrong reads miss today
+   * - T4: the read bench reads a one from the operating point and then a zero, so a wrong read that follows from the last read is tested in one order only. A sample that holds a zero would miss the read of a one, print no delay and void its run unseen
+     - high
+     - The bench starts with SAE high and the latch holding a zero, so SAE falls once before the read of a one, and wrong reads are counted in both orders
+     - Not built yet. ``signoff/pending`` holds ``sa_cross:spec:delay_at_crossing``, which the wrong reads of a zero after a one miss today
+   * - T5: the energy item was three sessions of work (a new pair step, a circuit change with new crossing rows, a redraw within the wiring budget and the loop of searches, draws and extractions), and a session cut short inside the loop leaves sizes that do not fit their wiring
+     - low
+     - The work is split into items, in order: for ``sa_cross`` the pair step within the sizing item (T1), right reads, and the floorplan within the wiring budget; for ``sa_mirror`` its layout, and then the comparison report
+     - None, as it concerns planning only
+   * - A first try of ``birsa size`` with a designer's inputs: with ``--precharge 0.55`` it wrote a ``sa_cross`` design whose read of a zero fails at every 2.97 V corner (glitch 100 to 101.5 %, delay 3.46 to 3.75 ns), exited 0 and named the miss only as "glitch with 25 % of margin"
+     - high
+     - ``birsa size`` ends with a verdict line, ``SIZING PASS``, ``SIZING OPEN`` (every missed row open in the ``--pending`` list) or ``SIZING FAIL`` with exit status 1. The summary's first line names each missed row with its worst figure, its limit, its corner and SAE edge, and the design file lists the rows (``unmet_rows``) and the 25 % aims (``unmet_aims``) apart
+     - ``test_a_row_just_inside_passes_and_just_past_fails``, ``test_an_aim_just_inside_and_just_past_is_listed_apart``, ``test_a_read_of_a_zero_that_fails_names_the_glitch_and_the_delay_with_their_corner``, ``test_the_command_exits_by_its_verdict`` in ``tests/test_verdict.py``; the ``--precharge 0.55`` run, outside CI (sa_cross sizing report, Joint pair step)
+   * - The same try: from ``design/sa_mirror.chosen.toml`` with only the pairs sized, it returned an input pair of 40.21 mV against the 35 mV row and exited 0. From ``design/sa_cross.chosen.toml`` with only the pairs sized, it left a start that met the target for a larger load, which raised the read energy from 1.625 to 1.747 pJ and the delay at ``fs_125C_2v97`` from 1.41 to 3.45 ns
+     - high
+     - A start whose pairs hold the target is left only for pairs of less energy that keep every row that the start meets and still hold the target with their own measured sensitivities; an offset over the row fails the verdict, whatever step gave way
+     - ``test_a_cheaper_option_that_loses_a_row_of_the_start_is_refused``, ``test_a_cheaper_option_over_the_target_once_measured_is_refused``, ``test_the_offset_just_inside_and_just_past_the_row``; ``make pair-starts``, outside CI, where both starts kept their pairs and their energy (sa_cross sizing report, Joint pair step)
+   * - The same try: the pair step kept the smallest input pair and only grew the load, so it could not trade a wider input pair for a smaller load, which a schematic probe at the plan's wiring budget found worth most of the energy row
+     - high
+     - The pairs are picked together by least read energy at ``ff_125C_3v63`` with both SAE edges and the SAE charge, among those that hold the target and fit, less those larger in W and gate area than another; the load may shrink
+     - ``test_the_options_hold_the_target_and_none_is_larger_than_another`` and the win and lose cases of finding T1; ``make search``, outside CI, whose choice is in the sa_cross sizing report (Joint pair step) for the next drawing
+   * - The same try: every miss was written as "ROW with 25 % of margin", even a glitch of 100 % against the 10 % row, and the offset was left out unless the pair step gave way (at ``--yield-sigma 4.5`` the file said 36.89 mV against the 26.25 mV target and named only energy and delay)
+     - medium
+     - Rows and aims are listed apart, each with its figure, limit and corner, and each offset row is judged against the row and the target at every condition that it keeps
+     - ``test_the_offset_just_inside_and_just_past_the_target``, ``test_an_offset_condition_set_aside_is_a_missed_row``, ``test_the_design_file_loads_and_holds_its_tables``
+   * - The same try: ``--bitline-cap 0.3`` was read as 0.3 F and ran a 1,200 s transient, ``--tedge 5`` on ``birsa energy`` ran until stopped, ``--yield-sigma 3u`` was accepted, ``0.3pF`` and ``50uA`` were refused, and ``--bitline-cap -0.3p`` gave argparse's "expected one argument"
+     - medium
+     - The options are read as SPICE numbers with or without ngspice's unit letters, a bare number is refused where a scale is needed, and each option has a range that the README gives; a value outside it is refused before any run with the accepted forms
+     - ``tests/test_units.py``, ``test_values_that_can_not_be_read_are_refused_with_the_accepted_forms`` in ``tests/test_sizing.py``, ``test_a_value_that_can_not_be_read_is_refused_before_any_run`` in ``tests/test_energy.py``
+   * - The same try: at ``--yield-sigma 4.5`` the ``sa_cross`` run stopped after 100 s with "the choice did not settle in 3 passes of the sensitivity measurement" and no candidate, figure or next step
+     - medium
+     - A pair step that does not settle names its best pair and load, their offset, the target and the folder of its runs; one that settles with the offset over the row writes the design and fails the verdict
+     - ``test_a_choice_that_never_settles_names_the_best_and_the_runs``; the ``--yield-sigma 4.5`` run, outside CI (sa_cross sizing report, Joint pair step)
+   * - The same try: the README's ``birsa size sa_cross`` line sized the undrawn circuit on the drawn circuit's wiring with no warning, and ``birsa netlist sa_cross --design design/variants/late_enable.toml`` wrote the ``late_enable`` circuit under the name of the drawn cell's netlist
+     - high
+     - The circuit comes from the start or design file, else the drawn one, and a circuit other than the drawn one, or a ``--circuit`` that differs from the start file's, is refused unless the output is another file than the cell's own
+     - ``test_a_variant_is_refused_for_the_drawn_cell_own_file``, ``test_a_variant_netlist_goes_to_another_file``, ``test_a_design_file_that_names_no_circuit_gives_the_drawn_one`` in ``tests/test_cli.py``; ``test_bad_settings_fail_cleanly``, ``test_a_start_file_and_a_circuit_that_differ_are_refused`` in ``tests/test_sizing.py``
+   * - The same try: a search printed nothing for 12 to 20 minutes, and ``birsa size`` had no ``--workers``; ``birsa plot-foot`` as the README gave it stopped on a design file without a foot sweep
+     - low
+     - ``birsa size`` prints one line a pass and one a role on standard error, with the time, the designs so far, the candidates and the best figure, and takes ``--workers``; ``birsa plot-foot`` reads the variant study's design of the drawn circuit by default, which gives the committed plot
+     - ``test_each_role_takes_the_least_energy_that_meets_the_rows`` and ``test_a_start_that_holds_the_target_is_left_for_less_energy`` (the progress lines), ``test_the_foot_plot_works_with_its_defaults``
+   * - The same try: documents that disagreed with the files that they cite (the sizing report's offset and sense-enable delay against ``design/sa_cross.toml``, this table's claim that the ``offset`` row misses at ``ss_125C_2v97`` after extraction, three ranges of the search's size and time, the README's 4.2 pJ for the mirror, and the schematic study's enable path)
+     - low
+     - Each was mended, and each figure touched names the run or the file that made it
+     - None, as it concerns the documents only

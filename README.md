@@ -4,7 +4,7 @@ Birsa sizes, draws and characterises the sense amplifiers of a small 3.3 V regis
 
 So far the thick-oxide device generators, the schematic of the whole amplifier, its sizing and its whole layout are built, and `signoff run` judges every row of `sa_cross` on its netlist extracted with wire resistance. It ends in SIGNOFF OPEN, not a sign-off: the extracted netlist misses the read energy at the fast and typical corners and the delay at the crossing `fs_125C_2v97`, and `signoff/pending` lists each with its figure; the sa_cross layout study gives the figures, the three attempts at the read energy and the reasons. The drawn circuit is the one that the sizing report's variant study chose, in a compact floorplan, sized in every role on the wiring of its own extraction, and `birsa check wiring` holds each fresh extraction to that wiring.
 
-`sa_mirror` has its schematic, its sizing on an estimate of its wiring and its two pair cells, which are clean in DRC and LVS. The whole cell is not drawn yet, so `signoff run signoff/sa_mirror.toml` holds every row on the schematic (the items `ROW/schematic`) and lists every row as open in `signoff/pending`. On the schematic it meets the offset, delay, glitch and disabled-current rows and misses the kickback (64 mV) and the read energy (4.2 pJ); the sa_mirror schematic study gives the reasons.
+`sa_mirror` has its schematic, its sizing on an estimate of its wiring and its two pair cells, which are clean in DRC and LVS. The whole cell is not drawn yet, so `signoff run signoff/sa_mirror.toml` holds every row on the schematic (the items `ROW/schematic`) and lists every row as open in `signoff/pending`. On the schematic it meets the offset, delay, glitch and disabled-current rows and misses the kickback (63.84 mV at `ff_125C_3v63`) and the read energy (4.087 pJ at `ff_n40C_3v63`), in the CI run of commit 69b7071; the sa_mirror schematic study gives the reasons.
 
 | Cell | Devices | Ports |
 |---|---|---|
@@ -36,13 +36,38 @@ make test   # tests, birsa check mismatch, the layout check, the energy split, s
 
 Birsa runs its own ngspice decks for the sizing, with the sections of the kit's combined model library that signoff's decks hold, one thread a run and one folder a run under `build/birsa/`.
 
-The sizing is in two steps, because a search of every role evaluates some 120 to 360 designs of 21 runs each, 16 to 22 minutes on 8 cores (sa_cross layout study, Closing the loop), too long for CI on 2. `make search`, outside CI, sizes every role that `design/sa_cross.start.toml` lists in `sized`, on the committed wiring file, and writes its record, with the sweeps of its last pass, and its choice, a start file that sizes no role, into `build/design/`. The committed `design/sa_cross.search.toml` is such a record, and `design/sa_cross.chosen.toml` the choice that the design takes, whose header names any size that differs from the search's. `make` then runs `birsa mismatch` and `birsa size` from `design/sa_cross.chosen.toml` into `build/design/`: that measures the chosen sizes again (the offset sensitivities, the rows and the sense-enable delay, with the wiring) in about a minute, and signoff's `rebuilt` check compares those files with the committed ones in `design/`. CI therefore shows that the committed design file follows from the committed sizes and wiring; it does not run the search again. `make design` copies the build's measurement into `design/` for a commit.
+The sizing is in two steps, because a search of every role evaluates some 490 designs of 21 runs each, 20 to 24 minutes on 8 cores with four or five runs at once (sa_cross sizing report, Joint pair step), too long for CI on 2 cores. `make search`, outside CI, sizes every role that `design/sa_cross.start.toml` lists in `sized`, on the committed wiring file, and writes its record, with the sweeps of its last pass, and its choice, a start file that sizes no role, into `build/design/`. The committed `design/sa_cross.search.toml` is such a record, and `design/sa_cross.chosen.toml` the choice that the design takes, whose header names any size that differs from the search's. `make` then runs `birsa mismatch` and `birsa size` from `design/sa_cross.chosen.toml` into `build/design/`: that measures the chosen sizes again (the offset sensitivities, the rows and the sense-enable delay, with the wiring) in about a minute, and signoff's `rebuilt` check compares those files with the committed ones in `design/`. CI therefore shows that the committed design file follows from the committed sizes and wiring; it does not run the search again. `make design` copies the build's measurement into `design/` for a commit. `make search WORKERS=N` runs N ngspice runs at once.
+
+The committed record and choice are those of an earlier pair step, which kept the smallest input pair and only grew the load. The present step (below) chose another design from the same start, committed for the next layout to draw as `design/joint/sa_cross.chosen.toml` with its record `design/joint/sa_cross.search.toml` (sa_cross sizing report, Joint pair step). `make search` therefore returns that choice and no longer `design/sa_cross.chosen.toml`, which `make` still measures, so the drawn cell is unchanged.
+
+`birsa size` ends with a verdict line, after the design file and its summary:
+
+| Verdict | Exit status | Meaning |
+|---|---|---|
+| `SIZING PASS` | 0 | Every row of the specification that the sizing judges is met. Aims that are missed are named on the same line |
+| `SIZING OPEN` | 0 | Rows are missed, and `--pending FILE` lists each as open: `CELL:spec:ROW/schematic`, or `CELL:spec:ROW` for a cell that its configuration judges on a layout, with `*` allowed |
+| `SIZING FAIL` | 1 | A row is missed that no pending list holds open |
+
+The rows are the limits of the cell's signoff configuration, locked and the project's own, at their bound: every row of the read and idle benches at its corners and SAE edge, the read energy at `ff_125C_3v63` (the only corner where the sizing reads it), and each offset row as the mean plus the yield sigma times the hand sigma, whatever step gave way. An offset condition that the sizing sets aside, because the read misses the delay row there or the search finds no decision, counts as a missed offset row. The aims are 25 % under each row of the read and idle benches and the 75 % offset target. The summary's first line names each missed row with its worst figure, its limit, its corner and SAE edge and how many conditions miss, and the design file holds the same list (`unmet_rows`) and the aims apart (`unmet_aims`). A run that writes `design/CELL.toml` (`make`, `make search`) passes `--pending signoff/pending`. While it runs, `birsa size` prints one line a pass and one a role on standard error, with the time, the designs evaluated so far, the candidates tried and the best figure.
+
+The values that a designer types are read as SPICE numbers, with or without the unit letter that ngspice reads, and are refused outside these ranges with a message that shows the accepted forms:
+
+| Option | Range | Forms |
+|---|---|---|
+| `--bitline-cap` | 10 fF to 10 pF | `0.3p`, `0.3pF`, `300f`, `3e-13`; a bare `0.3` is refused |
+| `--read-current` | 1 µA to 1 mA | `50u`, `50uA`, `0.05m` |
+| `--tedge` (`birsa energy`) | 10 ps to 2 ns | `100p`, `100ps`, `0.5n` |
+| `--precharge` | 0.3 to 0.7 of VDD | a plain number such as `0.5` |
+| `--yield-sigma` | 1 to 7 | a plain number such as `3` |
+
+Note that ngspice reads the letter F as femto, so `0.3F` is 0.3 fF and is refused for its range.
 
 | Command | Writes | What it does |
 |---|---|---|
 | `birsa mismatch` | `design/mismatch.toml` | 100 diode-connected pairs a deck, 8 geometries of each device type at `tt_025C_3v30` and both slow corners, each deck with its own seed, and the Pelgrom coefficient of the pair fitted through the origin |
-| `birsa size sa_cross --bitline-cap 0.3p --precharge 0.5 --yield-sigma 3 --read-current 50u` | `design/sa_cross.toml` | Sizes the roles that the start file lists in `sized`, with the capacitors of the wiring file (`--wiring`, by default `design/sa_cross.wiring.toml`) in every deck. The pairs: it measures the offset sensitivity of each pair with a 20 mV source on one device's gates, and keeps the smallest input pair, and the smallest load from the start file's up, whose mean plus 3 hand sigma stays within 75 % of the offset row and whose cells fit the height left under the area row; an offset condition whose read misses the delay row is set aside and named. Every other role: one role at a time, it keeps the size of least read energy at `ff_125C_3v63` (the larger of 100 and 500 ps SAE edges, with the charge drawn from the SAE source) among the sizes whose nominal reads and operating points meet every row of the read and idle benches with 25 % of margin, until a pass changes no size. It times the sense enable on the ramp bench until Q minus QB holds the required swing, and writes the rows' nominal figures beside the sizes. `--circuit` sizes a variant of the enable and output path, and `--chosen FILE` also writes a start file with the chosen sizes that sizes no role |
-| `birsa plot-foot` | `doc/sa_cross-foot-sweep.png` | The foot sweep of `design/sa_cross.toml` as a plot |
+| `birsa size sa_cross --bitline-cap 0.3p --precharge 0.5 --yield-sigma 3 --read-current 50u --out FILE` | `FILE` (by default `design/sa_cross.toml`) | Sizes the roles that the start file lists in `sized` (`--start`, by default `design/sa_cross.start.toml`), with the capacitors of the wiring file (`--wiring`, by default `design/sa_cross.wiring.toml`) in every deck. The pairs: it measures the offset sensitivity of each pair with a 20 mV source on one device's gates, and picks the input and load pairs together. Of the pairs whose mean plus the yield sigma times the hand sigma stays within 75 % of the offset row and whose cells fit the width and the height left under the area row, less those larger in W and in gate area than another such pair, it ranks the rest by read energy at `ff_125C_3v63` (both SAE edges, with the SAE charge) and takes the first, least energy first, that reads a one to full rail and holds the target on its own measured sensitivities (up to twelve read in full and four measured a pass), so the load may shrink below the start's. A start whose pairs already hold the target is left only for pairs of less energy (by more than 1 %) that keep every row that the start meets and still hold the target with their own sensitivities. Where no pair holds the target, the row is held instead, and where none holds the row, the pair of least offset is kept and the verdict fails; a choice that does not settle in three passes stops with its best pair, its offset, the target and the run folder. An offset condition whose read misses the delay row is set aside and named. Every other role: one role at a time, it keeps the size of least read energy at `ff_125C_3v63` (the larger of 100 and 500 ps SAE edges, with the charge drawn from the SAE source) among the sizes whose nominal reads and operating points meet every row of the read and idle benches with 25 % of margin, until a pass changes no size. It times the sense enable on the ramp bench until Q minus QB holds the required swing, and writes the rows' nominal figures beside the sizes. The circuit is the one that the start file names, else the drawn one (`short_enable` for `sa_cross`); `--circuit` sizes a variant of the enable and output path, and a circuit other than the drawn one is refused unless `--out` names another file than `design/CELL.toml`. `--chosen FILE` also writes a start file with the chosen sizes that sizes no role, `--pending FILE` lets the rows that it holds open stand, and `--workers N` runs N ngspice runs at once |
+| `birsa plot-foot` | `doc/sa_cross-foot-sweep.png` | The foot sweep of a design file or search record that holds one (`--design`, by default `design/variants/short_enable.toml`, the drawn variant as the variant study sized it) as a plot. A design file that `make` writes sizes no role and holds no sweep |
+| `make pair-starts` | `build/design/sa_cross.pairs.toml`, `build/design/sa_mirror.pairs.toml` | Outside CI: the pair step from each amplifier's chosen sizes with only the pairs to size (`tests/cases/start_sa_cross_pairs.toml`, `tests/cases/start_sa_mirror_pairs.toml`), which must end with no more energy and no row lost that the start meets |
 | `birsa check mismatch` | | Fails when a fitted coefficient is more than 15 % from sqrt(2) times the kit's card value |
 | `birsa check offset sa_cross` | | Fails when the hand sigma and signoff's Monte Carlo sigma differ by more than a factor of 1.5 at any corner. It runs after `signoff run` in `make test` |
 | `birsa check layout sa_cross` | | Reads the GDS that `make layout` wrote and fails when the input pair's p+ guard ring is missing or not closed around its gates, when a row of either latch cell does not end in a dummy (a gate on the ring's net) at each end, or when the input pair's gates are not ABBA over BAAB by net. `make check-layout` runs it, and `make test` before `signoff run` |
@@ -56,13 +81,13 @@ The sizing is in two steps, because a search of every role evaluates some 120 to
 
 The bare-pair decks of `birsa mismatch` are written by Birsa, so the plan's `pair` bench is not a file in `benches/`. The plot uses matplotlib, which `make` installs with the other packages.
 
-The variants of the enable and output path are in `birsa/netlist.py` (`VARIANTS`), each with a start file, an estimate of its wiring and its sized design file in `design/variants/`. They are not drawn; `birsa netlist` and `birsa layout` write the drawn circuit.
+The variants of the enable and output path are in `birsa/netlist.py` (`VARIANTS`), each with a start file, an estimate of its wiring and its sized design file in `design/variants/`. They are not drawn. `birsa netlist` and `birsa layout` write the circuit that the design file names, else the drawn one, and refuse a variant unless `--out` names another file than the cell's own (`cells/CELL.spice`, `build/gds/CELL.gds`).
 
 `signoff/sa_cross_crossings.toml` adds the crossings of the specification's ranges that the locked corners leave out (sf and fs at both temperatures and supplies, `ff_125C_2v97` and `ss_n40C_3v63`) with the binding rows at each. It is run outside CI by `signoff sim signoff/sa_cross_crossings.toml BENCH --schematic --samples 40`. The crossings that set a row's worst value are kept in `signoff/sa_cross.toml` with that row.
 
 ### sa_mirror
 
-`sa_mirror` is sized by the same step in the same two parts. `make search-mirror`, outside CI, sizes the roles of `design/sa_mirror.start.toml` (the input pair, the mirror, the tail, the pMOS on OUT and the output inverter) on `design/sa_mirror.wiring.toml`, an estimate that `birsa wiring sa_mirror --estimate --out design/sa_mirror.wiring.toml` writes (OUT and M 14 fF with the pair cells, every other signal net 3 fF), in 3 to 5 minutes on 8 cores. Its record and choice are committed as `design/sa_mirror.search.toml` and `design/sa_mirror.chosen.toml`, and `make` measures the choice again into `build/design/sa_mirror.toml`, which signoff's `rebuilt` check compares with `design/sa_mirror.toml`. The step differs from that of `sa_cross` in two places, both for the mirror alone. The input pair and the mirror are chosen by their gate area together, least first, because both load the nodes that the tail pulls down. The sweeps of the other roles also hold the offset target (each candidate's nominal offset search plus 3 hand sigma), because the output inverter and the tail move the mirror's nominal offset by tens of millivolts. `birsa check offset sa_mirror` and `birsa montecarlo sa_mirror` work as for `sa_cross`.
+`sa_mirror` is sized by the same step in the same two parts. `make search-mirror`, outside CI, sizes the roles of `design/sa_mirror.start.toml` (the input pair, the mirror, the tail, the pMOS on OUT and the output inverter) on `design/sa_mirror.wiring.toml`, an estimate that `birsa wiring sa_mirror --estimate --out design/sa_mirror.wiring.toml` writes (OUT and M 14 fF with the pair cells, every other signal net 3 fF), in 19 minutes with two runs at once on 8 cores shared with other runs (sa_mirror sizing report, Searches), and with the joint pair step its verdict now fails on the offset rows. Its record and choice are committed as `design/sa_mirror.search.toml` and `design/sa_mirror.chosen.toml`, and `make` measures the choice again into `build/design/sa_mirror.toml`, which signoff's `rebuilt` check compares with `design/sa_mirror.toml`. The pairs are chosen by the same joint step as those of `sa_cross`. The committed record and choice are those of an earlier pair step, which took the input pair and the mirror of least gate area together (sa_mirror sizing report, Searches). The step differs from that of `sa_cross` in one place, for the mirror alone: the sweeps of the other roles also hold the offset target (each candidate's nominal offset search plus 3 hand sigma), because the output inverter and the tail move the mirror's nominal offset by tens of millivolts. `birsa check offset sa_mirror` and `birsa montecarlo sa_mirror` work as for `sa_cross`.
 
 signoff runs the benches of `benches/` on `sa_mirror` from copies that `make` writes into `build/benches/sa_mirror/`, with the cell's name in the title and instance lines. `signoff/sa_mirror_crossings.toml` holds the crossings that `signoff/sa_mirror.toml` leaves out, run outside CI as for `sa_cross`.
 

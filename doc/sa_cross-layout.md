@@ -71,7 +71,7 @@ Search B's design, drawn and extracted, passed `birsa check wiring` against the 
 
 Searches C and D, with `enable_p` held at 1.0 µm from the start, each went on to a larger load pair: the delay row's 25 % margin can't be met, so in each sweep the rows that give way keep only the sizes within 5 % of the best delay, and the search trades energy for a few picoseconds. Their drawings missed the wiring file by 1.15 fF between H and Q, over the 1 fF that `birsa check wiring` allows, and a fifth search (166 designs, 1,102 s), on the extraction of D's drawing, went on to an input pair of 8 × 0.8 / 0.6 µm and 1.743 pJ. The loop was closed at search B's design, with one size held, not at a fixed point of the search: the design's extraction agrees with the wiring that sized it, as the check holds on every CI run, but the search run again on that wiring does not return the same sizes. `signoff/pending` keeps that in `birsa:sizing:wiring`.
 
-CI does not run the search (`make search`), which takes 16 to 22 minutes on 8 cores. `make` measures the chosen sizes again from `design/sa_cross.chosen.toml` (the offset sensitivities, the rows and the sense-enable delay, in 51 s on 8 cores), and signoff's `rebuilt` check holds the result to `design/sa_cross.toml`.
+CI does not run the search (`make search`), which took 16 to 22 minutes on 8 cores in these searches, and 20 to 24 minutes with the joint pair step that came later (sa_cross sizing report, Joint pair step). `make` measures the chosen sizes again from `design/sa_cross.chosen.toml` (the offset sensitivities, the rows and the sense-enable delay, in 51 s on 8 cores), and signoff's `rebuilt` check holds the result to `design/sa_cross.toml`.
 
 ## Rows on the schematic and on the extracted netlist
 

@@ -1,10 +1,8 @@
 # sa_cross schematic study
 
-`sa_cross` is the central amplifier of Birsa, a latch with cross-coupled positive feedback. The input pair (`sa_cross_pair`) and the load pair (`sa_cross_load`) form the latch between the nodes Q and QB. While SAE is low, a transmission gate connects BL to Q and another connects BLB to QB, so the latch nodes follow the bitlines and the latch draws no current. When SAE rises, the transmission gates turn off first. The foot and then the head turn on after two and three inverter delays, and the latch resolves the split that it holds. DOUT comes from a NAND gate of Q and SAE followed by an inverter, so it stays low while SAE is low. QB drives an identical NAND gate and inverter, which keeps the load and the coupling of both latch nodes equal.
+`sa_cross` is the central amplifier of Birsa, a latch with cross-coupled positive feedback. The input pair (`sa_cross_pair`) and the load pair (`sa_cross_load`) form the latch between the nodes Q and QB. While SAE is low, a transmission gate connects BL to Q and another connects BLB to QB, so the latch nodes follow the bitlines and the latch draws no current. The drawn circuit is the variant `short_enable` of the sa_cross sizing report (Circuit variants). When SAE rises, it turns the foot on and the gates' pMOS off at once. SAEB, the output of the one SAE inverter, then turns the gates' nMOS off and the head on, and the latch resolves the split that it holds. DOUT comes from a NAND gate of Q and SAE followed by an inverter, so it stays low while SAE is low. QB drives an identical NAND gate and inverter, which keeps the load and the coupling of both latch nodes equal.
 
-We studied the schematic against every binding row and the project's rows at the five locked corners, with 40 mismatch samples each. The cell has no layout yet, so every figure here is from the schematic.
-
-This study is of the hand sizes below. The sizing step has since chosen a larger input pair and load pair, and the sa_cross sizing report gives the rows of the sized schematic.
+This study is of an earlier circuit, with the hand sizes below, as committed at 56e0469 and studied at commit 3f9a151. Its enable path was a chain of three inverters (SAEB, SAED and SAEDB), and its foot and head turned on after two and three inverter delays, on SAED and SAEDB, once both transmission gates were off. We studied its schematic against every binding row and the project's rows at the five locked corners, with 40 mismatch samples each. Every figure here is of that circuit's schematic without wiring. The sizing step has since sized every role of the drawn variant, and the cell is drawn in a compact floorplan and extracted with wire resistance. The sa_cross sizing report and the sa_cross layout study give the drawn cell's figures.
 
 ## Ports
 
@@ -21,7 +19,7 @@ The SAE edge limit comes from the second case below. Every row of the read and o
 
 ## Devices
 
-Every device is a thick-oxide device of the kit. The sizes are those of the design file, with the hand calculation beside them.
+Every device is a thick-oxide device of the kit. The sizes are the hand sizes of the design file of commit 56e0469, whose comments give the hand calculation.
 
 | Role | Device | Gate | W per finger (µm) | L (µm) | Fingers |
 |---|---|---|---|---|---|
@@ -56,14 +54,14 @@ The table was written by `make study` (`birsa study`) from the values of `signof
 | energy_slow_sae | at most 1 | pJ | 0.5564 | 0.4294 | 0.3939 | 0.7308 | 0.7744 | 22.56 % |
 | glitch_slow_sae | at most 10 | % | 0.2432 | 0.2681 | 0.2076 | 0.3433 | 0.3816 | 96.18 % |
 
-Every binding row, the `glitch` row and the rows at 500 ps edges are met at every corner. The area and width rows need the layout and stay open.
+Every binding row, the `glitch` row and the rows at 500 ps edges are met at every corner. The area and width rows needed the layout, and the drawn cell meets both (sa_cross layout study, The cell).
 
 The read bench now takes the delay as the larger of both reads, where the study's run timed the read of a one alone (see the delay section below). For this design the read of a zero gives zero, so the delay figures above stand. `signoff sim signoff/sa_cross.toml read --schematic --samples 40 --at tedge=100p,500p` gave the same 3,200 values with the bench of commit 0163f51 and with the bench of commit f8a51cb, and `delay_zero_ns` was zero in all 400 runs of the latter.
 
 ## Tight rows
 
 - **Energy.** The worst case is ff_125C_3v63 with 0.714 pJ, a margin of 29 %. The charge goes into the latch nodes, which carry the gate capacitance of both pairs, into the enable inverters and NAND gates, and into the 10 fF on DOUT, which alone takes C·V² = 0.13 pJ at 3.63 V. A larger input pair lowers the offset but raises this figure. In an earlier run of the study, of a tree that was not committed, the first hand size of 5.6 µm² a device gave 1.45 pJ at ff_125C_3v63, so the pair was cut to 2.0 µm² a device.
-- **Energy at 500 ps edges.** 0.774 pJ at ff_125C_3v63 leaves 23 %, short of the 25 % that we aimed at for extraction. The extra 0.06 pJ over the 100 ps figure is drawn while SAE passes slowly through the switching range of the SAE inverter and both NAND gates, whose nMOS and pMOS devices conduct together in that time. We have not separated it by device. The row is met, and the layout's extracted run will show whether it still is.
+- **Energy at 500 ps edges.** 0.774 pJ at ff_125C_3v63 leaves 23 %, short of the 25 % that we aimed at for extraction. The extra 0.06 pJ over the 100 ps figure is drawn while SAE passes slowly through the switching range of the SAE inverter and both NAND gates, whose nMOS and pMOS devices conduct together in that time. We have not separated it by device. The row is met on this schematic. The drawn cell misses it on its extracted netlist (sa_cross layout study, Read energy).
 - **Offset.** Mean - 3 sigma reaches -23.2 mV at ff_n40C_3v63 (34 %) and -25.4 mV at 500 ps edges (27 %). The input pair of 2.0 µm² a device gives 8.2 mV of pair sigma by Pelgrom's law with 8.2 mV·µm. The amplifier's sigma is at most 7.5 mV, a little under that estimate, so the load pair adds little. Its head turns on after the foot, when the input pair has already built most of the split. With the matched NAND gates the mean of the 40 samples lies between -0.5 and -0.8 mV at every corner.
 - **Delay.** 1.29 ns at ss_125C_2v97 (36 %), and 1.34 ns at 500 ps edges. Two inverter delays between SAE and the foot add about 0.1 ns against a foot driven by SAE itself (0.61 ns against 0.49 ns at ff_n40C_3v63 without mismatch, in the runs of the second case below).
 
@@ -73,7 +71,7 @@ The stretch row `swing_6sigma` is met, with a sigma of 7.5 mV against 10 mV.
 
 The head pulls both latch nodes up before a weak foot has resolved them, so DOUT rises early whatever the data. A delay timed on the read of a one alone then gets shorter as the latch gets worse. The read bench therefore times both reads from SAE at 50 %. The read of a one ends at DOUT at 90 % of VDD. The read of a zero gives zero while DOUT stays below 10 % of VDD until 1 ns after SAE falls, and otherwise the last fall of DOUT through 10 % in that window.
 
-We ran the cell with its foot at W = 0.42 µm and L = 4 µm, without mismatch, by `signoff sim tests/cases/bench_foot_weak.toml read --schematic --samples 0` for tt_025C_3v30, ss_125C_2v97 and ff_n40C_3v63, and by a scratch copy of that configuration that includes the locked limits for the other two corners. The netlist is the one that the bench tests write into `build/cases/`.
+We ran the cell with its foot at W = 0.42 µm and L = 4 µm, without mismatch, by `signoff sim tests/cases/bench_foot_weak.toml read --schematic --samples 0` for tt_025C_3v30, ss_125C_2v97 and ff_n40C_3v63, and by a scratch copy of that configuration that includes the locked limits for the other two corners. The netlist is the one that the bench tests write into `build/cases/`. These runs are of the earlier circuit and were added to this study at commit 72b02d2.
 
 | Corner | Read of a one (ns) | Read of a zero (ns) | `delay_ns` | `glitch_pct` |
 |---|---|---|---|---|
@@ -83,7 +81,7 @@ We ran the cell with its foot at W = 0.42 µm and L = 4 µm, without mismatch, b
 | ff_n40C_3v63 | 0.481 | 1.123 | 1.123 | 100.3 |
 | ff_125C_3v63 | 0.637 | 1.938 | 1.938 | 100.2 |
 
-DOUT rises to the rail in the read of a zero at every corner, so the `glitch` row fails everywhere. Only at ss_125C_2v97 does DOUT stay up until SAE falls, which gives the figure near 2.6 ns that the plan expects. At the other corners the latch reaches the right decision before SAE falls, and DOUT falls back 1.1 to 1.9 ns after SAE. The delay row alone therefore fails this foot at ss_125C_2v97 and nowhere else. The bench test that expects more than 2 ns at tt_025C_3v30 fails and is listed as `birsa:miss:read_weak_foot_tt`.
+DOUT rises to the rail in the read of a zero at every corner, so the `glitch` row fails everywhere. Only at ss_125C_2v97 does DOUT stay up until SAE falls, which gives the figure near 2.6 ns that the plan expects. At the other corners the latch reaches the right decision before SAE falls, and DOUT falls back 1.1 to 1.9 ns after SAE. The delay row alone therefore fails this foot at ss_125C_2v97 and nowhere else. The bench test that expects more than 2 ns at tt_025C_3v30 fails and is listed as `birsa:miss:read_weak_foot_tt`, whose reason gives the test's present figures.
 
 ## Latch nodes against the bitline ramp
 
@@ -97,7 +95,7 @@ The read and offset benches preset a static split, so they cannot show how far t
 | ff_n40C_3v63 | 0.640 | 85.1 | 0.095 |
 | ff_125C_3v63 | 0.637 | 75.4 | 0.157 |
 
-C·ΔV/I gives 0.60 ns for 100 mV on 0.3 pF. The simulated 0.63 to 0.64 ns also charges about 15 to 20 fF of latch node and device capacitance. At ss_125C_2v97 the latch holds only 56 mV when the bitlines hold 100 mV, so a sense enable timed to the bitline split alone leaves less than the offset row allows. The sizing step must time SAE to the latch split, as the first case below says.
+C·ΔV/I gives 0.60 ns for 100 mV on 0.3 pF. The simulated 0.63 to 0.64 ns also charges about 15 to 20 fF of latch node and device capacitance. At ss_125C_2v97 the latch holds only 56 mV when the bitlines hold 100 mV, so a sense enable timed to the bitline split alone leaves less than the offset row allows. The sizing step therefore times SAE to the latch split (sa_cross sizing report, Sense-enable delay).
 
 ## Bitline disturbance at reset
 
@@ -105,11 +103,11 @@ The read bench prints `reset_mv`, the largest bitline excursion when SAE falls a
 
 ## Cases from the second review of the plan
 
-1. **The latch nodes lag the bitline swing.** The ramp bench above shows the case. The lag is 0.29 ns at ss_125C_2v97, and the latch split is 56 mV at a bitline split of 100 mV. The sizing step and the slice are not built yet. Their pending rows carry the rule that the sense-enable delay is the time until Q minus QB reaches the required swing, through the column device and the transmission gate at the slowest corner, and that the slice compares that figure.
-2. **Kickback at slow SAE edges.** With the foot on SAE and the head on SAEB, as first drawn, the foot turned on while the nMOS half of each transmission gate was still on, and the latch pulled on the bitlines. In a scratch copy of the netlist with those two gates, `signoff sim signoff/sa_cross.toml read --schematic --samples 0 --corner ff_n40C_3v63 --at tedge=100p,500p` gave a kickback of 3.9 mV at 100 ps and 13.6 mV at 500 ps edges. The foot now waits for SAED and the head for SAEDB, two and three inverter delays after SAE, so both transmission gates are off first. The same command on the committed netlist gives 2.5 mV at 100 ps and 2.6 mV at 500 ps. The project's `_slow_sae` rows hold every row of the read and offset benches at 500 ps edges, and the port table states the limit.
+1. **The latch nodes lag the bitline swing.** The ramp bench above shows the case. The lag is 0.29 ns at ss_125C_2v97, and the latch split is 56 mV at a bitline split of 100 mV. The sizing step now takes the sense-enable delay as the time until Q minus QB reaches the required swing, through the column device and the transmission gate, and keeps the largest over the corners (sa_cross sizing report, Sense-enable delay). The slice is not built yet, and its pending row `birsa:slice:read_16x4` carries the check that compares that figure.
+2. **Kickback at slow SAE edges.** With the foot on SAE and the head on SAEB, as first drawn, the foot turned on while the nMOS half of each transmission gate was still on, and the latch pulled on the bitlines. In a scratch copy of the netlist of this study with those two gates, `signoff sim signoff/sa_cross.toml read --schematic --samples 0 --corner ff_n40C_3v63 --at tedge=100p,500p` gave a kickback of 3.9 mV at 100 ps and 13.6 mV at 500 ps edges. The circuit of this study therefore put the foot on SAED and the head on SAEDB, two and three inverter delays after SAE, so that both transmission gates were off first, and the same command on its netlist of commit 56e0469 gave 2.5 mV at 100 ps and 2.6 mV at 500 ps. The drawn circuit, `short_enable`, has the foot on SAE and the head on SAEB again, because the variant study chose it for its read energy (sa_cross sizing report, Circuit variants). Its worst kickback with 500 ps edges is 7.989 mV on its schematic and 9.153 mV on its extracted netlist, both at ff_n40C_3v63 against the 20 mV row, in the schematic run and the extracted run on the tree of commit bc20b77 (sa_cross layout study, Rows on the schematic and on the extracted netlist). The project's `_slow_sae` rows hold every row of the read and offset benches at 500 ps edges, and the port table states the limit.
 
 ## Not run
 
-- No layout or extraction of `sa_cross`, so the area and width rows are open and no figure here includes wiring.
-- The slice, the sizing step and the hand-versus-Monte-Carlo check of the offset are not built yet.
+- No figure here includes wiring. The layout and its extraction came later, for the drawn circuit (sa_cross layout study).
+- The slice, the sizing step and the hand-versus-Monte-Carlo check of the offset were not built at the time of this study. The sizing step and the check are built now (sa_cross sizing report), and the slice stays open as `birsa:slice:read_16x4`.
 - No SAE edge slower than 500 ps was run.

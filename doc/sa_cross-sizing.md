@@ -2,15 +2,15 @@
 
 The drawn `sa_cross` is the circuit variant `short_enable` (Circuit variants, below), in the floorplan of the sa_cross layout study. Its sizes are those of `design/sa_cross.chosen.toml`: an input pair of 4 fingers of 0.42/0.7 µm a device, a load pair of 8 fingers of 1.6/0.6 µm, transmission gates of 1.0/0.5 (nMOS) and 0.42/0.5 µm (pMOS), a foot and a head of 2 fingers of 0.42/0.5 µm, an SAE inverter of 1.0/0.5 (nMOS) and 1.0/0.5 µm (pMOS), NAND gates of 1.0/0.5 (nMOS) and 0.5/0.5 µm (pMOS), and output inverters of 0.42/0.5 (nMOS) and 2.0/0.5 µm (pMOS). Every role but the SAE inverter's pMOS was chosen by a search of every role (`make search`) on the wiring file of the drawn cell's own extraction; that pMOS stands at 1.0 µm against the search's 0.42 µm, for a tail of mismatch samples that the search's nominal runs do not see. The layout study (Closing the loop) gives the searches, why this one was taken, and the rows on the extracted netlist.
 
-`make` does not search: it measures the chosen sizes again from `design/sa_cross.chosen.toml`, which sizes no role, and writes the offset sensitivities, the rows and the sense-enable delay with the extracted wiring into `design/sa_cross.toml`. The search's own record, with the sweeps of its last pass, is `design/sa_cross.search.toml`. The earlier sizings are kept below, where they explain the variant study and the sizing step.
+`make` does not search: it measures the chosen sizes again from `design/sa_cross.chosen.toml`, which sizes no role, and writes the offset sensitivities, the rows and the sense-enable delay with the extracted wiring into `build/design/sa_cross.toml`, which `make design` copies to `design/sa_cross.toml`. The search's own record, with the sweeps of its last pass, is `design/sa_cross.search.toml`. The earlier sizings are kept below, where they explain the variant study and the sizing step.
 
-The design file (`design/sa_cross.toml`, from the measurement of `make`) gives for the chosen sizes, nominal, with the wiring: mean plus 3 hand sigma 24.92 mV against the 26.25 mV target (24.65 mV as the search saw it with `enable_p` at 0.42 µm), the read energy at `ff_125C_3v63` 1.584 pJ with 100 ps and 1.625 pJ with 500 ps edges (1.592 and 1.620 pJ in the search), a worst nominal delay of 1.589 ns (1.650 ns with 500 ps edges), over the 1.5 ns that 25 % of margin leaves under the 2 ns row, and a sense-enable delay of 1.426 ns at `fs_125C_2v97`.
+The design file (`design/sa_cross.toml`, written by `make` and `make design` and committed at e69c4f2, unchanged at 69b7071) gives for the chosen sizes, nominal, with the wiring: mean plus 3 hand sigma 24.77 mV against the 26.25 mV target, the read energy at `ff_125C_3v63` 1.584 pJ with 100 ps and 1.625 pJ with 500 ps edges, a worst nominal delay of 1.589 ns (1.650 ns with 500 ps edges), over the 1.5 ns that 25 % of margin leaves under the 2 ns row, and a sense-enable delay of 1.426 ns at `fs_125C_2v97`. The search's record (`design/sa_cross.search.toml`), with `enable_p` at 0.42 µm and the offset bench's earlier 10 ps step, gives 24.65 mV, 1.592 pJ and 1.620 pJ for the same figures.
 
 Runs named below:
 
 - The search: `birsa size sa_cross --bitline-cap 0.3p --precharge 0.5 --yield-sigma 3 --read-current 50u --circuit short_enable --out FILE --chosen FILE` from `design/sa_cross.start.toml` with `design/sa_cross.wiring.toml`, outside CI, on the tree that led to commit bc20b77; its record is `design/sa_cross.search.toml`.
-- The design file of the drawn cell: `make design` on the same tree, which measures `design/sa_cross.chosen.toml` again.
-- The energy split of the drawn cell: `birsa energy sa_cross --corner ff_125C_3v63 --tedge 500p [--no-wiring]` on the same tree (sa_cross layout study, Read energy).
+- The design file of the drawn cell: `make` and `make design`, which measure `design/sa_cross.chosen.toml` again, first on the same tree and again at commit e69c4f2, after the offset bench's step went from 10 to 50 ps (sa_cross layout study, Simulation and CI time). `design/sa_cross.toml` as committed at e69c4f2, and unchanged at 69b7071, gives every figure below that names the design file without a commit.
+- The energy split of the drawn cell: `birsa energy sa_cross --corner ff_125C_3v63 --tedge 500p [--no-wiring]` on the tree that led to commit bc20b77 (sa_cross layout study, Read energy).
 - For the sections from Wiring seen by the sizing to Circuit variants, the design file, the extracted reads, the energy split and the variant study of commit 65476ff, the tree of the previous drawing, with its own wiring file; for the sections from Mismatch fit on that say so, the sizings of commit 6b742c5 and its schematic run.
 
 ## Wiring seen by the sizing
@@ -62,11 +62,68 @@ The nanosecond after SAE falls costs 0.77 pJ in either read at `ff_125C_3v63` wi
 
 The step sizes the roles that the start file lists. Every candidate design is judged by nominal read transients at each corner and SAE edge of the configuration's rows of the read bench, and by operating points at the corners of its idle rows, all on the back-annotated schematic. A candidate meets a row when its worst figure over the row's corners stays 25 % under the bound (1.5 ns for the delay, 15 mV for the kickback, 7.5 % for the glitch, 7.5 nA for the disabled current). Its energy is the larger of the bench's `energy_pj` with 100 and 500 ps edges at `ff_125C_3v63`, plus the charge drawn from the SAE source times VDD.
 
-- The pairs are chosen first, as before, from the measured offset sensitivities: the smallest input pair, and the smallest load from the start file's up, whose mean plus 3 hand sigma stays within 75 % of the offset row and whose cells fit the height left under the area row. The read energy grows with the pairs' gate area, so the smallest pair that meets the target is also the one of least energy. An offset condition whose read of a one misses the delay row, or whose offset search finds no decision, is set aside and named, because the latch there resolves a small input only at the end of the window, and no pair size changes that.
+- The pairs are chosen first, together, from the measured offset sensitivities (Joint pair step, below). An offset condition whose read of a one misses the delay row, or whose offset search finds no decision, is set aside and named, because the latch there resolves a small input only at the end of the window, and no pair size changes that.
 - Every other role is then swept alone, one after the other (foot, head, enable inverters, transmission gates, output gates, output inverters), and takes the size of least energy among those that meet every row. Where no size meets every row, the rows that the fewest sizes meet give way one at a time until some size meets the rest, and of a row that gave way only the sizes within 5 % of the best figure are kept, never worse than the present size, so a row that gives way in sweep after sweep does not drift. Energies within 1 % count as equal, and then the smaller device wins. The passes repeat until one changes no size, at most four times.
 - The sensitivities are measured again on the new sizes, and the pairs are chosen again where the target no longer holds.
 
-The design file gives the chosen sizes, the worst nominal figure of each row with the wiring, every target or row that the design does not meet, and the sweeps of the last pass.
+The design file gives the chosen sizes, the worst nominal figure of each row with the wiring, the rows that the design misses (`unmet_rows`) and the aims that it misses (`unmet_aims`). The search's record also holds the sweeps of its last pass.
+
+## Joint pair step
+
+The pairs are picked together. Every input pair and load whose cells fit the 14.0 µm width, and together the height left under the area row, is an option where its mean plus 3 hand sigma stays within the 26.25 mV target. An option whose input pair and load are both at least as wide and as large in gate area as those of another option cannot draw less, so it is dropped. In the search below 17 to 45 options were left in each pass, and with the drawn design's sensitivities 31 are left of 9,888 that fit and hold the target. Each is read nominally at `ff_125C_3v63` with 100 and 500 ps edges, and they are ranked by the larger read energy with the SAE charge. Energies within 1 % count as equal, and then the smaller gate area of both pairs wins. The load may shrink below the start's.
+
+The hand estimate carries the present design's nominal offset and sensitivities over to every option. So the step reads up to twelve options in full, least energy first, skips those whose read of a one misses full rail somewhere, measures up to four of the rest on their own sensitivities, and takes the first that holds the target. Where none does, the best of them is kept and the next pass chooses again on its sensitivities. A start whose pairs hold the target is left only for options of at least 1 % less energy that keep every row that the start meets, at the row's bound, and still hold the target once measured. Where no option holds the target, the 35 mV row is held instead and the target gives way, and where none holds the row, the option of least offset is kept and the verdict fails.
+
+`tests/test_pair_step.py` works the choice by hand on four small candidates with sensitivities of 0.6 and 0.45. Under the target are the small input pair (0.84 µm² a device) with the large load (4.0 µm², 25.51 mV) and the wide input pair (2.0 µm²) with the middle load (1.4 µm², 24.38 mV). With 0.1 pJ/µm² on the input pair and 0.2 on the load, the wide pair draws 0.48 pJ against 0.884 pJ and wins. With 0.5 and 0.05 pJ/µm² it draws 1.07 pJ against 0.62 pJ and loses.
+
+### Verdict
+
+`birsa size` ends with `SIZING PASS`, `SIZING OPEN` or `SIZING FAIL` (README, Sizing). The rows are the configuration's limits at their bound, and the aims the 25 % under them and the 75 % offset target. The first line of the summary names each missed row with its worst nominal figure, its limit, its corner and SAE edge, and how many of its conditions miss.
+
+### Runs of the step
+
+| Run | Command, outside CI | Verdict line | Time |
+|---|---|---|---|
+| Search | `make search WORKERS=4` | `SIZING OPEN: misses energy, energy_slow_sae, each open in signoff/pending; aims missed: delay, delay_slow_sae, delay_at_crossing, delay_slow_sae_at_crossing` | 1,436 s, 491 designs |
+| Start of the drawn design, pairs only | `make pair-starts` (`tests/cases/start_sa_cross_pairs.toml`) | `SIZING OPEN: misses energy, energy_slow_sae, each open in signoff/pending; aims missed: delay, delay_slow_sae` | 210 s for both amplifiers with 2 runs at once, 43 designs for `sa_cross` |
+| Precharge 0.55 | `birsa size sa_cross --bitline-cap 0.3p --precharge 0.55 --yield-sigma 3 --read-current 50u --out FILE --workers 4` | `SIZING FAIL: misses delay, glitch, delay_slow_sae, glitch_slow_sae, delay_at_crossing, delay_slow_sae_at_crossing, energy, energy_slow_sae, offset, offset_slow_sae, offset_slow_sae_at_crossing` | 654 s, 232 designs |
+| Yield sigma 4.5 | `birsa size sa_cross --bitline-cap 0.3p --precharge 0.5 --yield-sigma 4.5 --read-current 50u --out FILE --workers 2` | `SIZING FAIL: misses energy, energy_slow_sae; aims missed: delay, delay_slow_sae` | 1,330 s, 231 designs |
+
+Each ran on the tree of commit 0f1b6b4 on 8 cores, beside the others. The search from `design/sa_cross.start.toml` on the committed wiring chose these sizes, committed for the next drawing as `design/joint/sa_cross.chosen.toml`, with its record `design/joint/sa_cross.search.toml`:
+
+| Role | Drawn design (µm) | Joint search (µm) |
+|---|---|---|
+| Input pair | 4 × 0.42 / 0.7 | 8 × 0.7 / 0.7 |
+| Load pair | 8 × 1.6 / 0.6 | 4 × 0.8 / 0.8 |
+| Transmission gates, nMOS and pMOS | 1.0 / 0.5 and 0.42 / 0.5 | 0.42 / 0.5 and 0.7 / 0.5 |
+| Foot | 2 × 0.42 / 0.5 | 2 × 0.42 / 1.0 |
+| Head | 2 × 0.42 / 0.5 | 2 × 0.7 / 0.5 |
+| SAE inverter, nMOS and pMOS | 1.0 / 0.5 and 1.0 / 0.5 | 1.0 / 0.5 and 0.42 / 0.5 |
+| NAND gates, nMOS and pMOS | 1.0 / 0.5 and 0.5 / 0.5 | 0.7 / 0.5 and 0.42 / 0.5 |
+| Output inverters, nMOS and pMOS | 0.42 / 0.5 and 2.0 / 0.5 | 0.42 / 0.5 and 2.0 / 0.5 |
+
+Nominal figures with the drawn cell's extracted wiring, from `design/sa_cross.toml` and from the record:
+
+| Figure | Drawn design | Joint search |
+|---|---|---|
+| Read energy at `ff_125C_3v63`, 100 / 500 ps (pJ) | 1.584 / 1.625 | 1.525 / 1.566 |
+| The same with the SAE charge (pJ) | 2.006 / 2.045 | 1.930 / 1.974 |
+| Mean + 3 hand sigma, worst condition (mV) | 24.77 | 18.56 |
+| Hand sigma, largest (mV) | 8.08 at `ff_n40C_3v63`, 500 ps | 5.57 at `ss_125C_2v97`, 100 ps |
+| Delay, worst (ns) | 1.589 at `ss_125C_2v97` | 1.719 at `ss_125C_2v97` |
+| Delay at `fs_125C_2v97` (ns) | 1.414 | 1.590 |
+| Kickback, worst (mV) | 8.33 | 11.50 |
+| Sense-enable delay (ns) | 1.426 at `fs_125C_2v97` | 1.600 at `ss_125C_2v97` |
+
+The search's passes show how far the choice moves with the other roles. Pass 1 took an input pair of 4 × 0.9 / 0.5 µm with a load of 8 × 0.42 / 0.7 µm at 1.761 pJ with the SAE charge, the wider input pair and smaller load that the plan expected. The roles then moved the sensitivities, and the target was missed again (28.45 mV, then 30.36 mV), so the pairs were chosen again twice, and each time the least energy that held the target was higher (1.805 and 2.016 pJ). The last pass ended 7.7 mV under the target, because the step stops once the target holds and does not look for less energy from there. The choice draws 3.5 % less than the drawn design on the same wiring. It reads more slowly (1.719 against 1.589 ns nominal), within the 2 ns row and over the 1.5 ns aim, as the drawn design does. Most of the read energy on this wiring is in the wiring, so the pairs alone move it little. The layout that the next work draws sets the wiring again, and the search must then be run on its extraction.
+
+A 200-sample Monte Carlo of the choice, on the schematic with the drawn cell's wiring at `ss_125C_2v97`, the corner of its largest hand sigma, gave a sigma of 5.83 mV with 100 ps and 5.82 mV with 500 ps edges, against hand sigmas of 5.57 and 5.46 mV, and a mean plus or minus 3 sigma within 18.03 and 19.64 mV of zero, under the 26.25 mV target. The command was `birsa montecarlo sa_cross --corner ss_125C_2v97 --samples 200 --first-seed 9001 --design design/joint/sa_cross.search.toml --wiring design/sa_cross.wiring.toml`, with seeds that signoff's fixed samples do not use, on the tree of commit 0f1b6b4 (run on the record in `build/design/`, which the committed copy equals). It was not run at the other corners, nor on an extracted netlist, which the choice does not have yet.
+
+From the drawn design's own sizes with only the pairs to size, the step keeps the start's pairs (`make pair-starts`). Of the 26 options that draw less than its 2.045 pJ with the SAE charge, the four cheapest were tried. Two miss the delay rows that the start meets (1.813 and 1.819 pJ, both with an input pair of 4 × 0.9 / 0.5 µm and a load of 4 fingers), and two come out at 44.48 and 35.25 mV on their own sensitivities (1.802 and 1.845 pJ). The design that it writes is the start's, with 24.77 mV and 2.045 pJ, and no row lost. Before this change the step left this start for a load of 8 × 2 / 0.7 µm, 1.747 pJ without the SAE charge and 3.45 ns of delay at `fs_125C_2v97`, and exited 0 (design review table, the first use of `birsa size`).
+
+With `--precharge 0.55` the read of a zero fails at both slow corners and at `fs_125C_2v97`. The summary's first line begins `rows missed: delay 3.155 ns at ss_125C_2v97 100 ps (limit 2 ns, 2 of 5 conditions); glitch 100 % at ss_n40C_2v97 100 ps (limit 10 %, 2 of 5 conditions)`, then the same at 500 ps edges (3.195 ns and 102 %), the delay at `fs_125C_2v97` (3.185 and 3.245 ns), the energy, and the offset rows whose conditions are set aside because the read misses the delay row there. The run exits with status 1. No role size reads a zero at a precharge of 55 % of VDD at the slow corners: in every sweep the glitch and delay rows gave way.
+
+With `--yield-sigma 4.5` the step settles where it stopped before with no candidate: an input pair of 4 × 1.6 / 0.8 µm and a load of 4 × 1.8 / 0.7 µm hold 25.06 mV at mean plus 4.5 hand sigma, at 2.078 pJ with the SAE charge. It misses the energy rows, which no pending list was given to hold open, so it fails.
 
 ## Circuit variants
 
@@ -143,7 +200,7 @@ The other variants miss the energy row by 4 to 69 % on their budgets.
 
 No variant lets DOUT rise after SAE falls (finding E4). In the read of a zero DOUT stays under 0.6 % of VDD in the nanosecond after SAE falls, and in the read of a one it falls below 10 % within 0.49 to 0.85 ns.
 
-The next layout draws `short_enable`. The estimate has no coupling between signal nets, so two of its figures are not yet known. Its kickback with the foot now switching on while the transmission gates switch off: the second review measured 13.6 mV at 500 ps edges on a schematic with the foot on SAE, and the drawn cell's kickback comes from coupling (15 mV extracted against 2.6 mV on its schematic). And its offset from the enable nets' coupling onto Q and QB while they float. Its delay of 1.498 ns has no room left against the aim, and the drawn cell's extraction read 6 to 9 % slower than its back-annotated schematic, so the drawn variant may land near 1.6 ns, under the 2 ns row. The ranking is run again on its first extraction.
+The next layout draws `short_enable`. The estimate has no coupling between signal nets, so two of its figures are not yet known. Its kickback with the foot now switching on while the transmission gates switch off: the second review measured 13.6 mV at 500 ps edges on a schematic with the foot on SAE, and the drawn cell's kickback comes from coupling (15 mV extracted against 2.6 mV on its schematic). And its offset from the enable nets' coupling onto Q and QB while they float. Its delay of 1.498 ns has no room left against the aim, and the drawn cell's extraction read 6 to 9 % slower than its back-annotated schematic, so the drawn variant may land near 1.6 ns, under the 2 ns row. The ranking has not been run again on the drawn variant's extraction (sa_cross layout study, Not run).
 
 The foot sweep of `short_enable`, from its design file:
 
@@ -195,26 +252,26 @@ Raw sigmas of the gate-voltage difference, in mV, with the seed of each deck:
 
 ## Offset sensitivity
 
-The hand offset sigma is the root sum of each pair's Pelgrom sigma times its offset sensitivity. Each sensitivity is measured by a nominal offset search of the offset bench with a 20 mV source in series with the gates of every finger of N1, and then of P1. The shift of the input offset, divided by 20 mV, is the sensitivity. The sizing step measures it at every corner and SAE edge rate of the configuration's offset rows, on the start sizes and again whenever the sizes change. The searches of one corner share one deck. The values of the drawn cell with its extracted wiring, from `design/sa_cross.toml`, beside those of its schematic at commit 6b742c5:
+The hand offset sigma is the root sum of each pair's Pelgrom sigma times its offset sensitivity. Each sensitivity is measured by a nominal offset search of the offset bench with a 20 mV source in series with the gates of every finger of N1, and then of P1. The shift of the input offset, divided by 20 mV, is the sensitivity. The sizing step measures it at every corner and SAE edge rate of the configuration's offset rows, on the start sizes and again whenever the sizes change. The searches of one corner share one deck. The values of the drawn cell with its extracted wiring, from `design/sa_cross.toml` as committed at e69c4f2, are given beside those of the sizing of commit 6b742c5. That sizing is of the earlier circuit, whose foot and head were driven by SAED and SAEDB, on the schematic without wiring (`design/sa_cross.toml` of commit b55db8f, which added `fs_125C_2v97`).
 
 | Corner | Edges | Input pair, with the wiring | Load pair, with the wiring | Nominal offset, with the wiring (mV) | Input pair, schematic | Load pair, schematic |
 |---|---|---|---|---|---|---|
-| tt_025C_3v30 | 100 ps | 0.703 | 0.400 | +0.05 | 0.620 | 0.439 |
-| ss_125C_2v97 | 100 ps | 0.605 | 0.439 | +15.48 | 0.542 | 0.488 |
-| ss_n40C_2v97 | 100 ps | 0.723 | 0.386 | +0.44 | 0.591 | 0.435 |
-| ff_n40C_3v63 | 100 ps | 0.742 | 0.366 | +0.05 | 0.698 | 0.386 |
-| ff_125C_3v63 | 100 ps | 0.698 | 0.400 | -0.44 | 0.649 | 0.420 |
-| sf_n40C_3v63 | 100 ps | 0.767 | 0.347 | -0.05 | 0.737 | 0.366 |
-| tt_025C_3v30 | 500 ps | 0.718 | 0.410 | -0.05 | 0.674 | 0.464 |
-| ss_125C_2v97 | 500 ps | 0.542 | 0.420 | +44.29 | 0.562 | 0.508 |
-| ss_n40C_2v97 | 500 ps | 0.718 | 0.391 | +2.10 | 0.620 | 0.459 |
-| ff_n40C_3v63 | 500 ps | 0.776 | 0.376 | -0.05 | 0.771 | 0.405 |
-| ff_125C_3v63 | 500 ps | 0.713 | 0.405 | -1.03 | 0.703 | 0.430 |
-| fs_125C_2v97 | 500 ps | 0.552 | 0.464 | +20.95 | 0.513 | 0.532 |
+| tt_025C_3v30 | 100 ps | 0.596 | 0.444 | -0.83 | 0.620 | 0.439 |
+| ss_125C_2v97 | 100 ps | 0.591 | 0.444 | -2.88 | 0.542 | 0.488 |
+| ss_n40C_2v97 | 100 ps | 0.596 | 0.420 | -0.73 | 0.591 | 0.435 |
+| ff_n40C_3v63 | 100 ps | 0.635 | 0.425 | -0.63 | 0.698 | 0.386 |
+| ff_125C_3v63 | 100 ps | 0.596 | 0.459 | -0.83 | 0.649 | 0.420 |
+| sf_n40C_3v63 | 100 ps | 0.659 | 0.410 | -0.73 | 0.737 | 0.366 |
+| tt_025C_3v30 | 500 ps | 0.654 | 0.430 | -1.03 | 0.674 | 0.464 |
+| ss_125C_2v97 | 500 ps | 0.605 | 0.430 | -1.90 | 0.562 | 0.508 |
+| ss_n40C_2v97 | 500 ps | 0.615 | 0.410 | -0.73 | 0.620 | 0.459 |
+| ff_n40C_3v63 | 500 ps | 0.732 | 0.396 | -0.54 | 0.771 | 0.405 |
+| ff_125C_3v63 | 500 ps | 0.674 | 0.439 | -1.22 | 0.703 | 0.430 |
+| fs_125C_2v97 | 500 ps | 0.537 | 0.493 | -3.08 | 0.513 | 0.532 |
 
-The design review of the Birsa plan (Review of the sizing plan) found 0.42 to 0.59 for a ratio of transconductances at a DC point, against 0.22 to 0.32 in a 200-sample draw, because the head turns on after the foot, when the input pair has already built most of the split. The load pair's weight depends on how much of the split the input pair has built when the head turns on. With the head of 1.0 µm and the foot of 0.42/0.5 µm of the first sizing it was 0.22 to 0.41, and with the head of 2.0 µm 0.37 to 0.53. The wiring slows the enable chain, so the head turns on later again, and the input pair's weight rises by up to 0.13 while the load's falls by up to 0.09.
+The design review of the Birsa plan (Review of the sizing plan) found 0.42 to 0.59 for a ratio of transconductances at a DC point, against 0.22 to 0.32 in a 200-sample draw, because the head turns on after the foot, when the input pair has already built most of the split. The load pair's weight depends on how much of the split the input pair has built when the head turns on. With the head of 1.0 µm and the foot of 0.42/0.5 µm of the first sizing it was 0.22 to 0.41, and with the head of 2.0 µm 0.37 to 0.53. In the drawn cell with its extracted wiring the input pair's weight is 0.537 to 0.732 and the load's 0.396 to 0.493. Each is within 0.08 of the earlier circuit's schematic at every condition, with no common direction.
 
-The wiring also moves the nominal offset at the slow hot corner: +15.5 mV with 100 ps edges and +44.3 mV with 500 ps edges, and +21.0 mV at `fs_125C_2v97`, where the read of a one misses the delay row. The sizing sets those three conditions aside (`offset_set_aside`), so the hand figure of 24.68 mV (mean plus 3 hand sigma) is the worst of the other conditions, at `ff_n40C_3v63` with 500 ps edges. The extracted netlist gives a mean of +26.9 and +72.7 mV at `ss_125C_2v97` (sa_cross layout study, Symmetry), so the lumped wiring shows the same cause at about half the size.
+The nominal offset with the wiring stays within 3.1 mV of zero at every condition, the largest -3.08 mV at `fs_125C_2v97` with 500 ps edges. The sizing sets no condition aside (`offset_set_aside` is empty), so the hand figure of 24.77 mV (mean plus 3 hand sigma) is the worst over every condition, at `ff_n40C_3v63` with 500 ps edges. The extracted run's means lie within 2 mV of zero at every corner (sa_cross layout study, Offset). The previous drawing's wiring (design file of commit d4ae3f2) had put the nominal offset at +15.5 and +44.3 mV at `ss_125C_2v97` and +21.0 mV at `fs_125C_2v97`, and the sizing set those three conditions aside.
 
 The hand sigma takes each corner's own fit at `tt_025C_3v30` and the slow corners, and the fit over all three corners at the other corners, where no deck was run.
 
@@ -280,23 +337,23 @@ The figures of this table are those that `make design` wrote at commit 17ccc2f, 
 
 ## Sense-enable delay
 
-The sense-enable delay is the time from the start of the read current until Q minus QB holds the required swing, through the column device and the transmission gate. The required swing is the mean plus 3 hand sigma (24.68 mV) and at least 100 mV, so 100 mV. The ramp bench runs at every corner of the configuration with 50 µA of read current on 0.3 pF, without mismatch, and the step keeps the largest time. The drawn cell with its extracted wiring, from `design/sa_cross.toml`, beside its schematic at commit 6b742c5:
+The sense-enable delay is the time from the start of the read current until Q minus QB holds the required swing, through the column device and the transmission gate. The required swing is the mean plus 3 hand sigma (24.77 mV) and at least 100 mV, so 100 mV. The ramp bench runs at every corner of the configuration with 50 µA of read current on 0.3 pF, without mismatch, and the step keeps the largest time. The table gives the drawn cell with its extracted wiring, from `[sense_enable.corners]` of `design/sa_cross.toml` as committed at e69c4f2, beside the sizing of commit 6b742c5 on the schematic of the earlier circuit without wiring (`design/sa_cross.toml` of commit b55db8f).
 
 | Corner | Bitline to 100 mV, with the wiring (ns) | Lag of Q - QB, with the wiring (ns) | Sense-enable delay, with the wiring (ns) | Sense-enable delay, schematic (ns) |
 |---|---|---|---|---|
-| tt_025C_3v30 | 0.657 | 0.424 | 1.082 | 0.787 |
-| ss_125C_2v97 | 0.641 | 0.690 | 1.331 | 0.906 |
-| ss_n40C_2v97 | 0.646 | 0.569 | 1.215 | 0.855 |
-| ff_n40C_3v63 | 0.674 | 0.262 | 0.936 | 0.730 |
-| ff_125C_3v63 | 0.660 | 0.407 | 1.067 | 0.786 |
-| sf_n40C_3v63 | 0.672 | 0.271 | 0.943 | 0.731 |
-| sf_125C_3v63 | 0.658 | 0.422 | 1.080 | 0.791 |
-| fs_125C_3v63 | 0.652 | 0.499 | 1.151 | 0.818 |
-| fs_125C_2v97 | 0.641 | 0.685 | 1.325 | 0.908 |
+| tt_025C_3v30 | 0.666 | 0.473 | 1.139 | 0.787 |
+| ss_125C_2v97 | 0.644 | 0.764 | 1.408 | 0.906 |
+| ss_n40C_2v97 | 0.652 | 0.610 | 1.262 | 0.855 |
+| ff_n40C_3v63 | 0.689 | 0.293 | 0.982 | 0.730 |
+| ff_125C_3v63 | 0.668 | 0.466 | 1.134 | 0.786 |
+| sf_n40C_3v63 | 0.688 | 0.295 | 0.983 | 0.731 |
+| sf_125C_3v63 | 0.667 | 0.470 | 1.138 | 0.791 |
+| fs_125C_3v63 | 0.657 | 0.573 | 1.231 | 0.818 |
+| fs_125C_2v97 | 0.643 | 0.782 | 1.426 | 0.908 |
 
-The sense-enable delay of the drawn cell is 1.331 ns, at `ss_125C_2v97`, in `design/sa_cross.toml` (`[sense_enable]`) for the datasheet and the Verilog model. The 23 fF of wiring on each latch node, behind the transmission gate, more than doubles the lag of Q minus QB behind the bitlines, from 0.28 to 0.69 ns. C·ΔV/I gives 0.600 ns for the bitline. The bench's 0.641 to 0.674 ns also charges the latch node and device capacitance through the transmission gate. `test_sense_enable_delay_against_the_hand_figure` compares the bench with C·ΔV/I plus R·C on a stand-in of 20 kΩ into 10 fF (0.800 ns by hand, 0.854 ns on the bench, within the test's 10 %).
+The sense-enable delay of the drawn cell is 1.426 ns, at `fs_125C_2v97`, in `[sense_enable]` of the same file, for the datasheet and the Verilog model. The lag of Q minus QB behind the bitlines is 0.293 to 0.782 ns with the wiring, the largest at `fs_125C_2v97` and `ss_125C_2v97`, against 0.091 to 0.279 ns on the earlier circuit's schematic. Each latch node carries about 24.4 fF of wiring behind its transmission gate (sa_cross layout study, Wiring against the budget). C·ΔV/I gives 0.3 pF × 100 mV / 50 µA = 0.600 ns for the bitline. The bench's 0.643 to 0.689 ns also charges the latch node and device capacitance through the transmission gate. At `fs_125C_2v97` the bitline takes 0.643 ns, 0.043 ns over C·ΔV/I, and the lag 0.782 ns. `test_sense_enable_delay_against_the_hand_figure` compares the bench with C·ΔV/I plus R·C on a stand-in of 20 kΩ into 10 fF (0.800 ns by hand, 0.854 ns on the bench, within the test's 10 %).
 
-The ramp bench's window is now twice C·ΔV/I plus 3 ns, so any bitline load and read current that a user gives is timed. With 0.6 pF and 20 µA, C·ΔV/I is 3 ns, and `birsa size sa_cross --bitline-cap 0.6p --precharge 0.5 --yield-sigma 3 --read-current 20u`, run outside CI on the same tree as the design file, gives a sense-enable delay of 4.076 ns at `ss_125C_2v97` (bitline 3.193 ns and a lag of 0.883 ns). The same command at the first ramp bench's fixed 3 ns window stopped with an ngspice error. `test_the_ramp_window_follows_a_larger_load_and_a_weaker_cell` runs those inputs on every CI run.
+The ramp bench's window is now twice C·ΔV/I plus 3 ns, so any bitline load and read current that a user gives is timed. With 0.6 pF and 20 µA, C·ΔV/I is 3 ns, and `birsa size sa_cross --bitline-cap 0.6p --precharge 0.5 --yield-sigma 3 --read-current 20u`, run outside CI on the tree of commit 65476ff with the previous drawing's wiring, gave a sense-enable delay of 4.076 ns at `ss_125C_2v97` (bitline 3.193 ns and a lag of 0.883 ns). The same command at the first ramp bench's fixed 3 ns window stopped with an ngspice error. `test_the_ramp_window_follows_a_larger_load_and_a_weaker_cell` runs those inputs on every CI run.
 
 ## Crossings
 
@@ -313,7 +370,7 @@ The locked corners leave out the crossings of sf and fs with both temperatures a
 
 No crossing misses a row on the schematic. Against the worst locked corner of the schematic run (next section), the crossings set the worst value of three rows:
 
-- Offset at `fs_125C_2v97`, -22.65 mV against -21.73 mV at `ss_125C_2v97`. In the first sizing the worst crossing was `sf_n40C_3v63`, which `signoff/sa_cross.toml` keeps with the row `offset_at_crossing` (-20.44 mV now).
+- Offset at `fs_125C_2v97`, -22.65 mV against -21.73 mV at `ss_125C_2v97`. In the first sizing the worst crossing was `sf_n40C_3v63`, which `signoff/sa_cross.toml` keeps with the row `offset_at_crossing` (-20.44 mV in the runs of commit 6b742c5).
 - Kickback at `fs_125C_3v63`, 2.795 mV against 2.713 mV, kept as `kickback_at_crossing`.
 - Disabled current at `sf_125C_3v63`, 8.168 nA against 3.949 nA, kept as `disabled_current_at_crossing`, the tightest figure of the schematic (18 % of margin).
 
@@ -332,7 +389,7 @@ The kept crossings and the passives against the transistors are run on the extra
 | ff_125C_3v63 | 7.29 | 7.031 | 1.037 | 7.7 | 7.424 | 1.037 |
 | sf_n40C_3v63 | 7.45 | 6.683 | 1.115 | | | |
 
-The hand sigma is 1.01 to 1.12 times signoff's on the schematic. In CI the check reads the extracted netlist's samples. With the sensitivities of the schematic the ratio was 0.79 to 1.10 there (sa_cross layout study). With those measured on the extracted wiring it is, in the CI run of commit d4ae3f2:
+The hand sigma is 1.01 to 1.12 times signoff's on the schematic. In CI the check reads the extracted netlist's samples. With the sensitivities of the schematic the ratio was 0.79 to 1.10 there, in the extracted run of commit 6b742c5, the first drawn cell. With those measured on the extracted wiring of the previous drawing it was, in the CI run of commit d4ae3f2:
 
 | Corner | Hand, 100 ps (mV) | Extracted, 100 ps (mV) | Ratio | Hand, 500 ps (mV) | Extracted, 500 ps (mV) | Ratio |
 |---|---|---|---|---|---|---|
@@ -344,7 +401,7 @@ The hand sigma is 1.01 to 1.12 times signoff's on the schematic. In CI the check
 | sf_n40C_3v63 | 7.52 | 7.914 | 0.950 | | | |
 | fs_125C_2v97 | | | | 7.12 | 7.157 | 0.995 |
 
-The ratio is 0.91 to 1.10 wherever the read resolves within the delay row. The outlier, 0.700 at `ss_125C_2v97` with 500 ps edges, is a condition that the sizing sets aside: there the latch resolves a small input only at the end of the window, so the 40 samples' spread is not the pairs' mismatch alone, and the check passes with 5 % of its factor to spare.
+The ratio was 0.91 to 1.10 wherever the read resolved within the delay row. The outlier, 0.700 at `ss_125C_2v97` with 500 ps edges, was a condition that the sizing then set aside: there the latch resolved a small input only at the end of the window, so the 40 samples' spread was not the pairs' mismatch alone, and the check passed with 5 % of its factor to spare.
 
 The fixed 40 samples scatter by about 11 % in sigma. The step's 75 % target was therefore also held against a 200-sample Monte Carlo of the sized schematic at `ff_n40C_3v63`, the corner of the largest hand sigma, with seeds 1001 to 1200, which signoff's fixed samples do not use. The command was `birsa montecarlo sa_cross --corner ff_n40C_3v63 --samples 200 --first-seed 1001`, run outside CI at commit 6b742c5. Its runs hold the same model section and instance order as signoff's decks, and `test_a_sample_equals_signoffs_sample_of_the_same_seed` shows that a seed gives signoff's offset exactly.
 
@@ -379,16 +436,16 @@ The table was written by `birsa study` from the values of `signoff run build/sa_
 
 Every binding row and every project row is met on the schematic at every corner. The read energy now leaves little: 12 % at 100 ps edges and 3 % at 500 ps edges, against 26 % and 19 % with the first sizing, because the head and the enable inverters doubled. The least offset margin is 37.9 % and 36.0 % at 100 and 500 ps edges (37.5 % and 33.7 % with the first sizing), and the least delay margin 45.2 % and 42.7 % (39.6 % and 36.8 % before). The glitch at `ff_125C_3v63` rose from 0.8 % to 2.2 % of VDD with the stronger head.
 
-The stretch row is met, with a sigma of at most 7.4 mV against 10 mV. The hand mean plus 6 sigma, the required bitline swing, was 41.6 to 45.0 mV at 100 ps edges against 60 mV. With the extracted wiring `design/sa_cross.toml` (`hand_swing_6sigma_mv`) gives 42.6 to 45.6 mV, and 60.2 mV at `ss_125C_2v97`, where the wiring's mean offset is +15.5 mV. The yield study with the mean is open as `birsa:report:yield`.
+The stretch row is met, with a sigma of at most 7.4 mV against 10 mV. The hand mean plus 6 sigma, the required bitline swing, was 41.6 to 45.0 mV at 100 ps edges against 60 mV. For the drawn cell with its extracted wiring, `design/sa_cross.toml` as committed at e69c4f2 (`hand_swing_6sigma_mv`) gives 39.6 to 46.5 mV, the largest at `ss_125C_2v97`. The yield study with the mean is open as `birsa:report:yield`.
 
-These are the schematic's figures. On the netlist extracted from the drawn cell, the energy rows are missed at every corner, and the offset and delay rows at `ss_125C_2v97`; the sa_cross layout study gives each.
+These are the schematic's figures of the sizing of commit 6b742c5. The drawn `short_enable` cell, in the extracted run on the tree of commit bc20b77 (sa_cross layout study, Rows on the schematic and on the extracted netlist), misses the energy rows at the fast and typical corners and at the crossings kept with them, and the delay rows at the crossing `fs_125C_2v97`. It meets the offset rows. The `offset` row keeps 30.51 % of margin at `ss_125C_2v97` (-24.32 mV) and 29.96 % at its worst corner, `ff_125C_3v63` (-24.51 mV).
 
 ## Not run
 
 - The crossings were run at 100 ps SAE edges only.
 - Own runs use the nominal resistors and capacitors of each process section. The cells hold no kit resistor or capacitor, so the R and C corners of the locked table do not change them.
-- The sections from Choice to Crossings and Rows on the sized schematic are of the sizing of commit 6b742c5, on the schematic without wiring.
+- The sections from Choice to Crossings and Rows on the sized schematic are of the sizing of commit 6b742c5, on the schematic without wiring, but for the drawn cell's figures in Sense-enable delay.
 - The sense-enable delay is timed with a read current of 50 µA, an input until the bitcell is drawn.
-- The variants were sized on estimates of their wiring, with no coupling between signal nets, and without mismatch; none was drawn or run with 40 samples. No 200-sample Monte Carlo was run on a variant.
+- The variants were sized on estimates of their wiring, with no coupling between signal nets, and without mismatch. None was drawn or run with 40 samples at the sizes of the variant study, and `short_enable` was drawn later at the sizes of the search on its own extraction. No 200-sample Monte Carlo was run on a variant.
 - The step sizes the roles one at a time, so a design that needs two roles moved together can be missed; the variants' sizes are the step's choice, not the least energy that the circuit can reach.
 - `birsa size sa_cross` with 0.6 pF and 20 µA was run with the default start file, which sizes no role; the sizing of every role was run at 0.3 pF and 50 µA only.

@@ -59,7 +59,11 @@ The step was run six times from start files that differed in the circuit and the
 | 5 | M not held, offset target in the role sweeps, tail 0.7 / 0.5 µm at the start. A first run stopped as search 2 did, and the pair step now keeps the pair and mirror of least offset where none holds the row | Pair 8 × 1.8 / 0.6, mirror 4 × 1.6 / 0.8, output nMOS 1.0 µm. Hand offset 24.9 mV, kickback 77.1 mV, 2.80 pJ nominal |
 | 6 | As 5, from the tail and output sizes that search 5 chose (the committed start file) | The design above. Hand offset 24.3 mV, kickback 62.0 mV, 3.11 pJ nominal |
 
-Search 6 is what `make search-mirror` gives from the committed start file, and it settles in one pass: the pairs chosen on its first sensitivities meet the target once measured again, and no role moves. Search 5 found 0.3 pJ less energy with a larger input pair and 15 mV more kickback. We took search 6, because it follows from the committed start and the pairs that it keeps are smaller, and both miss the energy and kickback rows by a factor of 3 or more.
+Search 6 is what `make search-mirror` gave from the committed start file at commit 69b7071, and it settled in one pass: the pairs chosen on their first sensitivities met the target once measured again, and no role moved. Search 5 found 0.3 pJ less energy with a larger input pair and 15 mV more kickback. We took search 6, because it follows from the committed start and the pairs that it keeps are smaller, and both miss the energy and kickback rows by a factor of 3 or more.
+
+The pair step now picks both pairs together by least read energy, as for `sa_cross` (sa_cross sizing report, Joint pair step), and the mirror's own rule of least gate area is gone. From the same start file, `make search-mirror WORKERS=2` on the tree of commit 0f1b6b4 (1,140 s on 8 cores shared with two other runs, 186 designs) ends in `SIZING FAIL`. Its pairs (input pair 4 × 1.2 / 1.2 µm, mirror 4 × 1.4 / 1.0 µm, tail 2.0 / 0.5 µm) draw 2.12 pJ at `ff_125C_3v63` with 500 ps edges, against 3.07 pJ for the committed design, but hold only 58.9 mV of mean plus 3 hand sigma at `ss_125C_2v97`, over the 35 mV row. The hand estimate carries the present design's nominal offset over to every option, and the mirror's nominal offset moves by tens of millivolts with the pair sizes. In this search options predicted at 34.7 to 34.9 mV measured 38.5 to 84.0 mV on themselves, and no option that the step measured held the target in any of its passes. The committed design is the choice of search 6 and stays so, and `make` measures it again as before. `make search-mirror` no longer reproduces it. The three recorded attempts at the mirror's energy and kickback (`birsa:attempts:sa_mirror`) will size the mirror again, and its pair step then needs a nominal offset measured on each option, not carried over.
+
+From the committed choice with only the pairs to size (`make pair-starts`, outside CI), the step keeps the start's pairs: the four options of less energy that it measured (1.65 to 1.87 pJ against 3.19 pJ with the SAE charge) either missed `glitch_at_crossing`, which the start meets, or came out at 40.0 to 73.7 mV on their own sensitivities.
 
 ## Hand figures beside signoff's
 
