@@ -168,3 +168,12 @@ def test_a_cell_not_drawn_is_open_only_where_its_schematic_row_is(devices, check
                   energy_checks=[], checks=[check for check in checks if check.row == "kickback"])
     assert result["drawn"] is False and verdict.drawn(CONFIG, "sa_cross") is True
     assert verdict.verdict(result, CASES / case)[1] is passed
+
+
+@pytest.mark.parametrize("first, second", [(21.0, 22.0), (22.0, 21.0)])
+def test_the_worst_condition_of_a_missed_row_in_either_order(devices, checks, first, second):
+    result = result_of(devices, checks, at={("read", "tt_025C_3v30", "100p"): {"kickback_mv": first},
+                                            ("read", "ff_125C_3v63", "100p"): {"kickback_mv": second}})
+    miss = verdict.misses(result)[0][0]
+    corner = "tt_025C_3v30" if first > second else "ff_125C_3v63"
+    assert (miss.row, miss.value, miss.condition, miss.count) == ("kickback", 22.0, (corner, "100p"), 2)
