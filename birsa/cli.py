@@ -83,15 +83,13 @@ def _size(args):
     cell = _cell(args.cell)
     if cell not in netlist.AMPLIFIERS:
         raise DesignError(f"birsa size has no sizing step for {cell}")
-    if args.circuit and netlist.cell_of(args.circuit) != cell:
-        raise DesignError(f"circuit {args.circuit} is not a circuit of {cell}")
     args.start = args.start or f"design/{cell}.start.toml"
     named = design.named_circuit(args.start)
-    if args.circuit and named and args.circuit != named:
-        raise DesignError(f"start file {args.start} sizes circuit {named}, not the --circuit {args.circuit}")
     circuit = args.circuit or named or netlist.DRAWN[cell]
     if netlist.cell_of(circuit) != cell:
         raise DesignError(f"circuit {circuit} is not a circuit of {cell}")
+    if args.circuit and named and args.circuit != named:
+        raise DesignError(f"start file {args.start} sizes circuit {named}, not the --circuit {args.circuit}")
     default = f"design/{cell}.toml"
     args.out = args.out or default
     _drawn_only(cell, circuit, f"start file {args.start}" if named else f"--circuit {circuit}", args.out, default)

@@ -181,6 +181,18 @@ def name(device):
     return f"{device.fingers} x {device.finger_width:g} / {device.length:g}"
 
 
+def _measure(step, trial, offset, value, kept, tag, folder):
+    """An option's sensitivities measured on itself, and its offset; an offset over the target is logged."""
+    target = TARGET * step.bounds["offset_mv"]
+    measured = sensitivities(trial, step.settings, folder, step.needed, step.wiring, step.circuit)
+    settled = worst_offset(trial, step.coefficients, measured, step.settings.yield_sigma, kept)
+    step.passes.append({"pair": trial["pair"], "load": trial["load"], "offset_mv": offset, "settled_mv": settled})
+    if settled > target:
+        step.log.append(Loss(tag, "target", trial["pair"], trial["load"], settled,
+                             f"{value:.3f} pJ, but over the {target:.2f} mV target with the sensitivities measured on it"))
+    return measured, settled
+
+
 def _lost(step, trial, start):
     """The rows that the start meets at their bound and the trial misses."""
     return [check.row for check in step.checks if start.worst(check) <= check.bound < trial.worst(check)]
@@ -208,13 +220,8 @@ def _improve(step, devices, measured, present, kept, tag):
             step.log.append(Loss(tag, "rows", pair, load, offset, f"{value:.3f} pJ, but misses {', '.join(lost)}, "
                                  f"which the start meets"))
             continue
-        trial_measured = sensitivities(trial, step.settings, f"{tag}/try{number}", step.needed, step.wiring,
-                                       step.circuit)
-        settled = worst_offset(trial, step.coefficients, trial_measured, step.settings.yield_sigma, kept)
-        step.passes.append({"pair": pair, "load": load, "offset_mv": offset, "settled_mv": settled})
+        trial_measured, settled = _measure(step, trial, offset, value, kept, tag, f"{tag}/try{number}")
         if settled > target:
-            step.log.append(Loss(tag, "target", pair, load, settled, f"{value:.3f} pJ, but over the {target:.2f} mV "
-                                 f"target with the sensitivities measured on it"))
             continue
         step.say(f"{tag}: pair {name(pair)}, load {name(load)}, {settled:.2f} mV, {value:.3f} pJ against the "
                  f"start's {start_energy:.3f} pJ")
@@ -258,17 +265,13 @@ def size_pairs(step, devices, measured, kept, tag):
         this_pass = []
         for count, (pair, load, offset, value) in enumerate(readable or options[:1], start=1):
             trial = dict(devices, pair=pair, load=load)
-            trial_measured = sensitivities(trial, step.settings, f"{tag}/pass{number}/try{count}", step.needed,
-                                           step.wiring, step.circuit)
-            settled = worst_offset(trial, step.coefficients, trial_measured, step.settings.yield_sigma, kept)
-            step.passes.append({"pair": pair, "load": load, "offset_mv": offset, "settled_mv": settled})
+            trial_measured, settled = _measure(step, trial, offset, value, kept, f"{tag}/pass{number}",
+                                               f"{tag}/pass{number}/try{count}")
             this_pass.append((settled, value, trial, trial_measured))
             step.say(f"{tag}/pass{number}: pair {name(pair)}, load {name(load)}, {offset:.2f} mV, then "
                      f"{settled:.2f} mV with the sensitivities measured on it, {value:.3f} pJ")
             if settled <= target:
                 return trial, trial_measured, settled, gave_way
-            step.log.append(Loss(f"{tag}/pass{number}", "target", pair, load, settled, f"{value:.3f} pJ, but over "
-                                 f"the {target:.2f} mV target with the sensitivities measured on it"))
         settled, _, devices, measured = min(this_pass, key=lambda item: (item[0], item[1]))
         tried.append((settled, devices["pair"], devices["load"]))
         if gave_way:

@@ -1,9 +1,9 @@
 from birsa import design, kit, netlist
+from birsa.sizing import verdict
 from birsa.sizing.offset import SHIFT_MV, hand_sigma
 from birsa.sizing.pairs import area
 from birsa.sizing.roles import ORDER
 from birsa.sizing.rows import TIE, WINDOW
-from birsa.sizing import verdict
 from birsa.sizing.sense import SPLIT, hand_bitline_ns
 from birsa.sizing.settings import DEFAULT_EDGE, EDGES, ENERGY_CORNER, MARGIN, MIN_SWING_MV, TARGET
 

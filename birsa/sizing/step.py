@@ -104,18 +104,20 @@ def size(settings, mismatch_path, start=START, config=CONFIG, wiring_path=WIRING
     # The sensitivities move with every role, so they are measured again,
     # and the pairs are chosen again where the target no longer holds.
     log, passes, role_log, sweeps = [], [], [], {}
+    def judge(devices):
+        return sweeper.evaluate([devices])[0]
+
     step = pairs.PairStep(coefficients, settings, bounds, needed, height_left, found,
                           lambda designs: [item.objective() for item in energies.evaluate(designs)],
-                          lambda devices: sweeper.evaluate([devices])[0], log, passes, str(spice.RUNS / tag), wiring,
-                          circuit, say)
+                          judge, log, passes, str(spice.RUNS / tag), wiring, circuit, say)
     say(f"sizing {', '.join(sized) or 'no role'} of {circuit} from {start}; runs in {spice.RUNS / tag}")
     measured = context["measured"] = sensitivities(devices, settings, f"{tag}/start", needed, wiring, circuit)
     gave_way, set_aside = None, []
     for number in range(1, PASSES + 1):
-        kept, set_aside = resolved(sweeper.evaluate([devices])[0], needed, bounds["delay_ns"], measured)
+        kept, set_aside = resolved(judge(devices), needed, bounds["delay_ns"], measured)
         say(f"pass {number}: {worst_offset(devices, coefficients, measured, settings.yield_sigma, kept):.2f} mV "
             f"against the {TARGET * bounds['offset_mv']:.2f} mV target, "
-            f"{sweeper.evaluate([devices])[0].objective():.3f} pJ with the SAE charge")
+            f"{judge(devices).objective():.3f} pJ with the SAE charge")
         if "pair" in sized:
             devices, measured, _, gave_way = pairs.size_pairs(step, devices, measured, kept, f"pairs{number}")
             context["measured"] = measured
@@ -128,7 +130,7 @@ def size(settings, mismatch_path, start=START, config=CONFIG, wiring_path=WIRING
         if devices != before:
             measured = context["measured"] = sensitivities(devices, settings, f"{tag}/roles{number}", needed, wiring,
                                                            circuit)
-        kept, set_aside = resolved(sweeper.evaluate([devices])[0], needed, bounds["delay_ns"], measured)
+        kept, set_aside = resolved(judge(devices), needed, bounds["delay_ns"], measured)
         settled = worst_offset(devices, coefficients, measured, settings.yield_sigma, kept)
         # The mirror's roles move its nominal offset, so its pairs are chosen
         # again on them even where the target gave way
@@ -142,7 +144,7 @@ def size(settings, mismatch_path, start=START, config=CONFIG, wiring_path=WIRING
                               f"pair {pairs.name(devices['pair'])} and load {pairs.name(devices['load'])}; "
                               f"runs in {spice.RUNS / tag}")
 
-    final = sweeper.evaluate([devices])[0]
+    final = judge(devices)
     settled = worst_offset(devices, coefficients, measured, settings.yield_sigma, kept)
     swing_mv = max(settled, MIN_SWING_MV)
     return {

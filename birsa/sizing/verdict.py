@@ -28,11 +28,7 @@ class Miss:
         corner, tedge = self.condition
         where = f"{corner} {tedge[:-1]} ps" if tedge else corner
         unit = f" {self.unit}" if self.unit else ""
-        figure = None
-        if math.isinf(self.value):
-            figure = "no full-rail output"
-        else:
-            figure = f"{self.value:.4g}{unit}"
+        figure = "no full-rail output" if math.isinf(self.value) else f"{self.value:.4g}{unit}"
         if self.kind == "row":
             against = f"limit {self.limit:.4g}{unit}"
         else:
