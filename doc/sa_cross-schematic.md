@@ -1,6 +1,6 @@
 # sa_cross schematic study
 
-`sa_cross` is the central amplifier of Birsa, a latch with cross-coupled positive feedback. The input pair (`sa_cross_pair`) and the load pair (`sa_cross_load`) form the latch between the nodes Q and QB. While SAE is low, a transmission gate connects BL to Q and another connects BLB to QB, so the latch nodes follow the bitlines and the latch draws no current. The drawn circuit is the variant `short_enable` of the sa_cross sizing report (Circuit variants). When SAE rises, it turns the foot on and the gates' pMOS off at once. SAEB, the output of the one SAE inverter, then turns the gates' nMOS off and the head on, and the latch resolves the split that it holds. DOUT comes from a NAND gate of Q and SAE followed by an inverter, so it stays low while SAE is low. QB drives an identical NAND gate and inverter, which keeps the load and the coupling of both latch nodes equal.
+`sa_cross` is the central amplifier of Birsa, a latch with cross-coupled positive feedback. The input pair (`sa_cross_pair`) and the load pair (`sa_cross_load`) form the latch between the nodes Q and QB. While SAE is low, a transmission gate connects BL to Q and another connects BLB to QB, so the latch nodes follow the bitlines and the latch draws no current. The drawn circuit is the variant `short_enable` of the sa_cross sizing report (Circuit variants). When SAE rises, it turns the foot on and the gates' pMOS off at once. SAEB, the output of the one SAE inverter, then turns the gates' nMOS off and the head on, and the latch resolves the split that it holds. DOUT comes from a NAND gate of Q and SAE followed by an inverter, so it is low while SAE is low; it does not fall with SAE, but after a read of a one returns low only once the NAND gate's pMOS on SAE has raised its output and the inverter has discharged DOUT. QB drives an identical NAND gate and inverter, which keeps the load and the coupling of both latch nodes equal.
 
 This study is of an earlier circuit, with the hand sizes below, as committed at 56e0469 and studied at commit 3f9a151. Its enable path was a chain of three inverters (SAEB, SAED and SAEDB), and its foot and head turned on after two and three inverter delays, on SAED and SAEDB, once both transmission gates were off. We studied its schematic against every binding row and the project's rows at the five locked corners, with 40 mismatch samples each. Every figure here is of that circuit's schematic without wiring. The sizing step has since sized every role of the drawn variant, and the cell is drawn in a compact floorplan and extracted with wire resistance. The sa_cross sizing report and the sa_cross layout study give the drawn cell's figures.
 
@@ -10,8 +10,8 @@ This study is of an earlier circuit, with the hand sizes below, as committed at 
 |---|---|---|
 | `BL` | input | Bitline from the column mux. DOUT is 1 when BL is above BLB |
 | `BLB` | input | Complement bitline |
-| `SAE` | input | Sense enable, active high. Edges must be 500 ps or faster, rail to rail |
-| `DOUT` | output | Full-rail data bit, valid from the sense delay after SAE rises until SAE falls, low while SAE is low |
+| `SAE` | input | Sense enable, active high. Edges must be 500 ps or faster, rail to rail. Between reads it must stay low for at least 7.5 ns from the start of its fall to the start of its next rise, with the bitlines held at the next read's levels (VDD/2 ± 50 mV) from 1 ns after its fall until 0.1 ns before its rise: the read bench's cycle, the only one in which the rows are run. A shorter time reads the datum opposite to the previous read wrongly at the slow corners, and at `fs_125C_2v97` the read of a zero after a one fails even in that cycle (`sa_cross:spec:delay_at_crossing` in `signoff/pending`) |
+| `DOUT` | output | Full-rail data bit, valid from the sense delay after SAE rises until SAE falls. The delay rows hold for 10 fF on DOUT, the load of the read and offset benches; more load adds delay. After SAE falls it returns low through the NAND gate and the inverter, not at once, and it is low while SAE is low |
 | `VDD` | supply | 3.3 V always-on supply |
 | `VSS` | ground | Ground and substrate tie |
 
@@ -37,7 +37,7 @@ The netlist writes one instance for each finger of the input and load pairs. The
 
 ## Results
 
-The table was written by `make study` (`birsa study`) from the values of `signoff run signoff/sa_cross.toml` at commit 56e0469. Each entry is the worst of 40 samples at that corner, or mean ± 3 sigma for the offset rows and sigma for the stretch row, and the margin is that of the worst corner against the limit. The rows named `_slow_sae` repeat the rows of the read and offset benches with 500 ps SAE edges.
+The table was written by `make study` (`birsa study`) from the values of `signoff run signoff/sa_cross.toml` at commit 56e0469. Each entry is the worst of 40 samples at that corner, or mean ± 3 sigma for the offset rows and sigma for the stretch row, and the margin is that of the worst corner against the limit. The rows named `_slow_sae` repeat the rows of the read and offset benches with 500 ps SAE edges. The delay figures are for 10 fF on DOUT.
 
 | Row | Limit | Unit | tt_025C_3v30 | ss_125C_2v97 | ss_n40C_2v97 | ff_n40C_3v63 | ff_125C_3v63 | Least margin |
 |---|---|---|---|---|---|---|---|---|

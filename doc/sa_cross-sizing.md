@@ -4,7 +4,7 @@ The drawn `sa_cross` is the circuit variant `short_enable` (Circuit variants, be
 
 `make` does not search: it measures the chosen sizes again from `design/sa_cross.chosen.toml`, which sizes no role, and writes the offset sensitivities, the rows and the sense-enable delay with the extracted wiring into `build/design/sa_cross.toml`, which `make design` copies to `design/sa_cross.toml`. The search's own record, with the sweeps of its last pass, is `design/sa_cross.search.toml`. The earlier sizings are kept below, where they explain the variant study and the sizing step.
 
-The design file (`design/sa_cross.toml`, written by `make` and `make design` and committed at e69c4f2, unchanged at 69b7071) gives for the chosen sizes, nominal, with the wiring: mean plus 3 hand sigma 24.77 mV against the 26.25 mV target, the read energy at `ff_125C_3v63` 1.584 pJ with 100 ps and 1.625 pJ with 500 ps edges, a worst nominal delay of 1.589 ns (1.650 ns with 500 ps edges), over the 1.5 ns that 25 % of margin leaves under the 2 ns row, and a sense-enable delay of 1.426 ns at `fs_125C_2v97`. The search's record (`design/sa_cross.search.toml`), with `enable_p` at 0.42 µm and the offset bench's earlier 10 ps step, gives 24.65 mV, 1.592 pJ and 1.620 pJ for the same figures.
+The design file (`design/sa_cross.toml`, written by `make` and `make design` and committed at e69c4f2, unchanged at 69b7071) gives for the chosen sizes, nominal, with the wiring: mean plus 3 hand sigma 24.77 mV against the 26.25 mV target, the read energy at `ff_125C_3v63` 1.584 pJ with 100 ps and 1.625 pJ with 500 ps edges, a worst nominal delay of 1.589 ns (1.650 ns with 500 ps edges) with the read bench's 10 fF on DOUT, over the 1.5 ns that 25 % of margin leaves under the 2 ns row, and a sense-enable delay of 1.426 ns at `fs_125C_2v97`. The search's record (`design/sa_cross.search.toml`), with `enable_p` at 0.42 µm and the offset bench's earlier 10 ps step, gives 24.65 mV, 1.592 pJ and 1.620 pJ for the same figures.
 
 Runs named below:
 
