@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each failing case found in a review of the Birsa plan is listed here with its severity, its fix or the reason for none, and the test or run that covers it. Where the part that covers a case is not built yet, the row of ``signoff/pending`` that keeps it open is named instead. The cases come from the design review of the Birsa plan (its findings, the finding found while checking the fixes, and the review of the sizing plan), from the second review of the plan, from a probe of the read bench's delay, from the review of the drawn ``sa_cross`` on its extracted netlist (the sa_cross layout study), from the review of the energy and wiring plan (findings E1 to E5), from the sizing that sees the wiring (the sa_cross sizing report), from the sizing and schematic study of ``sa_mirror`` (the sa_mirror sizing report and schematic study), from the review of the turn on energy, right reads and the mirror (findings T1 to T5), from a first use of ``birsa size`` with the inputs that a designer types, on a fresh clone with an empty HOME, and from a review of the drawn ``sa_cross`` in an array designer's cycle.
+Each failing case found in a review of the Birsa plan is listed here with its severity, its fix or the reason for none, and the test or run that covers it. Where the part that covers a case is not built yet, the row of ``signoff/pending`` that keeps it open is named instead. The cases come from the design review of the Birsa plan (its findings, the finding found while checking the fixes, and the review of the sizing plan), from the second review of the plan, from a probe of the read bench's delay, from the review of the drawn ``sa_cross`` on its extracted netlist (the sa_cross layout study), from the review of the energy and wiring plan (findings E1 to E5), from the sizing that sees the wiring (the sa_cross sizing report), from the sizing and schematic study of ``sa_mirror`` (the sa_mirror sizing report and schematic study), from the review of the turn on energy, right reads and the mirror (findings T1 to T5), from a first use of ``birsa size`` with the inputs that a designer types, on a fresh clone with an empty HOME, and from a review of the drawn ``sa_cross`` in an array designer's cycle and its sequel on the split that a read needs in that cycle.
 
 Severity is *high* where a binding row is missed or a check would pass a broken design or fail a good one, *medium* where a measurement or a check is weaker than it should be, and *low* where only the order of work or the budget is affected. "The CI run" is ``make test`` in ``.ci/run``, which runs the unit and bench tests, ``signoff run signoff/sa_cross.toml`` with 40 samples at the five locked corners on the netlist of ``sa_cross`` extracted with wire resistance, and ``signoff run signoff/sa_mirror.toml`` with 40 samples at the same corners on the schematic of ``sa_mirror``, which is not drawn yet.
 
@@ -281,7 +281,7 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
      - low
      - Each was mended, and each figure touched names the run or the file that made it
      - None, as it concerns the documents only
-   * - Undocumented: the SAE-low time between reads (a shorter one misreads at the slow corners), DOUT's load, DOUT's late return low
+   * - Undocumented: SAE-low time (shorter misreads; in it, the offset rows' split misreads after the opposite datum), DOUT's load, late return low
      - medium
-     - README and port table state the bench's cycle, its failures, 10 fF, the return
+     - README, port table: cycle, failures, offset rows from rest, 10 fF, return
      - CI run, bench's cycle only
