@@ -15,7 +15,7 @@ So far the thick-oxide device generators, the schematic of the whole amplifier, 
 | `sa_mirror_pair` | N1 (drain OUT, gate BL, source T) and N2 (drain M, gate BLB, source T), common centroid ABBA over BAAB, dummies and a p+ guard ring on VSS | `OUT M BL BLB T VSS` |
 | `sa_mirror_load` | P1 (drain and gate M, source VDD), the mirror's diode, and P2 (drain OUT, gate M, source VDD), common centroid, dummies on VDD, one n-well with an n+ ring on VDD | `M OUT VDD` |
 
-SAE must have rail-to-rail edges of 500 ps or faster. The rows of the read and offset benches are run at 100 ps and at 500 ps edges. Between reads, SAE must stay low for at least 7.5 ns from the start of its fall to the start of its next rise, with the bitlines held at the next read's levels (VDD/2 ± 50 mV) from 1 ns after SAE has fallen until 0.1 ns before it rises: that is the read bench's cycle, the rows of the read bench hold in it for their 100 mV split, and no shorter one is run. When SAE falls, the latch nodes of `sa_cross`, at the rails, return to the bitline levels only through the transmission gates and the column devices, so a shorter SAE-low time reads the datum opposite to the previous read wrongly at the slow corners (design review table, the case of the SAE-low time; sa_cross layout study, Closing the loop, for an earlier design in the bench's cycle). The offset rows and the 6-sigma swing are of a read from rest, since the offset bench never follows one read with another, and in the 7.5 ns cycle a read that follows the opposite datum fails at the slow corners with the split that the offset rows give and needs a larger one (design review table, the case of the SAE-low time). At the crossing `fs_125C_2v97` the read of a zero that follows a one fails even in the bench's cycle, as `signoff/pending` lists (`sa_cross:spec:delay_at_crossing`). DOUT is low while SAE is low, but it does not fall with SAE: after a read of a one it returns low only once the NAND gate has raised its output and the output inverter has discharged DOUT, a time that no bench measures.
+SAE must have rail-to-rail edges of 500 ps or faster. The rows of the read and offset benches are run at 100 ps and at 500 ps edges. Between reads, SAE must stay low for at least 7.5 ns from the start of its fall to the start of its next rise, with the bitlines held at the next read's levels (VDD/2 ± 50 mV) from 1 ns after SAE has fallen until 0.1 ns before it rises: that is the read bench's cycle, the rows of the read bench hold in it for their 100 mV split, and no shorter one is run. When SAE falls, the latch nodes of `sa_cross`, at the rails, return to the bitline levels only through the transmission gates and the column devices, so a shorter SAE-low time reads the datum opposite to the previous read wrongly at the slow corners (design review table, the case of the SAE-low time; sa_cross layout study, Closing the loop, for an earlier design in the bench's cycle). The offset rows and the 6-sigma swing are of a read from rest, since the offset bench never follows one read with another, and in the 7.5 ns cycle a read that follows the opposite datum fails at the slow corners with the split that the offset rows give and needs a larger one (the same case of the design review table). At the crossing `fs_125C_2v97` the read of a zero that follows a one fails even in the bench's cycle, as `signoff/pending` lists (`sa_cross:spec:delay_at_crossing`). DOUT is low while SAE is low, but it does not fall with SAE: after a read of a one it returns low only once the NAND gate has raised its output and the output inverter has discharged DOUT, a time that no bench measures.
 
 The device sizes are in `design/sa_cross.toml` and `design/sa_mirror.toml`, which `birsa size` writes with the hand estimates beside them. Every design rule that the generators use is in `birsa/kit.py`, with the rule's name from the kit's KLayout deck or Magic's tech file.
 

@@ -10,7 +10,7 @@ This study is of an earlier circuit, with the hand sizes below, as committed at 
 |---|---|---|
 | `BL` | input | Bitline from the column mux. DOUT is 1 when BL is above BLB |
 | `BLB` | input | Complement bitline |
-| `SAE` | input | Sense enable, active high. Edges must be 500 ps or faster, rail to rail. Between reads it must stay low for at least 7.5 ns from the start of its fall to the start of its next rise, with the bitlines held at the next read's levels (VDD/2 ± 50 mV) from 1 ns after its fall until 0.1 ns before its rise: the read bench's cycle, in which its rows are run and hold for their 100 mV split; no shorter one is run. The offset rows and the 6-sigma swing are of a read from rest: in this cycle a read that follows the opposite datum fails at the slow corners with the offset rows' split, and needs a larger one. A shorter time reads the datum opposite to the previous read wrongly at the slow corners, and at `fs_125C_2v97` the read of a zero after a one fails even in that cycle (`sa_cross:spec:delay_at_crossing` in `signoff/pending`) |
+| `SAE` | input | Sense enable, active high. Edges must be 500 ps or faster, rail to rail. Between reads it must stay low for at least 7.5 ns from the start of its fall to the start of its next rise, with the bitlines held at the next read's levels (VDD/2 ± 50 mV) from 1 ns after its fall until 0.1 ns before its rise: the read bench's cycle, in which its rows are run and hold for their 100 mV split; no shorter one is run. A shorter time reads the datum opposite to the previous read wrongly at the slow corners. The offset rows and the 6-sigma swing are of a read from rest: in this cycle a read that follows the opposite datum fails at the slow corners with the offset rows' split, and needs a larger one, and at `fs_125C_2v97` the read of a zero after a one fails even with the read bench's 100 mV (`sa_cross:spec:delay_at_crossing` in `signoff/pending`) |
 | `DOUT` | output | Full-rail data bit, valid from the sense delay after SAE rises until SAE falls. The delay rows hold for 10 fF on DOUT, the load of the read and offset benches; more load adds delay. After SAE falls it returns low through the NAND gate and the inverter, not at once, and it is low while SAE is low |
 | `VDD` | supply | 3.3 V always-on supply |
 | `VSS` | ground | Ground and substrate tie |
