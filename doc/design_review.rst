@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each failing case found in a review of the Birsa plan is listed here with its severity, its fix or the reason for none, and the test or run that covers it. Where the part that covers a case is not built yet, the row of ``signoff/pending`` that keeps it open is named instead. The cases come from the design review of the Birsa plan (its findings, the finding found while checking the fixes, and the review of the sizing plan), from the second review of the plan, from a probe of the read bench's delay, from the review of the drawn ``sa_cross`` on its extracted netlist (the sa_cross layout study), from the review of the energy and wiring plan (findings E1 to E5), from the sizing that sees the wiring (the sa_cross sizing report), from the sizing and schematic study of ``sa_mirror`` (the sa_mirror sizing report and schematic study), from the review of the turn on energy, right reads and the mirror (findings T1 to T5), from a first use of ``birsa size`` with the inputs that a designer types, on a fresh clone with an empty HOME, and from a review of the drawn ``sa_cross`` in an array designer's cycle and its sequel on the split that a read needs in that cycle.
+Each failing case found in a review of the Birsa plan is listed here with its severity, its fix or the reason for none, and the test or run that covers it. Where the part that covers a case is not built yet, the row of ``signoff/pending`` that keeps it open is named instead. The cases come from the design review of the Birsa plan (its findings, the finding found while checking the fixes, and the review of the sizing plan), from the second review of the plan, from a probe of the read bench's delay, from the review of the drawn ``sa_cross`` on its extracted netlist (the sa_cross layout study), from the review of the energy and wiring plan (findings E1 to E5), from the sizing that sees the wiring (the sa_cross sizing report), from the sizing and schematic study of ``sa_mirror`` (the sa_mirror sizing report and schematic study), from the review of the turn on energy, right reads and the mirror (findings T1 to T5), from a first use of ``birsa size`` with the inputs that a designer types, on a fresh clone with an empty HOME, from a review of the drawn ``sa_cross`` in an array designer's cycle and its sequel on the split that a read needs in that cycle, and from a KLayout check of the drawn ``sa_cross`` against the kit's rules that signoff's DRC does not run.
 
 Severity is *high* where a binding row is missed or a check would pass a broken design or fail a good one, *medium* where a measurement or a check is weaker than it should be, and *low* where only the order of work or the budget is affected. "The CI run" is ``make test`` in ``.ci/run``, which runs the unit and bench tests, ``signoff run signoff/sa_cross.toml`` with 40 samples at the five locked corners on the netlist of ``sa_cross`` extracted with wire resistance, and ``signoff run signoff/sa_mirror.toml`` with 40 samples at the same corners on the schematic of ``sa_mirror``, which is not drawn yet.
 
@@ -285,3 +285,7 @@ Severity is *high* where a binding row is missed or a check would pass a broken 
      - medium
      - README, port table: cycle, failures, offset rows from rest, 10 fF, return
      - CI run, bench's cycle only
+   * - KLayout, outside signoff: the p+ substrate tap under the VSS rail of ``sa_cross`` ended 0.125 um inside the cell's sides, where its hvi ends, against the kit's 0.18 um enclosure of diffusion or tap by hvi (two markers, at both sides)
+     - high
+     - The tap strip ends 0.18 um inside the cell's sides. The cell's width and area are unchanged
+     - ``test_hvi_encloses_every_diffusion_and_tap_to_the_cell_edges``, the same test of each latch cell, mirror cell and single device, and ``test_a_shape_short_of_the_hvi_enclosure_is_found``; the ``drc``, ``lvs`` and ``pex`` checks and every row in the CI run

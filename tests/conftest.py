@@ -4,7 +4,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from birsa import design
+from birsa import design, kit
 from birsa.layout import cells
 from birsa.layout.nets import region
 from birsa.toml_file import read_toml
@@ -86,3 +86,11 @@ def closed_loops(cell, layer):
     frame = gdstk.rectangle((x0 - 1, y0 - 1), (x1 + 1, y1 + 1))
     outside = gdstk.boolean(frame, pieces, "not")
     return len(pieces), len(outside) - 1
+
+
+def outside_hvi(cell):
+    """Diffusion and tap of a cell and its subcells that hvi does not enclose by the kit's margin."""
+    flat = cell.copy(cell.name + "_flat")
+    flat.flatten()
+    inside = gdstk.offset(region(flat, "hvi"), -kit.HVI_ENCLOSURE, join="miter")
+    return gdstk.boolean(region(flat, "diff") + region(flat, "tap"), inside, "not")

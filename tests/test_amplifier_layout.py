@@ -6,7 +6,7 @@ import pytest
 from birsa import design, kit, netlist
 from birsa.design_error import DesignError
 from birsa.layout import amplifier, cells
-from conftest import CASES, CIRCUIT, DESIGN, layered
+from conftest import CASES, CIRCUIT, DESIGN, layered, outside_hvi
 from birsa.layout.nets import Nets, boxes
 
 WIDTH_UM = 14.0
@@ -92,6 +92,10 @@ def test_every_port_is_labelled_on_metal_at_its_edge(top):
     assert found["SAE"][0] == "met2" and found["SAE"][1] < 0.5
     assert found["VSS"][0] == found["VDD"][0] == "met1"
     assert found["VSS"][2] < 0.5 and found["VDD"][2] > height - 0.5
+
+
+def test_hvi_encloses_every_diffusion_and_tap_to_the_cell_edges(top):
+    assert outside_hvi(top) == []
 
 
 def test_rails_run_the_whole_width_in_met1(top):

@@ -3,7 +3,8 @@ import pytest
 
 from birsa import design, kit
 from birsa.layout import cells, device
-from conftest import CASES, closed_loops, layered
+from birsa.layout.canvas import Canvas
+from conftest import CASES, closed_loops, layered, outside_hvi
 from birsa.layout.nets import Nets, boxes, region
 
 NMOS = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -104,6 +105,24 @@ def test_pair_width_matches_hand_calculation(tmp_path):
 
 
 @pytest.mark.parametrize("name", sorted(cells.LATCHES))
+def test_hvi_encloses_every_diffusion_and_tap(name, layouts):
+    assert outside_hvi(layouts[name]) == []
+
+
+@pytest.mark.parametrize("layer, x0, x1, found", [
+    ("tap", 175, 1000, 1),
+    ("tap", 180, 1000, 0),
+    ("diff", 1000, 1825, 1),
+    ("diff", 1000, 1820, 0),
+])
+def test_a_shape_short_of_the_hvi_enclosure_is_found(layer, x0, x1, found):
+    canvas = Canvas("enclosure")
+    canvas.rect("hvi", 0, 0, 2000, 1000)
+    canvas.rect(layer, x0, 300, x1, 700)
+    assert len(outside_hvi(canvas.cell)) == found
+
+
+@pytest.mark.parametrize("name", sorted(cells.LATCHES))
 def test_cell_fits_the_amplifier_width(name, layouts):
     (x0, _), (x1, _) = layouts[name].bounding_box()
     assert x1 - x0 <= 14.0
@@ -127,6 +146,7 @@ def test_single_device_generator(model, width, length, fingers):
     assert drawn == COMMON | well
     nets = Nets(cell)
     assert {nets.net_at("poly", box) for box in found} == {"G"}
+    assert outside_hvi(cell) == []
 
 
 def test_region_width_widens_for_short_gates():

@@ -10,7 +10,7 @@ from birsa.design import Device
 from birsa.design_error import DesignError
 from birsa.layout import cells
 from birsa.layout.nets import Nets, boxes, region
-from conftest import ROOT, closed_loops
+from conftest import ROOT, closed_loops, outside_hvi
 
 START = ROOT / "design" / "sa_mirror.start.toml"
 NMOS = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -149,6 +149,11 @@ def test_every_row_ends_in_a_dummy_on_the_ring_net(name, drawn):
 @pytest.mark.parametrize("name", MIRRORS)
 def test_ring_is_one_closed_loop(name, drawn):
     assert closed_loops(drawn[name], "tap") == (1, 1)
+
+
+@pytest.mark.parametrize("name", MIRRORS)
+def test_hvi_encloses_every_diffusion_and_tap(name, drawn):
+    assert outside_hvi(drawn[name]) == []
 
 
 def test_p_ring_closes_around_the_input_pair(drawn):

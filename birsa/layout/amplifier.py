@@ -45,6 +45,7 @@ LANE = VIA2 + nm(kit.M3_VIA2_ENCLOSURE) + nm(kit.M3_VIA2_ENCLOSURE_END)  # via2.
 LANE_PITCH = LANE + nm(kit.M3_SPACE)
 SDM = nm(kit.SDM_ENCLOSURE)
 HVNTM = nm(kit.HVNTM_ENCLOSURE)
+HVI = nm(kit.HVI_ENCLOSURE)
 
 # Each net of the Q side and its mirror image on the QB side
 MIRROR = {"BL": "BLB", "Q": "QB", "X": "XB", "XM": "XBM", "DOUT": "DOUTB"}
@@ -481,8 +482,9 @@ class Amplifier:
         self.height = height
         canvas.rect("met1", 0, 0, WIDTH, RAIL)
         # the substrate tie under the VSS rail keeps the logic's nMOS row
-        # within latch-up distance of a p+ tap
-        tap_strip(canvas, SDM, WIDTH - SDM, (RAIL - device.TAP) // 2, "p")
+        # within latch-up distance of a p+ tap; its ends stay inside the
+        # cell's hvi by the enclosure that the kit asks of any tap
+        tap_strip(canvas, HVI, WIDTH - HVI, (RAIL - device.TAP) // 2, "p")
         canvas.rect("met1", 0, load_ring[3] - device.TAP, WIDTH, height)
         canvas.pin("met1", "VSS", 0, 0, WIRE, RAIL)
         canvas.pin("met1", "VDD", 0, height - RAIL, WIRE, height)
