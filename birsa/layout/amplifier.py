@@ -481,9 +481,9 @@ class Amplifier:
         height = -(-(load_ring[3] + RAIL) // 10) * 10
         self.height = height
         canvas.rect("met1", 0, 0, WIDTH, RAIL)
-        # the substrate tie under the VSS rail keeps the logic's nMOS row
-        # within latch-up distance of a p+ tap; its ends stay inside the
-        # cell's hvi by the enclosure that the kit asks of any tap
+        # The substrate tie under the VSS rail keeps the logic's nMOS row
+        # within latch-up distance of a p+ tap. Its ends stop short of the
+        # cell's sides, where the hvi ends, by the kit's hvi enclosure.
         tap_strip(canvas, HVI, WIDTH - HVI, (RAIL - device.TAP) // 2, "p")
         canvas.rect("met1", 0, load_ring[3] - device.TAP, WIDTH, height)
         canvas.pin("met1", "VSS", 0, 0, WIRE, RAIL)
